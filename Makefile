@@ -1,0 +1,53 @@
+CELLS := crossover_switch capacitor_bank lna lna_bias
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+XSCHEM_HOME := $(CURDIR)/build/xschem_home
+PYTHON ?= python3
+BENCHES := beam cascade noise stability wake steer p1db burst
+
+.PHONY: all netlist rtl table results check test signoff clean review-feeds
+
+all: netlist rtl
+
+# SCHEMATIC NETLISTS
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
+	@mkdir -p $(dir $@) $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(dir $@) $<
+	@test -s $@
+
+# SEQUENCER FOR D_COSIM
+RTL_SOURCES := rtl/beam_sequencer.sv rtl/beam_sequencer_cosim.sv
+
+rtl: build/rtl/beam_sequencer_cosim.vvp
+
+build/rtl/beam_sequencer_cosim.vvp: $(RTL_SOURCES) rtl/beam_table.svh
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -I rtl -s beam_sequencer_cosim -o $@ $(RTL_SOURCES)
+
+# BEAM TABLE
+table: netlist
+	$(PYTHON) tools/beam_table.py
+
+# REVIEW RUNS
+review-feeds: all
+	$(PYTHON) tools/review_feeds.py
+
+# MAIN JOB: every bench at typical, then the results table
+results: all
+	@for bench in $(BENCHES); do \
+	  signoff sim signoff/pewsteer.toml $$bench --corner tt || exit 1; \
+	done
+
+# TESTS AND SIGN-OFF
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/pewsteer.toml
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it (R1 to R11), and again
+after the first circuits existed (R12 to R14). Each row gives the failing case, its severity, the fix,
+the test or run that covers it, and where it stands. The figures quoted under "state" name their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 20 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - R1
+     - With the bank on the antenna side, each flip moved switch junctions onto A and C (170 to 540 fF),
+       and the common-mode line alone grew to 1.0 to 2.4 dB.
+     - serious
+     - Bank and shunt inductor on the stack side; bank switch sides face the stack ends (slices 1, 4) and
+       B (slices 2, 3); crossover and bank switches in isolboxes; smaller inner inductors.
+     - ``node_caps`` bench (capacitance of A, B and C to ground in every state, every corner); ``beam``
+       bench log (loss of each state with its flip pattern).
+     - covered
+   * - R2
+     - Crossover sized at ss_cold; its on-resistance is highest at ss_hot.
+     - serious
+     - Switches sized at ss_hot (4 x 264 um).
+     - ``crossover_ron`` bench, every corner.
+     - covered
+   * - R3
+     - The burst run stopped before state 7's window ended.
+     - serious
+     - Stop time from the cycle count; windows from ``sample`` and ``beam``; fewer than eight windows fail.
+     - ``burst`` bench; ``tests/test_burst.py`` (a record with seven windows fails).
+     - covered
+   * - R4
+     - The sign-off run could not fit 30 minutes.
+     - serious
+     - AC-only model bench; wake and p1db at most 150 ns; ``minutes`` on every bench; faults on AC benches.
+     - CPU time of every bench at ss_hot and the CI wall time, in the README.
+     - covered
+   * - R5
+     - The straight pair had no flip_b and its gates floated.
+     - moderate
+     - flip_b pins through every level; kit inverters in the top.
+     - ``gate_levels`` bench: every crossover gate within 10 mV of 0 V or vdd in both flip states.
+     - covered; LVS of the core comes with the layout
+   * - R6
+     - The model was compared with the run it was built from.
+     - moderate
+     - Model built from block parameters, compared with the full-chain run.
+     - Model bench with one slice perturbed in the full chain only.
+     - open (model not built)
+   * - R7
+     - A straight-line fit of raw ±180° phases gave false errors of 108° and 144°.
+     - moderate
+     - Subtract k·psi, wrap, then fit.
+     - ``tests/test_phase.py`` (psi = 127.3°: +0.9°, +15.3°, negated, three elements fail).
+     - covered
+   * - R8
+     - Active power averaged over the whole burst read 22.5 mW as 19.5 mW.
+     - moderate
+     - Mean over the eight ``sample`` windows; flow power added as a labelled estimate later.
+     - ``tests/test_burst.py`` (supply step to a known current within 1%).
+     - covered
+   * - R9
+     - ``dwell`` of 0 or 1 was undefined, and a write during a burst changed the rest of it.
+     - moderate
+     - ``dwell`` latched at start; values below 2 count as 2.
+     - Sequencer bench with dwell 0, 1, 2 and 255.
+     - open (sequencer bench not built)
+   * - R10
+     - Gate feeds were not in the loss budget.
+     - moderate
+     - Gate-feed budget line; crossover feeds about 6.5 kohm; bank feeds scaled per bit.
+     - ``make review-feeds``: beam at ss_cold with the crossover feeds at 2, 6 and 12 kohm.
+     - covered, see the README
+   * - R11
+     - Budget lines written with too little margin.
+     - moderate
+     - Lines corrected.
+     - ``beam`` bench measures the loss.
+     - covered
+   * - R12
+     - The fitted phase slope hides symmetric errors: +15, 0, 0, +15° give pair errors of -15, 0, +15°
+       (12.2° RMS) and a slope of 0. A MIM shift makes exactly this shape. The ±24 mS bank could not
+       reach the ±63.6° that the inner elements need in the ±17.6° and ±45° states.
+     - serious
+     - ``beam.phase_rms_deg`` is now the RMS over every adjacent pair and state; the slope RMS is printed
+       as ``slope_rms_deg``. The bank was widened to ±42 mS and the table is searched for the least
+       pair error over the three MIM corners within 1 dB of the least loss.
+     - ``tests/test_beam.py`` and ``tests/test_phase.py`` (the +15, 0, 0, +15 case); ``beam`` bench.
+     - still open: with Q-limited parts an element reaches about ±54°, so the row is pending
+   * - R13
+     - The steering bench drove all four antennas coherently, so opposite settling errors of symmetric
+       elements cancelled in the sum and a slow gate feed could pass.
+     - serious
+     - One antenna at a time, the others silent but terminated; the slowest of the four counts.
+     - ``steer`` bench; ``tests/test_settle.py`` (the slowest of four records in any order).
+     - covered
+   * - R14
+     - No row showed that the LNA powers down; a mirror whose reference still conducts in sleep draws
+       1 mW and passes every row.
+     - serious
+     - The enable cuts the reference current itself; the wake bench measures sleep current and gain.
+     - ``wake`` bench: fails unless the sleep current is below 5 uA and the gain at least 20 dB down.
+     - covered
