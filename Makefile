@@ -2,7 +2,7 @@ CELLS := crossover_switch capacitor_bank lna lna_bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 PYTHON ?= python3
-BENCHES := beam cascade noise stability wake steer p1db burst
+BENCHES := beam cascade noise stability wake steer p1db burst crossover_ron gate_levels node_caps bank_admittance
 
 .PHONY: all netlist rtl table results check test signoff clean review-feeds
 
@@ -38,6 +38,12 @@ review-feeds: all
 results: all
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/pewsteer.toml $$bench --corner tt || exit 1; \
+	done
+	@echo
+	@echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
+	@echo "|---|---|---|---|---|---|---|---|"
+	@for bench in $(BENCHES); do \
+	  tail -n +3 build/signoff/pewsteer.sim.$$bench/spec/table.md 2>/dev/null; \
 	done
 
 # TESTS AND SIGN-OFF

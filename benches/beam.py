@@ -1,5 +1,3 @@
-"""Beam bench figures from the BEAM lines of the deck's log: loss and inter-element phase per state."""
-
 import math
 import os
 import sys

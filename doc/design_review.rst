@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it (R1 to R11), and again
-after the first circuits existed (R12 to R14). Each row gives the failing case, its severity, the fix,
+The plan was reviewed before design work by reviewers who had no part in it (R1 to R11). A second
+reading of the plan found R12 to R14. Each row gives the failing case, its severity, the fix,
 the test or run that covers it, and where it stands. The figures quoted under "state" name their run.
 
 .. list-table::
@@ -27,7 +27,7 @@ the test or run that covers it, and where it stands. The figures quoted under "s
    * - R2
      - Crossover sized at ss_cold; its on-resistance is highest at ss_hot.
      - serious
-     - Switches sized at ss_hot (4 x 264 um).
+     - Switches sized at ss_hot (4 x 264 um); 6.7 ohm at ss_hot.
      - ``crossover_ron`` bench, every corner.
      - covered
    * - R3
@@ -75,8 +75,8 @@ the test or run that covers it, and where it stands. The figures quoted under "s
    * - R10
      - Gate feeds were not in the loss budget.
      - moderate
-     - Gate-feed budget line; crossover feeds about 6.5 kohm; bank feeds scaled per bit.
-     - ``make review-feeds``: beam at ss_cold with the crossover feeds at 2, 6 and 12 kohm.
+     - Gate-feed budget line; crossover feeds of 3.3 kohm (tau about 1.5 ns); bank feeds scaled per bit.
+     - ``make review-feeds``: beam at ss_cold with the crossover feeds at 2, 3.3, 6.5 and 12 kohm.
      - covered, see the README
    * - R11
      - Budget lines written with too little margin.

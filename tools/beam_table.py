@@ -1,9 +1,3 @@
-"""Beam table search: composes block admittances from ngspice at tt and picks eight beam states.
-
-Usage: python3 tools/beam_table.py [--out DIR] [--netlists DIR] [--no-confirm]
-Writes DIR/rtl/beam_table.svh and DIR/spice/beam_table.spice (DIR defaults to the project root).
-"""
-
 import argparse
 import math
 import re
@@ -82,9 +76,12 @@ def slice_admittances(netlists, folder):
     for cap in CAP_CORNERS:
         body = [f"* slice admittance at cap {cap}", spicerun.header("tt", cap),
                 _includes(netlists, "crossover_switch.spice", "capacitor_bank.spice"),
-                f".include {ROOT / 'spice/phase_shifter.spice'}",
-                "Vflip flip 0 dc 0", "Vflipb flip_b 0 dc {vdd}",
-                *(f"Vcode{b} code{b} 0 dc 0" for b in range(BITS))]
+                f".include {ROOT / 'spice/phase_shifter.spice'}", f".include {spicerun.STDCELLS}",
+                "Vvdd vdd 0 dc {vdd}",
+                # the control lines come from kit buffers, as in the top
+                "Vflip flip_in 0 dc 0", "Xbuf_flip flip flip_in vdd 0 sg13g2_buf_4",
+                "Xinv_flip flip_b flip vdd 0 sg13g2_inv_4",
+                *(f"Vcode{b} code{b}_in 0 dc 0\nXbuf_code{b} code{b} code{b}_in vdd 0 sg13g2_buf_4" for b in range(BITS))]
         for j in range(4):
             nodes = [f"p{j}_{i}" for i in range(4)]
             body.append(f"Xslice{j} {' '.join(nodes)} flip flip_b {' '.join(f'code{b}' for b in range(BITS))} 0 phase_shifter")
@@ -93,7 +90,6 @@ def slice_admittances(netlists, folder):
         for flip in (0, 1):
             for code in range(CODES):
                 control.append(f"alter vflip dc={1.2 * flip}")
-                control.append(f"alter vflipb dc={1.2 * (1 - flip)}")
                 control += [f"alter vcode{b} dc={1.2 * ((code >> b) & 1)}" for b in range(BITS)]
                 control.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
                 control += [line.replace("echo Y", f"echo Y {flip} {code}") for line in _print_matrix("Y", "p", 4)]
@@ -401,7 +397,7 @@ def confirm(picked, chains, out, netlists, folder):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Search the beam table from block admittances, write it and confirm it")
     parser.add_argument("--out", type=Path, default=ROOT)
     parser.add_argument("--netlists", type=Path, default=ROOT / "build/netlist")
     parser.add_argument("--work", type=Path, default=ROOT / "build/table")

@@ -1,5 +1,3 @@
-"""Beam bench at ss_cold with the crossover gate feeds scaled to about 2, 6.5 and 12 kohm."""
-
 import re
 import sys
 from pathlib import Path
@@ -10,8 +8,8 @@ import beam  # noqa: E402
 import phase  # noqa: E402
 import spicerun  # noqa: E402
 
-DRAWN_KOHM = 6.5
-FEEDS_KOHM = (2.0, 6.5, 12.0)
+DRAWN_KOHM = 3.3
+FEEDS_KOHM = (2.0, 3.3, 6.5, 12.0)
 
 
 def main():

@@ -1,5 +1,3 @@
-"""Runs ngspice on a deck body with the kit's models at one corner, outside the sign-off tool."""
-
 import os
 import re
 import subprocess

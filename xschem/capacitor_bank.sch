@@ -23,7 +23,7 @@ T {M: 6 fingers of 8 um, drains (the capacitor side) on the inner diffusions} -2
 T {BIT 0} -200 -60 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} -160 110 0 0 {name=R0
 w=0.5e-6
-l=69.0e-6
+l=34.5e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -31,7 +31,7 @@ b=0
 m=1}
 C {lab_pin.sym} -160 80 0 1 {name=l19 sig_type=std_logic lab=gate0}
 C {lab_pin.sym} -160 140 0 1 {name=l20 sig_type=std_logic lab=code0}
-T {1 x 79 fF of gate, tau about 3 ns} -330 160 0 0 0.25 0.25 {}
+T {1 x 79 fF of gate, tau about 1.5 ns like the crossover} -330 160 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C0_0
 model=cap_cmim
 w=5.9e-6
@@ -69,7 +69,7 @@ C {lab_pin.sym} 160 140 0 1 {name=l35 sig_type=std_logic lab=vss}
 T {BIT 1} -200 340 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} -160 510 0 0 {name=R1
 w=0.5e-6
-l=34.4e-6
+l=17.2e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -77,7 +77,7 @@ b=0
 m=1}
 C {lab_pin.sym} -160 480 0 1 {name=l38 sig_type=std_logic lab=gate1}
 C {lab_pin.sym} -160 540 0 1 {name=l39 sig_type=std_logic lab=code1}
-T {2 x 79 fF of gate, tau about 3 ns} -330 560 0 0 0.25 0.25 {}
+T {2 x 79 fF of gate, tau about 1.5 ns like the crossover} -330 560 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=C1_0
 model=cap_cmim
 w=5.9e-6
@@ -131,7 +131,7 @@ C {lab_pin.sym} 400 540 0 1 {name=l68 sig_type=std_logic lab=vss}
 T {BIT 2} -200 740 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} -160 910 0 0 {name=R2
 w=0.5e-6
-l=17.0e-6
+l=8.5e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -139,7 +139,7 @@ b=0
 m=1}
 C {lab_pin.sym} -160 880 0 1 {name=l71 sig_type=std_logic lab=gate2}
 C {lab_pin.sym} -160 940 0 1 {name=l72 sig_type=std_logic lab=code2}
-T {4 x 79 fF of gate, tau about 3 ns} -330 960 0 0 0.25 0.25 {}
+T {4 x 79 fF of gate, tau about 1.5 ns like the crossover} -330 960 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=C2_0
 model=cap_cmim
 w=5.9e-6
@@ -225,7 +225,7 @@ C {lab_pin.sym} 880 940 0 1 {name=l129 sig_type=std_logic lab=vss}
 T {BIT 3} -200 1140 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} -160 1310 0 0 {name=R3
 w=0.5e-6
-l=8.4e-6
+l=4.2e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -233,7 +233,7 @@ b=0
 m=1}
 C {lab_pin.sym} -160 1280 0 1 {name=l132 sig_type=std_logic lab=gate3}
 C {lab_pin.sym} -160 1340 0 1 {name=l133 sig_type=std_logic lab=code3}
-T {8 x 79 fF of gate, tau about 3 ns} -330 1360 0 0 0.25 0.25 {}
+T {8 x 79 fF of gate, tau about 1.5 ns like the crossover} -330 1360 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=C3_0
 model=cap_cmim
 w=5.9e-6
@@ -383,7 +383,7 @@ C {lab_pin.sym} 1840 1340 0 1 {name=l246 sig_type=std_logic lab=vss}
 T {BIT 4} -200 1540 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} -160 1710 0 0 {name=R4
 w=0.5e-6
-l=4.0e-6
+l=2.0e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -391,7 +391,7 @@ b=0
 m=1}
 C {lab_pin.sym} -160 1680 0 1 {name=l249 sig_type=std_logic lab=gate4}
 C {lab_pin.sym} -160 1740 0 1 {name=l250 sig_type=std_logic lab=code4}
-T {16 x 79 fF of gate, tau about 3 ns} -330 1760 0 0 0.25 0.25 {}
+T {16 x 79 fF of gate, tau about 1.5 ns like the crossover} -330 1760 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=C4_0
 model=cap_cmim
 w=5.9e-6

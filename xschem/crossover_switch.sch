@@ -43,7 +43,7 @@ T {264 um each: 6.7 ohm differential at ss_hot against 8} 80 -700 0 0 0.25 0.25 
 T {44 fingers of 6 um, drains on the inner diffusions} 80 -680 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} -160 -610 0 0 {name=R1
 w=0.5e-6
-l=12.4e-6
+l=6.2e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -53,7 +53,7 @@ C {lab_pin.sym} -160 -640 0 1 {name=l23 sig_type=std_logic lab=gate1}
 C {lab_pin.sym} -160 -580 0 1 {name=l24 sig_type=std_logic lab=flip_b}
 C {sg13g2_pr/rppd.sym} -160 -450 0 0 {name=R2
 w=0.5e-6
-l=12.4e-6
+l=6.2e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -61,7 +61,7 @@ b=0
 m=1}
 C {lab_pin.sym} -160 -480 0 1 {name=l26 sig_type=std_logic lab=gate2}
 C {lab_pin.sym} -160 -420 0 1 {name=l27 sig_type=std_logic lab=flip_b}
-T {6.5 k: tau about 3 ns with 430 fF of gate} -330 -560 0 0 0.25 0.25 {}
+T {3.3 k: tau about 1.5 ns with 430 fF of gate, which keeps steering inside 6 ns} -330 -560 0 0 0.25 0.25 {}
 T {CROSS PAIR} -120 -380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -320 0 0 {name=M3
 l=0.13u
@@ -91,7 +91,7 @@ C {lab_pin.sym} 20 -130 0 1 {name=l38 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 20 -160 0 1 {name=l39 sig_type=std_logic lab=well}
 C {sg13g2_pr/rppd.sym} -160 -290 0 0 {name=R3
 w=0.5e-6
-l=12.4e-6
+l=6.2e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -101,7 +101,7 @@ C {lab_pin.sym} -160 -320 0 1 {name=l41 sig_type=std_logic lab=gate3}
 C {lab_pin.sym} -160 -260 0 1 {name=l42 sig_type=std_logic lab=flip}
 C {sg13g2_pr/rppd.sym} -160 -130 0 0 {name=R4
 w=0.5e-6
-l=12.4e-6
+l=6.2e-6
 model=rppd
 body=vss
 spiceprefix=X

@@ -25,3 +25,28 @@ Each entry is a failure met while building the circuit: what failed, its cause a
 - **Failed:** the ±17.6° and ±45° states need about ±63.6° from the inner elements, but the ±42 mS bank gives at most about ±54°. Their pair RMS is 18 to 20° at tt, against 8° for the whole table.
 - **Cause:** an element's phase is −atan(B/G), where G is not the 20 mS source alone but also the inductor and bank loss (about 32 mS in all). A wider bank adds capacitance at mid-code, a smaller inductor and more loss, so G grows with the range.
 - **Fix:** none yet. The row stays pending with its figure. See the phase row in the README.
+
+## Beam bench time-out
+
+- **Failed:** with the drawn-size cells the beam bench ran past its one-minute budget, because it re-read the whole circuit for each of its 40 runs.
+- **Cause:** `alterparam` with `reset` re-parses the deck and the kit's model libraries.
+- **Fix:** one reset per state. The five drives of a state change only the sources' AC magnitudes with `alter`, which needs no reset. A run now takes about 40 s, and the bench's budget is 2 minutes.
+
+## Burst bench time-out
+
+- **Failed:** the burst bench ran past 12 minutes at tt.
+- **Cause:** 124 unit switches in the four banks, the deck's global `reltol=1e-4` (2.5 times slower), and a 4 ps step limit.
+- **Fix:** one switch per bit, six fingers for each unit it carries, with every capacitor unit still a separate instance. No global `reltol`, and a 6 ps step limit (14 points a period). A corner took 8 minutes of CPU time alone and 10.5 minutes with all eight cores busy.
+- **Still open:** the same deck later took 70% longer on the same machine with nothing changed, and a whole sign-off run timed out again. Half of the remaining cost is the 29 kit buffers and inverters on the control lines (116 PSP devices that the 12 GHz step drives), which the circuit must keep. The configuration doubles the tool's time-outs (`patience = 2`) and keeps 12 minutes as the budget.
+
+## Noise reference temperature
+
+- **Failed:** the noise bench read 5.4 dB, and a matched 6 dB pad read 5.8 dB where 6.09 dB was due.
+- **Cause:** in this ngspice a resistor's `temp` parameter counts from TNOM, so `temp=16.85` put the antenna resistors at 317 K, not 290 K. An instance reports the circuit temperature only after an analysis, and −273.15 °C before it.
+- **Fix:** an operating point first, then `dtemp = 16.85 − circuit temperature` on the antenna resistors. `tests/test_noise_method.py` checks the pad at 25 °C and −40 °C.
+
+## Steering settle time
+
+- **Failed:** the slowest element settled in 7.0 ns at tt and 9.7 ns at ss_hot, against a budget of 6 ns and a limit of 10 ns. The phase stayed put for 3 ns after the control change before it moved.
+- **Cause:** the 6.5 kΩ crossover feeds and the bank feeds (τ about 3 ns), and behind them sg13g2_buf_1 buffers, whose output resistance with 1.3 pF of gate on the bank MSB added about 2 ns.
+- **Fix:** feeds halved (3.3 kΩ on the crossover, τ about 1.5 ns) and sg13g2_buf_4 and sg13g2_inv_4 on every control line. The slowest element settles in 2.8 ns at tt. `make review-feeds` showed the crossover feeds cost less than 0.1 dB between 2 and 12 kΩ at ss_cold.
