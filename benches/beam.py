@@ -44,8 +44,8 @@ def figures(records, psis):
             raise ValueError(f"state {state}: no power reaches the LNA input")
         losses.append(-10 * math.log10(power / AVAILABLE_W))
         # element k's source itself lags by k*psi, which the transfer must not include
-        phases.append([math.degrees(np.angle(records[state, drive][0])) + (drive - 1) * psis[state]
-                       for drive in range(1, DRIVES)])
+        lag = np.exp(-1j * np.radians(psis[state]) * np.arange(DRIVES - 1))
+        phases.append(phase.element_phases([records[state, drive][0] for drive in range(1, DRIVES)] / lag))
     return np.array(losses), np.array(phases)
 
 
@@ -54,15 +54,15 @@ def main():
     records = read(folder / "run.log")
     psis = phase.state_psis()
     losses, phases = figures(records, psis)
+    slopes, slope_rms, pair_rms = phase.figures(phases, psis)
     pairs = phase.pair_errors(phases, psis)
-    slopes = np.array([phase.slope_error(row, psi) for row, psi in zip(phases, psis)])
     for state in range(STATES):
         print(f"state {state}: loss {losses[state]:.2f} dB, element phases "
               + " ".join(f"{value:+7.1f}" for value in phase.wrap(phases[state]))
               + ", pair errors " + " ".join(f"{value:+6.1f}" for value in pairs[state]))
     print(f"loss_db = {losses.max():.4f}")
-    print(f"phase_rms_deg = {phase.rms(pairs):.4f}")
-    print(f"slope_rms_deg = {phase.rms(slopes):.4f}")
+    print(f"phase_rms_deg = {pair_rms:.4f}")
+    print(f"slope_rms_deg = {slope_rms:.4f}")
 
 
 if __name__ == "__main__":

@@ -5,6 +5,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from wake import RecordError, read_record  # noqa: E402
+
 F_RF = 12e9
 R_LOAD = 50.0
 SAMPLES_PER_PERIOD = 16
@@ -13,33 +16,11 @@ LINEAR_SPREAD_DB = 0.3
 COMPRESSION_DB = 1.0
 
 
-class RecordError(Exception):
-    pass
-
-
-def read_record(path):
-    try:
-        with open(path) as handle:
-            names = handle.readline().split()
-            rows = np.loadtxt(handle, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise RecordError(f"{path}: {error}")
-    wanted = ["time", "out", "pin"]
-    if names[:1] != ["time"] or any(name not in names for name in wanted):
-        raise RecordError(f"{path}: columns {names}, expected {wanted}")
-    if rows.shape[1] != len(names) or rows.shape[0] < 100 or not np.all(np.isfinite(rows)):
-        raise RecordError(f"{path}: {rows.shape[0]} rows of {rows.shape[1]} values do not make a record")
-    columns = {name: rows[:, names.index(name)] for name in wanted}
-    if np.any(np.diff(columns["time"]) <= 0):
-        raise RecordError(f"{path}: time does not increase")
-    return columns
-
-
 def levels(folder):
     """{level in dBm: record} from the files p1db_0.txt, p1db_1.txt, ..., one run at one available power each."""
     found = {}
     for path in sorted(glob.glob(os.path.join(folder, "p1db_*.txt"))):
-        columns = read_record(path)
+        columns = read_record(path, ["time", "out", "pin"])
         power = columns["pin"]
         if np.ptp(power) > 0.01:
             raise RecordError(f"{path}: the available power moves within one run")

@@ -1,7 +1,4 @@
-import argparse
 import math
-import os
-import sys
 
 import numpy as np
 
@@ -87,57 +84,3 @@ def figures(phases, psis):
         raise PhaseError(f"need one psi per state, got phases {phases.shape} and psi {psis.shape}")
     slopes = np.array([slope_error(row, psi) for row, psi in zip(phases, psis)])
     return slopes, rms(slopes), rms(pair_errors(phases, psis))
-
-
-# TRANSFER TABLE
-def read_transfers(path):
-    """Complex transfers, a row of four per state, from lines 'state element real imag' under a header line."""
-    try:
-        with open(path) as stream:
-            header = stream.readline().split()
-            rows = [line.split() for line in stream if line.strip()]
-    except (OSError, UnicodeDecodeError) as error:
-        raise PhaseError(f"cannot read {path}: {error}") from None
-    if header != ["state", "element", "real", "imag"]:
-        raise PhaseError(f"{path} does not start with the header 'state element real imag'")
-
-    found = {}
-    for number, row in enumerate(rows, 2):
-        try:
-            state, element, real, imag = int(row[0]), int(row[1]), float(row[2]), float(row[3])
-        except (ValueError, IndexError):
-            raise PhaseError(f"{path} line {number} is not 'state element real imag'") from None
-        if len(row) != 4 or not 0 <= state < STATES or not 1 <= element <= ELEMENTS:
-            raise PhaseError(f"{path} line {number} is out of range: {' '.join(row)}")
-        if (state, element) in found:
-            raise PhaseError(f"{path} gives state {state} element {element} twice")
-        found[state, element] = complex(real, imag)
-
-    missing = [f"{state}/{element}" for state in range(STATES) for element in range(1, ELEMENTS + 1)
-               if (state, element) not in found]
-    if missing:
-        raise PhaseError(f"{path} lacks state/element {', '.join(missing[:6])}")
-    return np.array([[found[state, element] for element in range(1, ELEMENTS + 1)] for state in range(STATES)])
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Progressive-phase figures of the eight beam states")
-    parser.add_argument("transfers", nargs="?", default="phase.txt",
-                        help="table of element transfers, relative to SIGNOFF_DIR or the current folder")
-    arguments = parser.parse_args(argv)
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), arguments.transfers)
-    try:
-        phases = np.array([element_phases(row) for row in read_transfers(path)])
-        slopes, slope_rms, pair_rms = figures(phases, state_psis())
-    except PhaseError as error:
-        print(f"error: phase: {error}", file=sys.stderr)
-        return 1
-    for state, slope in enumerate(slopes):
-        print(f"phase_error_state{state}_deg = {slope:.4f}")
-    print(f"phase_rms_deg = {slope_rms:.4f}")
-    print(f"pair_rms_deg = {pair_rms:.4f}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -18,14 +18,13 @@ class RecordError(Exception):
     pass
 
 
-def read_record(path):
+def read_record(path, wanted):
     try:
         with open(path) as handle:
             names = handle.readline().split()
             rows = np.loadtxt(handle, ndmin=2)
     except (OSError, ValueError) as error:
         raise RecordError(f"{path}: {error}")
-    wanted = ["time", "out", "supply", "enable"]
     if names[:1] != ["time"] or any(name not in names for name in wanted):
         raise RecordError(f"{path}: columns {names}, expected {wanted}")
     if rows.shape[1] != len(names) or rows.shape[0] < 100 or not np.all(np.isfinite(rows)):
@@ -113,7 +112,7 @@ def measure(columns):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        figures = measure(read_record(os.path.join(folder, "wake.txt")))
+        figures = measure(read_record(os.path.join(folder, "wake.txt"), ["time", "out", "supply", "enable"]))
     except RecordError as error:
         print(f"wake: {error}", file=sys.stderr)
         return 1

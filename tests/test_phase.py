@@ -5,7 +5,6 @@ import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import phase  # noqa: E402
@@ -73,37 +72,3 @@ def test_element_phases_from_transfers():
     assert phase.element_phases(transfers).tolist() == pytest.approx([0, 90, 180, -90])
     with pytest.raises(phase.PhaseError):
         phase.element_phases([1, 0, 1, 1])
-
-
-def write_table(path, error_deg=2.0):
-    lines = ["state element real imag"]
-    for state in range(8):
-        for element in range(1, 5):
-            angle = np.radians((phase.state_psi(state) + error_deg) * (element - 1) + 33)
-            lines.append(f"{state} {element} {0.2 * np.cos(angle):.9e} {0.2 * np.sin(angle):.9e}")
-    path.write_text("\n".join(lines) + "\n")
-
-
-def test_cli_reads_table(tmp_path, capsys, monkeypatch):
-    write_table(tmp_path / "phase.txt")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert phase.main([]) == 0
-    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(lines["phase_rms_deg"]) == pytest.approx(2.0, abs=1e-3)
-    assert float(lines["pair_rms_deg"]) == pytest.approx(2.0, abs=1e-3)
-    assert float(lines["phase_error_state3_deg"]) == pytest.approx(2.0, abs=1e-3)
-
-
-@pytest.mark.parametrize("case", ["logic_phase_garbled.txt", "logic_phase_missing_element.txt",
-                                  "logic_phase_no_header.txt"])
-def test_bad_tables_fail(tmp_path, monkeypatch, case):
-    (tmp_path / "phase.txt").write_text((CASES / case).read_text())
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(phase.PhaseError):
-        phase.read_transfers(tmp_path / "phase.txt")
-    assert phase.main([]) != 0
-
-
-def test_missing_table_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert phase.main([]) != 0
