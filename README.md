@@ -50,7 +50,9 @@ tt, ss_cold, ss_hot and ff_cold, or the worst of the 16 mismatch samples at tt.
 The active power is the mean of the vcc and vdd supply power over the eight sample windows. It does not
 include the sequencer's logic, which draws nothing in d_cosim and has no flow report yet, nor the
 switching energy at the state changes, which fall between the windows (about 0.3 mW by a CV² estimate).
-The noise figure is from `.noise`, with the four antenna resistors at 290 K.
+The noise figure is from `.noise`, with the four antenna resistors at 290 K. With `lna_en` low, the wake
+bench read a vcc current below 0.3 nA and a gain 69 to 77 dB below the on-state gain at every corner; the
+bench fails above 5 uA or below 20 dB.
 
 Other figures at tt from the same schematic, by `make results`: capacitance of node A and node C to ground
 167 fF (187 fF at ss_hot) and of node B 586 fF; bank range ±41.8 mS with a 2.80 mS LSB (±37.0 mS at
