@@ -65,8 +65,11 @@ def _read_matrices(text, label, size):
         if not words or words[0] != label:
             continue
         *key, i, j, real, imaginary = words[1:]
-        matrix = found.setdefault(tuple(key), np.zeros((size, size), complex))
+        matrix = found.setdefault(tuple(key), np.full((size, size), np.nan, complex))
         matrix[int(i), int(j)] = float(real) + 1j * float(imaginary)
+    for key, matrix in found.items():
+        if not np.all(np.isfinite(matrix)):
+            raise RuntimeError(f"{label} {' '.join(key)}: an entry is missing or not a number")
     return found
 
 
