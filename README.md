@@ -27,11 +27,11 @@ Every figure below comes from the schematic (no block is drawn yet), from the ru
 `signoff run signoff/pewsteer.toml` made for this revision. "Worst" is the worst corner of
 tt, ss_cold, ss_hot and ff_cold, or the worst of the 16 mismatch samples at tt.
 
-| Row | Limit | Worst | Where | Least | State |
+| Row | Limit | Worst | Where | Best | State |
 | --- | --- | --- | --- | --- | --- |
 | Passive loss, worst state | at most 7 dB (stretch 6) | 5.50 dB | ss_hot | 5.19 dB at tt | met, stretch met |
 | Inter-element phase error, RMS over pairs and states | at most 8° | 17.64° | ff_cold | 12.62° at tt | **missed**, pending |
-| Cascade gain, worst state | at least 3 dB | 9.62 dB | ss_hot | 14.16 dB at ff_cold (best) | met |
+| Cascade gain, worst state | at least 3 dB | 9.62 dB | ss_hot | 14.16 dB at ff_cold | met |
 | Cascade noise figure, worst state | at most 12.5 dB | 7.41 dB | ss_hot | 4.60 dB | met |
 | Cascade input P1dB (stretch) | at least −15 dBm | −6.56 dBm | ff_cold | −3.93 dBm | met |
 | Enable to gain within 1 dB of final | at most 100 ns | 12.75 ns | ss_cold | 7.67 ns | met |
@@ -39,7 +39,7 @@ tt, ss_cold, ss_hot and ff_cold, or the worst of the 16 mismatch samples at tt.
 | Active power at tt | at most 20 mW | 12.38 mW | tt | | met |
 | Burst selectivity at tt (`function_typical`) | at least 1 dB | 1.69 dB | tt | | met |
 | Burst selectivity at every corner (`function`) | at least 1 dB | 1.38 dB | ss_hot | 1.69 dB at tt | met |
-| LNA stability factor μ, 0.1 to 40 GHz | at least 1 | 1.530 | ss_hot | 1.658 at ff_cold (best) | met |
+| LNA stability factor μ, 0.1 to 40 GHz | at least 1 | 1.530 | ss_hot | 1.658 at ff_cold | met |
 | Phase error with mismatch, 16 samples at tt | at most 8° | 12.64° | sample 11 | 12.61° | **missed**, pending |
 | Passive loss with mismatch, 16 samples at tt | at most 7 dB | 5.40 dB | sample 16 | 5.05 dB | met |
 | Model agreement and model gain | at most 0.5 dB, at least 3 dB | | | | not built, pending |
@@ -54,9 +54,9 @@ The noise figure is from `.noise`, with the four antenna resistors at 290 K. Wit
 bench read a vcc current below 0.3 nA and a gain 69 to 77 dB below the on-state gain at every corner; the
 bench fails above 5 uA or below 20 dB.
 
-Other figures at tt from the same schematic, by `make results`: capacitance of node A and node C to ground
-167 fF (187 fF at ss_hot) and of node B 586 fF; bank range ±41.8 mS with a 2.80 mS LSB (±37.0 mS at
-ff_cold); least on-state bank Q 19.9 (12.7 at ss_hot). `make review-feeds` at ss_cold gave a worst loss of
+Other figures at tt from the same schematic, by `signoff sim` of the node_caps and bank_admittance benches:
+capacitance of node A and node C to ground 164 fF (184 fF at ss_hot) and of node B 580 fF; bank range
+±41.8 mS with a 2.80 mS LSB (±37.0 mS at ff_cold); least on-state bank Q 19.9 (12.7 at ss_hot). `make review-feeds` at ss_cold gave a worst loss of
 5.24, 5.20, 5.16 and 5.14 dB and a pair RMS of 15.2 to 15.4° with the crossover feeds at 2, 3.3 (as
 designed), 6.5 and 12 kΩ.
 
@@ -76,7 +76,7 @@ hides symmetric errors, is printed for information as `beam.slope_rms_deg`.
 
 - **Phase.** The ±17.6° and ±45° states need about ±63.6° from the inner elements. An element's phase is
   −atan(B/G), and G is the 20 mS source plus about 12 mS of inductor and bank loss, so the ±42 mS bank
-  reaches about ±54°. Those four states keep 18 to 20° of pair error, and the MIM corners add about 9°
+  reaches about ±54°. Those four states keep 17 to 19° of pair error, and the MIM corners add about 9°
   to the others. A wider bank adds capacitance, a smaller inductor and more loss, so G grows with the
   range. The row stays pending.
 - **Loss budget.** `python3 tools/beam_table.py --budget` takes one loss mechanism out of the composed
@@ -94,9 +94,8 @@ hides symmetric errors, is printed for information as `beam.slope_rms_deg`.
   The shunt inductors cost 0.91 dB against a budget line of 0.85 dB, because the wider bank needs
   129 pH instead of 210 to 230 pH. The remainder (crossovers, banks, gate feeds and the amplitude taper
   of the table) is about 3.2 dB against 2.2 dB for those four lines, which misses by more than 0.5 dB.
-  At ss_hot the whole chain loses 5.50 dB against the 5.0 dB budget.
   The common-mode line costs 0.22 dB against 0.8 dB, because the balun's centre-tapped primary holds
-  the stack ends low for common mode.
+  the stack ends low for common mode. At ss_hot the whole chain loses 5.50 dB against the 5.0 dB budget.
 - **LNA cascode.** The cascode transistor sits at about 1.64 V collector-emitter at tt and 1.75 V at
   ff_cold, above the 1.6 V open-base rating of the model card. Its base is held by 20 Ω and 1 pF, so the
   open-base rating is not the one that applies, but the margin is not shown by any bench yet.
@@ -154,13 +153,13 @@ this revision ends in SIGNOFF OPEN, with every open item listed in `signoff/pend
 | `make check` | the same build, the unit tests (`pytest`), then `signoff run signoff/pewsteer.toml` |
 
 `.ci/run` installs what it uses and calls `make check`. Other targets: `make table` regenerates the beam
-table, `make review-feeds` runs the beam bench at ss_cold with the crossover feeds at 2, 6.5 and 12 kΩ.
+table, `make review-feeds` runs the beam bench at ss_cold with the crossover feeds at 2, 3.3, 6.5 and 12 kΩ.
 
 ## CPU time
 
 Wall time of each bench at ss_hot in the last sign-off run, with all eight cores busy, against its
 `minutes` budget. The same decks ran up to 1.7 times faster when the machine was quieter. The whole
-`signoff run`, with its planted fault, took 21 minutes on 8 cores, and `make check` adds about 4 minutes of
+`signoff run`, with its planted fault, took 21 minutes on 8 cores, and `make check` adds about 2 minutes of
 unit tests, most of it the fresh beam table.
 
 | Bench | Budget, min | ss_hot, s |
@@ -181,5 +180,6 @@ time-outs (`patience = 2`). Half of its cost is the 29 kit buffers and inverters
 ## Not built yet
 
 The real-number model and its bench, the sequencer bench, its reset test and its flow, the drawn core with
-its analog configuration, and the planted faults of the layout, the model and the logic. Each stands in
+its analog configuration, the second planted circuit fault (one that moves a figure of the model), and the
+planted faults of the layout and the logic. Each stands in
 `signoff/pending`.
