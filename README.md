@@ -160,7 +160,7 @@ table, `make review-feeds` runs the beam bench at ss_cold with the crossover fee
 Wall time of each bench at ss_hot in the last sign-off run, with all eight cores busy, against its
 `minutes` budget. The same decks ran up to 1.7 times faster when the machine was quieter. The whole
 `signoff run`, with its planted fault, took 21 minutes on 8 cores, and `make check` adds about 2 minutes of
-unit tests, most of it the fresh beam table.
+unit tests, most of it the fresh beam table. `.ci/run` on a clean clone took 16 minutes of wall time in all.
 
 | Bench | Budget, min | ss_hot, s |
 | --- | --- | --- |
