@@ -35,16 +35,18 @@ review-feeds: all
 	$(PYTHON) tools/review_feeds.py
 
 # MAIN JOB: every bench at typical, then the results table
+# A missed row is a result; a row with no figure (a crash, a time-out) fails the job.
 results: all
 	@for bench in $(BENCHES); do \
-	  signoff sim signoff/pewsteer.toml $$bench --corner tt || exit 1; \
-	done
-	@echo
-	@echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
-	@echo "|---|---|---|---|---|---|---|---|"
-	@for bench in $(BENCHES); do \
-	  tail -n +3 build/signoff/pewsteer.sim.$$bench/spec/table.md 2>/dev/null; \
-	done
+	  signoff sim signoff/pewsteer.toml $$bench --corner tt; \
+	done; \
+	echo; \
+	echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"; \
+	echo "|---|---|---|---|---|---|---|---|"; \
+	for bench in $(BENCHES); do \
+	  tail -n +3 build/signoff/pewsteer.sim.$$bench/spec/table.md || exit 1; \
+	done | tee build/results.md; \
+	! grep -q "not measured" build/results.md
 
 # TESTS AND SIGN-OFF
 test: all
