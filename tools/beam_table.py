@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import phase  # noqa: E402
 import spicerun  # noqa: E402
 
 ROOT = spicerun.ROOT
@@ -30,10 +32,6 @@ def state_angles():
     """Arrival angle (deg) and progressive phase psi (deg) of each state."""
     angles = [math.degrees(math.asin((2 * s - 7) / 7 * math.sin(math.pi / 4))) for s in range(STATES)]
     return angles, [180 * math.sin(math.radians(a)) for a in angles]
-
-
-def wrap(degrees):
-    return (np.asarray(degrees) + 180.0) % 360.0 - 180.0
 
 
 # SPICE EXTRACTION
@@ -230,7 +228,7 @@ class Chain:
         available = 4 / (8 * SOURCE_OHMS)
         loss = -10 * np.log10(power / available)
         phases = np.degrees(np.angle(response))
-        pairs = wrap(np.diff(phases, axis=1) - np.degrees(psi))
+        pairs = phase.wrap(np.diff(phases, axis=1) - np.degrees(psi))
         return loss, pairs
 
 
@@ -376,9 +374,7 @@ def loss_budget(slices, netlists, folder):
 
 def confirm(picked, chains, out, netlists, folder):
     """Run the beam bench deck at tt on the fresh table and compare it with the composition."""
-    sys.path.insert(0, str(ROOT / "benches"))
     import beam
-    import phase
 
     deck = spicerun.bench_deck("beam.sp", "tt", netlists, out / "spice/beam_table.spice")
     text = spicerun.run(deck, folder, "confirm")
@@ -399,6 +395,19 @@ def confirm(picked, chains, out, netlists, folder):
         raise RuntimeError(f"composition and direct run differ by {worst:.2f} dB")
 
 
+def blocks(netlists, folder, cap="typ"):
+    """Feed line, balun and LNA input admittances at tt with one MIM corner."""
+    feed = block_admittance(folder, "feed", "0 feed_line", ["inp", "inn", "outp", "outn"],
+                            f".include {ROOT / 'spice/feed_line.spice'}")
+    balun = block_admittance(folder, "balun", "0 balun", ["top", "bottom", "out"],
+                             f".include {ROOT / 'spice/balun.spice'}", cap=cap)
+    return feed, balun, lna_input_admittance(netlists, folder, cap)
+
+
+def compose_chain(slices, netlists, folder, cap="typ"):
+    return Chain(slices, *blocks(netlists, folder, cap), wire_loads(), inductor_values())
+
+
 def main():
     parser = argparse.ArgumentParser(description="Search the beam table from block admittances, write it and confirm it")
     parser.add_argument("--out", type=Path, default=ROOT)
@@ -413,17 +422,10 @@ def main():
     if arguments.budget:
         loss_budget(slices["typ"], arguments.netlists, arguments.work)
         return
-    feed = block_admittance(arguments.work, "feed", "0 feed_line", ["inp", "inn", "outp", "outn"],
-                            f".include {ROOT / 'spice/feed_line.spice'}")
-    chains = {}
-    for cap in CAP_CORNERS:
-        balun = block_admittance(arguments.work, "balun", "0 balun", ["top", "bottom", "out"],
-                                 f".include {ROOT / 'spice/balun.spice'}", cap=cap)
-        lna = lna_input_admittance(arguments.netlists, arguments.work, cap)
-        if arguments.tune:
-            tune_inductors(slices[cap], feed, balun, lna, wire_loads())
-            return
-        chains[cap] = Chain(slices[cap], feed, balun, lna, wire_loads(), inductor_values())
+    if arguments.tune:
+        tune_inductors(slices["typ"], *blocks(arguments.netlists, arguments.work), wire_loads())
+        return
+    chains = {cap: compose_chain(slices[cap], arguments.netlists, arguments.work, cap) for cap in CAP_CORNERS}
     picked = search(chains, arguments.loss_margin)
     write_tables(picked, arguments.out)
     confirm(picked, chains, arguments.out, arguments.netlists, arguments.work / "confirm")

@@ -19,13 +19,7 @@ import settle  # noqa: E402
 
 # BEAM PATTERNS
 def beam_patterns(netlists, work, path):
-    slices = beam_table.slice_admittances(netlists, work)["typ"]
-    feed = beam_table.block_admittance(work, "feed", "0 feed_line", [1, 2, 3, 4],
-                                       f".include {ROOT / 'spice/feed_line.spice'}")
-    balun = beam_table.block_admittance(work, "balun", "0 balun", [1, 2, 3],
-                                        f".include {ROOT / 'spice/balun.spice'}")
-    lna = beam_table.lna_input_admittance(netlists, work)
-    chain = beam_table.Chain(slices, feed, balun, lna, beam_table.wire_loads(), beam_table.inductor_values())
+    chain = beam_table.compose_chain(beam_table.slice_admittances(netlists, work)["typ"], netlists, work)
     picked = beam_table.read_table()
     angles, _ = beam_table.state_angles()
     theta = np.linspace(-90, 90, 361)
@@ -34,7 +28,7 @@ def beam_patterns(netlists, work, path):
         response = chain.responses(flips[None, :], codes[None, :])[0]
         psi = math.pi * np.sin(np.radians(theta))
         total = (response[None, :] * np.exp(-1j * np.arange(4)[None, :] * psi[:, None])).sum(axis=1)
-        gain = 10 * np.log10(0.5 * np.abs(total) ** 2 * lna.real / (4 / (8 * beam_table.SOURCE_OHMS)))
+        gain = 10 * np.log10(0.5 * np.abs(total) ** 2 * chain.lna.real / (4 / (8 * beam_table.SOURCE_OHMS)))
         axes.plot(theta, gain, label=f"state {state} ({angles[state]:+.1f}°)")
     axes.set_xlim(-90, 90)
     axes.set_ylim(-30, 0)
