@@ -4,9 +4,9 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 PYTHON ?= python3
 BENCHES := beam cascade noise stability wake steer p1db burst crossover_ron gate_levels node_caps bank_admittance
 
-.PHONY: all netlist rtl table results check test signoff clean review-feeds
+.PHONY: all netlist core-netlist rtl table results check test signoff clean review-feeds
 
-all: netlist rtl
+all: netlist core-netlist rtl
 
 # SCHEMATIC NETLISTS
 netlist: $(NETLISTS)
@@ -16,6 +16,15 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(dir $@) $<
 	@test -s $@
+
+# CORE SOURCE FOR LVS AND EXTRACTION
+# The drawn core replaces the estimated wire loads of its leaves and of its own level, so they are left out.
+core-netlist: build/netlist/shifter_array.spice
+
+build/netlist/shifter_array.spice: build/netlist/crossover_switch.spice build/netlist/capacitor_bank.spice \
+  spice/phase_shifter.spice spice/shifter_array.spice
+	{ echo "* shifter_array with its leaves, estimated wire loads left out; written by make from the files below"; \
+	  cat $^ | grep -v -i -e 'cparasitic' -e '^\.include'; } > $@
 
 # SEQUENCER FOR D_COSIM
 RTL_SOURCES := rtl/beam_sequencer.sv rtl/beam_sequencer_cosim.sv
