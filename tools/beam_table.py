@@ -19,7 +19,7 @@ BITS = 5
 CODES = 1 << BITS
 MID_CODE = CODES // 2
 SOURCE_OHMS = 50.0
-CAP_CORNERS = ("typ", "wcs", "bcs")  # the table is searched with margin for the MIM corners
+MIM_CORNERS = ("bcs", "wcs")  # MIM -10% and +10%, for the sensitivity print only
 
 # stack nodes, and the LNA input
 TOP, NODE_A, NODE_B, NODE_C, BOTTOM, LNA_IN = range(6)
@@ -71,10 +71,10 @@ def _read_matrices(text, label, size):
     return found
 
 
-def slice_admittances(netlists, folder):
-    """Y of one slice (ap, an, sp, sn) for every flip and code, at each MIM corner: {cap: array[2, 32, 4, 4]}."""
+def slice_admittances(netlists, folder, caps=("typ",)):
+    """Y of one slice (ap, an, sp, sn) for every flip and code, at each MIM corner named: {cap: array[2, 32, 4, 4]}."""
     result = {}
-    for cap in CAP_CORNERS:
+    for cap in caps:
         body = [f"* slice admittance at cap {cap}", spicerun.header("tt", cap),
                 _includes(netlists, "crossover_switch.spice", "capacitor_bank.spice"),
                 f".include {ROOT / 'spice/phase_shifter.spice'}", f".include {spicerun.STDCELLS}",
@@ -249,25 +249,20 @@ def candidates():
     return table[:, :4], table[:, 4:]
 
 
-def search(chains, loss_margin_db):
-    """Per state: among candidates within loss_margin_db of the least tt loss, the least worst-corner pair RMS."""
+def search(chain, loss_margin_db):
+    """Per state, at tt: among candidates within loss_margin_db of the least loss, the least pair RMS."""
     angles, psis = state_angles()
     flips, codes = candidates()
     picked = []
     for state, psi in enumerate(psis):
-        loss = {}
-        pair_rms = {}
-        for cap, chain in chains.items():
-            loss[cap], pairs = chain.figures(flips, codes, psi)
-            pair_rms[cap] = np.sqrt((pairs ** 2).mean(axis=1))
-        worst = np.max([pair_rms[cap] for cap in chains], axis=0)
-        allowed = loss["typ"] <= loss["typ"].min() + loss_margin_db
-        score = np.where(allowed, worst + 0.01 * loss["typ"], np.inf)
+        loss, pairs = chain.figures(flips, codes, psi)
+        pair_rms = np.sqrt((pairs ** 2).mean(axis=1))
+        allowed = loss <= loss.min() + loss_margin_db
+        score = np.where(allowed, pair_rms + 0.01 * loss, np.inf)
         best = int(np.argmin(score))
         picked.append((flips[best], codes[best]))
         print(f"state {state} angle {angles[state]:+6.1f} psi {psi:+7.1f}: flips {flips[best]} codes {codes[best]}"
-              f" loss {loss['typ'][best]:.2f} dB (best {loss['typ'].min():.2f}), pair rms"
-              + "".join(f" {cap} {pair_rms[cap][best]:.2f}" for cap in chains))
+              f" loss {loss[best]:.2f} dB (best {loss.min():.2f}), pair rms {pair_rms[best]:.2f}")
     return picked
 
 
@@ -372,7 +367,29 @@ def loss_budget(slices, netlists, folder):
         print(f"  {name:40s} {loss.max():6.2f}  ({reference - loss.max():+.2f})")
 
 
-def confirm(picked, chains, out, netlists, folder):
+def sensitivity(netlists, folder):
+    """Each element's phase change from MIM -10% to +10% at tt MOS, for every state of the committed table."""
+    slices = slice_admittances(netlists, folder, ("typ", *MIM_CORNERS))
+    chains = {cap: compose_chain(slices[cap], netlists, folder, cap) for cap in slices}
+    picked = read_table()
+    flips = np.array([p[0] for p in picked])
+    codes = np.array([p[1] for p in picked])
+    angles, psis = state_angles()
+    phases = {cap: np.degrees(np.angle(chain.responses(flips, codes))) for cap, chain in chains.items()}
+    change = phase.wrap(phases["wcs"] - phases["bcs"])
+    print("state  angle   codes            element phase at typ MIM, deg    change bcs to wcs, deg         pair rms bcs/typ/wcs")
+    for state in range(STATES):
+        rms = [phase.rms(chains[cap].figures(flips[state:state + 1], codes[state:state + 1], psis[state])[1])
+               for cap in ("bcs", "typ", "wcs")]
+        print(f"{state:5d} {angles[state]:+6.1f}  {' '.join(f'{c:2d}' for c in codes[state])}"
+              f"   {' '.join(f'{p:+7.1f}' for p in phases['typ'][state])}"
+              f"   {' '.join(f'{c:+6.1f}' for c in change[state])}"
+              f"   {rms[0]:5.1f} {rms[1]:5.1f} {rms[2]:5.1f}")
+    whole = [phase.rms(chains[cap].figures(flips, codes, np.array(psis))[1]) for cap in ("bcs", "typ", "wcs")]
+    print(f"pair rms over the table: {whole[0]:.2f} (bcs), {whole[1]:.2f} (typ), {whole[2]:.2f} (wcs) deg")
+
+
+def confirm(picked, chain, out, netlists, folder):
     """Run the beam bench deck at tt on the fresh table and compare it with the composition."""
     import beam
 
@@ -384,7 +401,7 @@ def confirm(picked, chains, out, netlists, folder):
     _, psis = state_angles()
     flips = np.array([p[0] for p in picked])
     codes = np.array([p[1] for p in picked])
-    composed, composed_pairs = chains["typ"].figures(flips, codes, np.array(psis))
+    composed, composed_pairs = chain.figures(flips, codes, np.array(psis))
     print("state  loss composed/direct dB   pair rms composed/direct deg")
     for state in range(STATES):
         print(f"{state:5d}  {composed[state]:8.2f} {losses[state]:8.2f}"
@@ -416,8 +433,13 @@ def main():
     parser.add_argument("--loss-margin", type=float, default=1.0)
     parser.add_argument("--tune", action="store_true", help="print the shunt inductances for spice/pewsteer.spice and stop")
     parser.add_argument("--budget", action="store_true", help="print the committed table's loss by mechanism and stop")
+    parser.add_argument("--sensitivity", action="store_true",
+                        help="print each element's phase change between the MIM corners for the committed table and stop")
     arguments = parser.parse_args()
 
+    if arguments.sensitivity:
+        sensitivity(arguments.netlists, arguments.work)
+        return
     slices = slice_admittances(arguments.netlists, arguments.work)
     if arguments.budget:
         loss_budget(slices["typ"], arguments.netlists, arguments.work)
@@ -425,10 +447,10 @@ def main():
     if arguments.tune:
         tune_inductors(slices["typ"], *blocks(arguments.netlists, arguments.work), wire_loads())
         return
-    chains = {cap: compose_chain(slices[cap], arguments.netlists, arguments.work, cap) for cap in CAP_CORNERS}
-    picked = search(chains, arguments.loss_margin)
+    chain = compose_chain(slices["typ"], arguments.netlists, arguments.work)
+    picked = search(chain, arguments.loss_margin)
     write_tables(picked, arguments.out)
-    confirm(picked, chains, arguments.out, arguments.netlists, arguments.work / "confirm")
+    confirm(picked, chain, arguments.out, arguments.netlists, arguments.work / "confirm")
 
 
 if __name__ == "__main__":

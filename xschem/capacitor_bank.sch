@@ -34,8 +34,8 @@ C {lab_pin.sym} -160 140 0 1 {name=l20 sig_type=std_logic lab=code0}
 T {1 x 79 fF of gate, tau about 1.5 ns like the crossover} -330 160 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C0_0
 model=cap_cmim
-w=5.9e-6
-l=5.9e-6
+w=6.8e-6
+l=6.8e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l23 sig_type=std_logic lab=p}
@@ -80,8 +80,8 @@ C {lab_pin.sym} -160 540 0 1 {name=l39 sig_type=std_logic lab=code1}
 T {2 x 79 fF of gate, tau about 1.5 ns like the crossover} -330 560 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=C1_0
 model=cap_cmim
-w=5.9e-6
-l=5.9e-6
+w=6.8e-6
+l=6.8e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 1 {name=l42 sig_type=std_logic lab=p}
@@ -114,8 +114,8 @@ C {lab_pin.sym} 160 480 0 1 {name=l53 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 160 540 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 240 400 0 0 {name=C1_1
 model=cap_cmim
-w=5.9e-6
-l=5.9e-6
+w=6.8e-6
+l=6.8e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 240 370 0 1 {name=l56 sig_type=std_logic lab=p}
@@ -142,8 +142,8 @@ C {lab_pin.sym} -160 940 0 1 {name=l72 sig_type=std_logic lab=code2}
 T {4 x 79 fF of gate, tau about 1.5 ns like the crossover} -330 960 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=C2_0
 model=cap_cmim
-w=5.9e-6
-l=5.9e-6
+w=6.8e-6
+l=6.8e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 1 {name=l75 sig_type=std_logic lab=p}
@@ -176,8 +176,8 @@ C {lab_pin.sym} 160 880 0 1 {name=l86 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 160 940 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 240 800 0 0 {name=C2_1
 model=cap_cmim
-w=5.9e-6
-l=5.9e-6
+w=6.8e-6
+l=6.8e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 240 770 0 1 {name=l89 sig_type=std_logic lab=p}
@@ -192,8 +192,8 @@ C {lab_pin.sym} 400 880 0 1 {name=l100 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 400 940 0 1 {name=l101 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 480 800 0 0 {name=C2_2
 model=cap_cmim
-w=5.9e-6
-l=5.9e-6
+w=6.8e-6
+l=6.8e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 480 770 0 1 {name=l103 sig_type=std_logic lab=p}
@@ -208,8 +208,8 @@ C {lab_pin.sym} 640 880 0 1 {name=l114 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 640 940 0 1 {name=l115 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 720 800 0 0 {name=C2_3
 model=cap_cmim
-w=5.9e-6
-l=5.9e-6
+w=6.8e-6
+l=6.8e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 720 770 0 1 {name=l117 sig_type=std_logic lab=p}
@@ -236,8 +236,8 @@ C {lab_pin.sym} -160 1340 0 1 {name=l133 sig_type=std_logic lab=code3}
 T {8 x 79 fF of gate, tau about 1.5 ns like the crossover} -330 1360 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=C3_0
 model=cap_cmim
-w=5.9e-6
-l=5.9e-6
+w=6.8e-6
+l=6.8e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 0 1170 0 1 {name=l136 sig_type=std_logic lab=p}
@@ -270,8 +270,8 @@ C {lab_pin.sym} 160 1280 0 1 {name=l147 sig_type=std_logic lab=x3}
 C {lab_pin.sym} 160 1340 0 1 {name=l148 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 240 1200 0 0 {name=C3_1
 model=cap_cmim
-w=5.9e-6
-l=5.9e-6
+w=6.8e-6
+l=6.8e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 240 1170 0 1 {name=l150 sig_type=std_logic lab=p}
@@ -286,8 +286,8 @@ C {lab_pin.sym} 400 1280 0 1 {name=l161 sig_type=std_logic lab=x3}
 C {lab_pin.sym} 400 1340 0 1 {name=l162 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 480 1200 0 0 {name=C3_2
 model=cap_cmim
-w=5.9e-6
-l=5.9e-6
+w=6.8e-6
+l=6.8e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 480 1170 0 1 {name=l164 sig_type=std_logic lab=p}
@@ -302,8 +302,8 @@ C {lab_pin.sym} 640 1280 0 1 {name=l175 sig_type=std_logic lab=x3}
 C {lab_pin.sym} 640 1340 0 1 {name=l176 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 720 1200 0 0 {name=C3_3
 model=cap_cmim
-w=5.9e-6
-l=5.9e-6
+w=6.8e-6
+l=6.8e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 720 1170 0 1 {name=l178 sig_type=std_logic lab=p}
@@ -318,8 +318,8 @@ C {lab_pin.sym} 880 1280 0 1 {name=l189 sig_type=std_logic lab=x3}
 C {lab_pin.sym} 880 1340 0 1 {name=l190 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 960 1200 0 0 {name=C3_4
 model=cap_cmim
-w=5.9e-6
-l=5.9e-6
+w=6.8e-6
+l=6.8e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 960 1170 0 1 {name=l192 sig_type=std_logic lab=p}
@@ -334,8 +334,8 @@ C {lab_pin.sym} 1120 1280 0 1 {name=l203 sig_type=std_logic lab=x3}
 C {lab_pin.sym} 1120 1340 0 1 {name=l204 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1200 1200 0 0 {name=C3_5
 model=cap_cmim
-w=5.9e-6
-l=5.9e-6
+w=6.8e-6
+l=6.8e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1200 1170 0 1 {name=l206 sig_type=std_logic lab=p}
@@ -350,8 +350,8 @@ C {lab_pin.sym} 1360 1280 0 1 {name=l217 sig_type=std_logic lab=x3}
 C {lab_pin.sym} 1360 1340 0 1 {name=l218 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1440 1200 0 0 {name=C3_6
 model=cap_cmim
-w=5.9e-6
-l=5.9e-6
+w=6.8e-6
+l=6.8e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1440 1170 0 1 {name=l220 sig_type=std_logic lab=p}
@@ -366,8 +366,8 @@ C {lab_pin.sym} 1600 1280 0 1 {name=l231 sig_type=std_logic lab=x3}
 C {lab_pin.sym} 1600 1340 0 1 {name=l232 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1680 1200 0 0 {name=C3_7
 model=cap_cmim
-w=5.9e-6
-l=5.9e-6
+w=6.8e-6
+l=6.8e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1680 1170 0 1 {name=l234 sig_type=std_logic lab=p}
@@ -383,7 +383,7 @@ C {lab_pin.sym} 1840 1340 0 1 {name=l246 sig_type=std_logic lab=vss}
 T {BIT 4} -200 1540 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} -160 1710 0 0 {name=R4
 w=0.5e-6
-l=2.0e-6
+l=2e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -394,8 +394,8 @@ C {lab_pin.sym} -160 1740 0 1 {name=l250 sig_type=std_logic lab=code4}
 T {16 x 79 fF of gate, tau about 1.5 ns like the crossover} -330 1760 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=C4_0
 model=cap_cmim
-w=5.9e-6
-l=5.9e-6
+w=6.8e-6
+l=6.8e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 0 1570 0 1 {name=l253 sig_type=std_logic lab=p}
@@ -428,8 +428,8 @@ C {lab_pin.sym} 160 1680 0 1 {name=l264 sig_type=std_logic lab=x4}
 C {lab_pin.sym} 160 1740 0 1 {name=l265 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 240 1600 0 0 {name=C4_1
 model=cap_cmim
-w=5.9e-6
-l=5.9e-6
+w=6.8e-6
+l=6.8e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 240 1570 0 1 {name=l267 sig_type=std_logic lab=p}
@@ -444,8 +444,8 @@ C {lab_pin.sym} 400 1680 0 1 {name=l278 sig_type=std_logic lab=x4}
 C {lab_pin.sym} 400 1740 0 1 {name=l279 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 480 1600 0 0 {name=C4_2
 model=cap_cmim
-w=5.9e-6
-l=5.9e-6
+w=6.8e-6
+l=6.8e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 480 1570 0 1 {name=l281 sig_type=std_logic lab=p}
@@ -460,8 +460,8 @@ C {lab_pin.sym} 640 1680 0 1 {name=l292 sig_type=std_logic lab=x4}
 C {lab_pin.sym} 640 1740 0 1 {name=l293 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 720 1600 0 0 {name=C4_3
 model=cap_cmim
-w=5.9e-6
-l=5.9e-6
+w=6.8e-6
+l=6.8e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 720 1570 0 1 {name=l295 sig_type=std_logic lab=p}
@@ -476,8 +476,8 @@ C {lab_pin.sym} 880 1680 0 1 {name=l306 sig_type=std_logic lab=x4}
 C {lab_pin.sym} 880 1740 0 1 {name=l307 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 960 1600 0 0 {name=C4_4
 model=cap_cmim
-w=5.9e-6
-l=5.9e-6
+w=6.8e-6
+l=6.8e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 960 1570 0 1 {name=l309 sig_type=std_logic lab=p}
@@ -492,8 +492,8 @@ C {lab_pin.sym} 1120 1680 0 1 {name=l320 sig_type=std_logic lab=x4}
 C {lab_pin.sym} 1120 1740 0 1 {name=l321 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1200 1600 0 0 {name=C4_5
 model=cap_cmim
-w=5.9e-6
-l=5.9e-6
+w=6.8e-6
+l=6.8e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1200 1570 0 1 {name=l323 sig_type=std_logic lab=p}
@@ -508,8 +508,8 @@ C {lab_pin.sym} 1360 1680 0 1 {name=l334 sig_type=std_logic lab=x4}
 C {lab_pin.sym} 1360 1740 0 1 {name=l335 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1440 1600 0 0 {name=C4_6
 model=cap_cmim
-w=5.9e-6
-l=5.9e-6
+w=6.8e-6
+l=6.8e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1440 1570 0 1 {name=l337 sig_type=std_logic lab=p}
@@ -524,8 +524,8 @@ C {lab_pin.sym} 1600 1680 0 1 {name=l348 sig_type=std_logic lab=x4}
 C {lab_pin.sym} 1600 1740 0 1 {name=l349 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1680 1600 0 0 {name=C4_7
 model=cap_cmim
-w=5.9e-6
-l=5.9e-6
+w=6.8e-6
+l=6.8e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1680 1570 0 1 {name=l351 sig_type=std_logic lab=p}
@@ -540,8 +540,8 @@ C {lab_pin.sym} 1840 1680 0 1 {name=l362 sig_type=std_logic lab=x4}
 C {lab_pin.sym} 1840 1740 0 1 {name=l363 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1920 1600 0 0 {name=C4_8
 model=cap_cmim
-w=5.9e-6
-l=5.9e-6
+w=6.8e-6
+l=6.8e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1920 1570 0 1 {name=l365 sig_type=std_logic lab=p}
@@ -556,8 +556,8 @@ C {lab_pin.sym} 2080 1680 0 1 {name=l376 sig_type=std_logic lab=x4}
 C {lab_pin.sym} 2080 1740 0 1 {name=l377 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2160 1600 0 0 {name=C4_9
 model=cap_cmim
-w=5.9e-6
-l=5.9e-6
+w=6.8e-6
+l=6.8e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 2160 1570 0 1 {name=l379 sig_type=std_logic lab=p}
@@ -572,8 +572,8 @@ C {lab_pin.sym} 2320 1680 0 1 {name=l390 sig_type=std_logic lab=x4}
 C {lab_pin.sym} 2320 1740 0 1 {name=l391 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2400 1600 0 0 {name=C4_10
 model=cap_cmim
-w=5.9e-6
-l=5.9e-6
+w=6.8e-6
+l=6.8e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 2400 1570 0 1 {name=l393 sig_type=std_logic lab=p}
@@ -588,8 +588,8 @@ C {lab_pin.sym} 2560 1680 0 1 {name=l404 sig_type=std_logic lab=x4}
 C {lab_pin.sym} 2560 1740 0 1 {name=l405 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2640 1600 0 0 {name=C4_11
 model=cap_cmim
-w=5.9e-6
-l=5.9e-6
+w=6.8e-6
+l=6.8e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 2640 1570 0 1 {name=l407 sig_type=std_logic lab=p}
@@ -604,8 +604,8 @@ C {lab_pin.sym} 2800 1680 0 1 {name=l418 sig_type=std_logic lab=x4}
 C {lab_pin.sym} 2800 1740 0 1 {name=l419 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2880 1600 0 0 {name=C4_12
 model=cap_cmim
-w=5.9e-6
-l=5.9e-6
+w=6.8e-6
+l=6.8e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 2880 1570 0 1 {name=l421 sig_type=std_logic lab=p}
@@ -620,8 +620,8 @@ C {lab_pin.sym} 3040 1680 0 1 {name=l432 sig_type=std_logic lab=x4}
 C {lab_pin.sym} 3040 1740 0 1 {name=l433 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 3120 1600 0 0 {name=C4_13
 model=cap_cmim
-w=5.9e-6
-l=5.9e-6
+w=6.8e-6
+l=6.8e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 3120 1570 0 1 {name=l435 sig_type=std_logic lab=p}
@@ -636,8 +636,8 @@ C {lab_pin.sym} 3280 1680 0 1 {name=l446 sig_type=std_logic lab=x4}
 C {lab_pin.sym} 3280 1740 0 1 {name=l447 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 3360 1600 0 0 {name=C4_14
 model=cap_cmim
-w=5.9e-6
-l=5.9e-6
+w=6.8e-6
+l=6.8e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 3360 1570 0 1 {name=l449 sig_type=std_logic lab=p}
@@ -652,8 +652,8 @@ C {lab_pin.sym} 3520 1680 0 1 {name=l460 sig_type=std_logic lab=x4}
 C {lab_pin.sym} 3520 1740 0 1 {name=l461 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 3600 1600 0 0 {name=C4_15
 model=cap_cmim
-w=5.9e-6
-l=5.9e-6
+w=6.8e-6
+l=6.8e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 3600 1570 0 1 {name=l463 sig_type=std_logic lab=p}
