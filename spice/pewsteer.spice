@@ -2,10 +2,7 @@
 .include shunt_inductor.spice
 .include balun.spice
 .include shifter_array.spice
-
-* The outer inductors resonate a slice at mid-code. Slices 2 and 3 also carry A and C, whose capacitance
-* and common-mode load retard the inner elements, so their inductors are smaller until both phases agree.
-.param lsh_outer=129p lsh_inner=109p
+.include shunt_inductances.spice
 
 .subckt pewsteer a1p a1n a2p a2n a3p a3n a4p a4n rfout flip1 flip2 flip3 flip4
 + code1_0 code1_1 code1_2 code1_3 code1_4 code2_0 code2_1 code2_2 code2_3 code2_4

@@ -149,7 +149,7 @@ def wire_loads():
 
 
 def inductor_values():
-    text = (ROOT / "spice/pewsteer.spice").read_text()
+    text = (ROOT / "spice/shunt_inductances.spice").read_text()
     values = dict(re.findall(r"(lsh_outer|lsh_inner)=(\S+)p", text))
     return float(values["lsh_outer"]) * 1e-12, float(values["lsh_inner"]) * 1e-12
 
@@ -414,7 +414,7 @@ def main():
     parser.add_argument("--netlists", type=Path, default=ROOT / "build/netlist")
     parser.add_argument("--work", type=Path, default=ROOT / "build/table")
     parser.add_argument("--loss-margin", type=float, default=1.0)
-    parser.add_argument("--tune", action="store_true", help="print the shunt inductances for spice/pewsteer.spice and stop")
+    parser.add_argument("--tune", action="store_true", help="print the shunt inductances for spice/shunt_inductances.spice and stop")
     parser.add_argument("--budget", action="store_true", help="print the committed table's loss by mechanism and stop")
     arguments = parser.parse_args()
 
