@@ -4,7 +4,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 PYTHON ?= python3
 BENCHES := beam cascade noise stability wake steer p1db burst crossover_ron gate_levels node_caps bank_admittance
 
-.PHONY: all netlist core-netlist rtl table results check test signoff clean review-feeds
+.PHONY: all netlist core-netlist rtl table results check test signoff clean review-feeds FORCE
 
 all: netlist core-netlist rtl
 
@@ -44,18 +44,35 @@ review-feeds: all
 	$(PYTHON) tools/review_feeds.py
 
 # MAIN JOB: every bench at typical, then the results table
-# A missed row is a result; a row with no figure (a crash, a time-out) fails the job.
-results: all
-	@for bench in $(BENCHES); do \
-	  signoff sim signoff/pewsteer.toml $$bench --corner tt; \
-	done; \
-	echo; \
+# Each bench is its own target, so make -j runs them side by side. A missed row is a result; a row with
+# no figure (a crash, a time-out) or a bench with no table fails the job once the whole table is printed.
+CORE_BENCHES := core core_caps
+RESULT_TABLES := $(BENCHES:%=build/signoff/pewsteer.sim.%/spec/table.md) \
+  $(CORE_BENCHES:%=build/signoff/shifter_array.sim.%/spec/table.md)
+
+results: $(RESULT_TABLES)
+	@echo; \
 	echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"; \
 	echo "|---|---|---|---|---|---|---|---|"; \
-	for bench in $(BENCHES); do \
-	  tail -n +3 build/signoff/pewsteer.sim.$$bench/spec/table.md || exit 1; \
+	for table in $^; do \
+	  tail -n +3 $$table 2>/dev/null || echo "| $$table | | | | | | | not measured |"; \
 	done | tee build/results.md; \
 	! grep -q "not measured" build/results.md
+
+# signoff sim exits non-zero on a missed row, which is judged above, so its status is not used here.
+define simulate
+@mkdir -p build/results
+@rm -f $@
+@signoff sim signoff/$(1).toml $* --corner tt > build/results/$(1).$*.log 2>&1; cat build/results/$(1).$*.log
+endef
+
+build/signoff/pewsteer.sim.%/spec/table.md: all FORCE
+	$(call simulate,pewsteer)
+
+build/signoff/shifter_array.sim.%/spec/table.md: all FORCE
+	$(call simulate,shifter_array)
+
+FORCE:
 
 # TESTS AND SIGN-OFF
 test: all
