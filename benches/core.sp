@@ -7,7 +7,7 @@ Pewsteer core with its shunt inductors, feed lines and balun into 50 ohm: loss a
 .include core_lines.spice
 
 * With uniform=1 every source sits at 0 degrees, so an element's transfer carries its slice alone.
-.param state=0 drive1=1 drive2=1 drive3=1 drive4=1 ac_amp=1 tran_amp=0
+.param state=0
 .param theta_deg={(1-uniform)*asin((2*state-7)/7*sin(3.14159265/4))*180/3.14159265}
 
 Vvdd vdd 0 dc {vdd}
