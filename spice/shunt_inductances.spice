@@ -1,3 +1,4 @@
-* The outer inductors resonate a slice at mid-code. Slices 2 and 3 also carry A and C, whose capacitance
-* and common-mode load retard the inner elements, so their inductors are smaller until both phases agree.
-.param lsh_outer=106.1p lsh_inner=92.3p
+* Slices 2 and 3 also carry A and C, whose capacitance and common-mode load retard the inner elements, so
+* their inductors are smaller until inner and outer phases agree at mid-code. Both sit 12% above mid-code
+* resonance, which balances the phase error of the two MIM corners (tools/beam_table.py --tune).
+.param lsh_outer=118.8p lsh_inner=103.4p

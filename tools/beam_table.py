@@ -19,6 +19,9 @@ BITS = 5
 CODES = 1 << BITS
 MID_CODE = CODES // 2
 SOURCE_OHMS = 50.0
+# Inductors this much above mid-code resonance balance the pair error of the two MIM corners (12.3 and
+# 12.7 deg composed at tt MOS), where mid-code resonance leaves 15.5 deg at MIM -10% and 11.9 at +10%.
+MIM_BALANCE = 1.12
 MIM_CORNERS = ("bcs", "wcs")  # MIM -10% and +10%, for the sensitivity print only
 
 # stack nodes, and the LNA input
@@ -327,6 +330,8 @@ def tune_inductors(slices, feed, balun, lna, loads):
             best = (error, inner)
     print(f"lsh_outer {outer * 1e12:.1f} pH resonates mid-code; lsh_inner {best[1] * 1e12:.1f} pH aligns"
           f" inner and outer elements within {best[0]:.1f} deg")
+    print(f"with the MIM balance of {MIM_BALANCE}: lsh_outer={outer * MIM_BALANCE * 1e12:.1f}p"
+          f" lsh_inner={best[1] * MIM_BALANCE * 1e12:.1f}p")
 
 
 def read_table():
