@@ -14,8 +14,8 @@ C {ipin.sym} -400 40 0 0 {name=p7 lab=code4}
 C {iopin.sym} -400 80 0 0 {name=p8 lab=vss}
 T {PORTS} -420 -280 0 0 0.25 0.25 {}
 T {UNITS} -200 -640 0 0 0.25 0.25 {}
-T {C 5.9 x 5.9 um, 53 fF: LSB 2.8 mS, so 15 steps reach 41 mS at tt} -200 -610 0 0 0.25 0.25 {}
-T {M 6 x 8 um for each unit it carries: unit on/off ratio 3.1 at ff_cold, on-state Q 12.7 at ss_hot} -200 -590 0 0 0.25 0.25 {}
+T {C 6.8 x 6.8 um, about 70 fF: LSB 4.0 mS, so 15 steps reach 60 mS at tt} -200 -610 0 0 0.25 0.25 {}
+T {M 6 x 8 um for each unit it carries: unit on/off ratio 3.8 at ff_cold, on-state Q 9.6 at ss_hot} -200 -590 0 0 0.25 0.25 {}
 T {RD 39 k per unit across each switch: DC path for its node, tau 2.6 ns, off-state Q near 100} -200 -570 0 0 0.25 0.25 {}
 T {One switch per bit, so that the whole-circuit transients stay within their CPU budget.} -200 -550 0 0 0.25 0.25 {}
 T {Bottom plates face the switches, so p sees only top plates and its wire.} -200 -530 0 0 0.25 0.25 {}

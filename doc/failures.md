@@ -24,7 +24,24 @@ Each entry is a failure met while building the circuit: what failed, its cause a
 
 - **Failed:** the ±17.6° and ±45° states need about ±63.6° from the inner elements, but the ±42 mS bank gives at most about ±54°. Their pair RMS is 18 to 20° at tt, against 8° for the whole table.
 - **Cause:** an element's phase is −atan(B/G), where G is not the 20 mS source alone but also the inductor and bank loss (about 32 mS in all). A wider bank adds capacitance at mid-code, a smaller inductor and more loss, so G grows with the range.
-- **Fix:** none yet. The row stays pending with its figure. See the phase row in the README.
+- **Fix:** the bank was widened and the inductors moved, in the three attempts below. The row stays out of reach.
+
+## Phase row over the corners: three attempts
+
+The table is searched at tt only (tt models, typical MIM) in every attempt, and each line below is the direct beam bench of the schematic (with estimated wire loads) at each corner, run through `tools/spicerun.py` on that attempt's netlists, inductors and fresh table. Loss is the worst state, phase the pair RMS over the eight states.
+
+| Design | Loss tt / ss_cold / ss_hot / ff_cold, dB | Pair RMS tt / ss_cold / ss_hot / ff_cold, deg |
+| --- | --- | --- |
+| first-cut bank (5.9 µm units, ±42 mS), inductors 128.7/109.4 pH | 5.06 / 5.11 / 5.47 / 5.11 | 11.44 / 12.51 / 13.03 / 19.25 |
+| 1: 6.8 µm units, switch scaled to 8 fingers a unit, 102.4/89.6 pH | 5.43 / 5.66 / 6.02 / 5.63 | 9.01 / 12.07 / 12.64 / 17.70 |
+| 2: 6.8 µm units, first-cut switch (6 fingers a unit), 106.1/92.3 pH | 5.56 / 5.84 / 6.21 / 5.62 | 8.44 / 11.77 / 12.16 / 15.78 |
+| 3: as 2, inductors 12% above mid-code resonance, 118.8/103.4 pH | 5.35 / 5.57 / 5.95 / 5.20 | 8.78 / 12.31 / 13.74 / 11.37 |
+
+- **Attempt 1 failed:** a wider bank (±56 mS) brought tt to 9.0°, but ff_cold stayed at 17.7°. Scaling the switch with the unit kept the on/off ratio near 3.1, so the mid-code MIM susceptance that MIM −10% removes grew with the range.
+- **Attempt 2 failed:** the same units with the smaller first-cut switch raise the on/off ratio to 4.0 (bank ±60 mS, LSB 4.0 mS at tt) and cut ff_cold to 15.8°. The on-state Q fell from 12.7 to 9.6 at ss_hot, and the loss at ss_hot rose to 6.21 dB.
+- **Attempt 3 failed:** with the inductors resonating mid-code at typical MIM, `--sensitivity` showed the MIM corners unbalanced (15.5° at −10%, 11.9° at +10%, composed at tt MOS). Inductors 12% larger balance them (12.3° and 12.7°) and lower the loss, but the worst corner is still 13.7° (ss_hot), where hot MOS adds about 1° to the wcs MIM figure.
+- **Cause:** the architecture's ideal-element estimate with an on/off ratio near 3 puts the best worst-corner figure at 9 to 11°, and the real parts sit above it. A wider bank still reaches further at tt (7.2 µm units: 7.6° at tt composed, 8.0 µm: 5.6°), but it loses 5.78 and 6.41 dB at tt composed, which leaves no room for ss_hot and extraction within 6.5 dB. Under 8° at both MIM corners needs a unit on/off ratio near 6, and with this switch that means an on-state Q near 5 and about 6.9 dB of loss at ss_hot.
+- **State:** attempt 3 is the design. The phase rows stay in `signoff/pending` with their best figures.
 
 ## Beam bench time-out
 
