@@ -1,4 +1,5 @@
 Capacitor bank admittance at 12 GHz over all 32 codes
+.include ../build/netlist/capacitor_bank.spice
 
 .param vdd=1.2
 .param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0

@@ -1,4 +1,5 @@
 Crossover switch on-resistance and off-pair capacitance
+.include ../build/netlist/crossover_switch.spice
 
 .param vdd=1.2
 

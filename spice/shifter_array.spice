@@ -12,20 +12,4 @@ Xslice2 a2p a2n A B flip2 flip_b2 code2_0 code2_1 code2_2 code2_3 code2_4 vss ph
 Xslice3 a3p a3n C B flip3 flip_b3 code3_0 code3_1 code3_2 code3_3 code3_4 vss phase_shifter
 Xslice4 a4p a4n C bottom flip4 flip_b4 code4_0 code4_1 code4_2 code4_3 code4_4 vss phase_shifter
 
-* estimated wire loads, summing wires on TopMetal2 about 120 um each
-Xwire_top top vss cparasitic c=12f
-Xwire_a A vss cparasitic c=12f
-Xwire_b B vss cparasitic c=12f
-Xwire_c C vss cparasitic c=12f
-Xwire_bottom bottom vss cparasitic c=12f
-
-* estimated wire loads, antenna legs from the core edge, about 40 um each
-Xwire_a1p a1p vss cparasitic c=4f
-Xwire_a1n a1n vss cparasitic c=4f
-Xwire_a2p a2p vss cparasitic c=4f
-Xwire_a2n a2n vss cparasitic c=4f
-Xwire_a3p a3p vss cparasitic c=4f
-Xwire_a3n a3n vss cparasitic c=4f
-Xwire_a4p a4p vss cparasitic c=4f
-Xwire_a4n a4n vss cparasitic c=4f
 .ends shifter_array

@@ -22,6 +22,9 @@ SOURCE_OHMS = 50.0
 # Inductors this much above mid-code resonance balance the pair error of the two MIM corners (12.3 and
 # 12.7 deg composed at tt MOS), where mid-code resonance leaves 15.5 deg at MIM -10% and 11.9 at +10%.
 MIM_BALANCE = 1.12
+# Summing wires on TopMetal2 about 120 um each, antenna legs about 40 um each (farads). The drawn core
+# replaces them in every bench; the composition keeps them, and the direct run checks the result.
+WIRE_LOADS = {"top": 12e-15, "a": 12e-15, "b": 12e-15, "c": 12e-15, "bottom": 12e-15, "a1p": 4e-15}
 MIM_CORNERS = ("bcs", "wcs")  # MIM -10% and +10%, for the sensitivity print only
 
 # stack nodes, and the LNA input
@@ -143,12 +146,8 @@ def lna_input_admittance(netlists, folder, cap="typ"):
 
 
 def wire_loads():
-    """Estimated wire capacitances of the core, read from the core netlist so that both agree."""
-    text = (ROOT / "spice/shifter_array.spice").read_text()
-    loads = {}
-    for node, value in re.findall(r"(?im)^Xwire_\w+\s+(\w+)\s+vss\s+cparasitic\s+c=(\S+)", text):
-        loads[node.lower()] = float(value.lower().replace("f", "e-15"))
-    return loads
+    """Wire capacitances of the core that the schematic slices lack, as estimated before the core was drawn."""
+    return dict(WIRE_LOADS)
 
 
 def inductor_values():
