@@ -78,8 +78,15 @@ FORCE:
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs whole and at the same time; each log is printed as its run ends.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	signoff run signoff/pewsteer.toml
+	$(MAKE) -j$(words $(CONFIGS)) $(CONFIGS:signoff/%.toml=signoff-%)
+
+signoff-%:
+	@mkdir -p build
+	@signoff run signoff/$*.toml > build/signoff.$*.log 2>&1; status=$$?; cat build/signoff.$*.log; exit $$status
 
 check: test signoff
 

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it (R1 to R11). A second
-reading of the plan found R12 to R14. Each row gives the failing case, its severity, the fix,
+reading of the plan found R12 to R14, and a review of the revised plan after the first cut found R15
+to R21. Each row gives the failing case, its severity, the fix,
 the test or run that covers it, and where it stands. The figures quoted under "state" name their run.
 
 .. list-table::
@@ -21,7 +22,8 @@ the test or run that covers it, and where it stands. The figures quoted under "s
      - serious
      - Bank and shunt inductor on the stack side; bank switch sides face the stack ends (slices 1, 4) and
        B (slices 2, 3); crossover and bank switches in isolboxes; smaller inner inductors.
-     - ``node_caps`` bench (capacitance of A, B and C to ground in every state, every corner); ``beam``
+     - ``core_caps`` bench of the core configuration (capacitance of A, B and C to ground in every state,
+       every corner, on the extracted core); ``beam``
        bench log (loss of each state with its flip pattern).
      - covered
    * - R2
@@ -108,3 +110,52 @@ the test or run that covers it, and where it stands. The figures quoted under "s
      - The enable cuts the reference current itself; the wake bench measures sleep current and gain.
      - ``wake`` bench: fails unless the sleep current is below 5 uA and the gain at least 20 dB down.
      - covered
+   * - R15
+     - The ideal-element phase floor left out the switch's off state. With an on/off ratio near 3 the
+       bank needs about 1.5 times the MIM, and the best worst-corner figure is 9 to 11 degrees.
+     - serious
+     - The phase row is expected out of reach. The design keeps the loss row and minimises the phase
+       error within it.
+     - Three recorded attempts in ``doc/failures.md``; ``tools/beam_table.py --sensitivity``; ``beam``
+       bench at every corner.
+     - STATE_R15
+   * - R16
+     - A wider bank shrinks the inductors and raises G, so the loss grows faster than the plan said
+       (about 6.4 dB at ss_hot for a 70 mS bank before extraction).
+     - serious
+     - The range is the widest that keeps the extracted core within 6.5 dB at ss_hot.
+     - ``beam`` bench and ``core`` bench at ss_hot on the extracted core.
+     - STATE_R16
+   * - R17
+     - The burst transient could take 6 to 13 minutes at ss_hot against its 12-minute budget.
+     - serious
+     - Shorter wake lead, later start, shorter stop time; both configurations run at once in CI.
+     - CPU time of every bench at ss_hot and the CI wall time, in the README.
+     - STATE_R17
+   * - R18
+     - A 4-cycle wake lead covers a 12.75 ns wake only 3.1 times, and a half-awake LNA in state 0
+       would pass every row.
+     - serious
+     - Wake within 13 ns at every corner; lead at least 3 times the worst wake; the burst bench fails
+       unless the vcc current of the first window is within 2% of the last.
+     - ``wake`` bench and ``burst`` bench at every corner; ``tests/test_burst.py``.
+     - STATE_R18
+   * - R19
+     - ``core_passive_loss`` nearly repeats the full-chain loss, so the core's own risks went unjudged.
+     - moderate
+     - Project rows in the core configuration for the capacitance of A and C and the spread of mirror
+       slices at equal codes.
+     - ``core_caps`` and ``core`` benches of the core configuration at every corner.
+     - STATE_R19
+   * - R20
+     - The table was chosen over the MIM corners, where the specification computes it at typical.
+     - moderate
+     - The table is searched at tt only.
+     - ``tests/test_table.py`` (fresh table); ``beam`` bench at every corner.
+     - covered
+   * - R21
+     - Capacitance-only extraction leaves out the summing wires' inductance.
+     - moderate
+     - A lumped estimate of that inductance from the drawn lengths in the top.
+     - ``beam`` bench on the extracted core.
+     - STATE_R21
