@@ -669,13 +669,13 @@ C {lab_pin.sym} 3760 1740 0 1 {name=l475 sig_type=std_logic lab=vss}
 T {ISOLATED P-WELL} -200 2000 0 0 0.25 0.25 {}
 C {sg13g2_pr/isolbox.sym} -100 2110 0 0 {name=D1
 model=isolbox
-l=35u
-w=40u
+l=60.7u
+w=30.4u
 spiceprefix=X}
 C {lab_pin.sym} -100 2050 0 1 {name=l478 sig_type=std_logic lab=n}
 C {lab_pin.sym} -100 2110 0 1 {name=l479 sig_type=std_logic lab=n}
 C {lab_pin.sym} -100 2170 0 1 {name=l480 sig_type=std_logic lab=vss}
-T {The switches share one 40 x 35 um isolbox, with both wells on n. Sources and} -40 2040 0 0 0.25 0.25 {}
+T {The switches share one 60.7 x 30.4 um isolbox (as drawn, two rows), with both wells on n. Sources and} -40 2040 0 0 0.25 0.25 {}
 T {bodies then carry no junction, and the switch side reaches ground only through} -40 2060 0 0 0.25 0.25 {}
 T {the n-well junction. n is held at 0 V by the shunt inductor and the balun.} -40 2080 0 0 0.25 0.25 {}
 T {WIRE LOADS} -200 2360 0 0 0.25 0.25 {}

@@ -1,0 +1,431 @@
+import os
+import pya
+
+# BANK SIZES
+UNIT_SIDE = 6.8                       # cap_cmim unit, um
+UNITS_PER_BIT = [1, 2, 4, 8, 16]
+SWITCH_FINGER = 8.0                   # um
+SWITCH_FINGERS_PER_UNIT = 6
+GATE_FEED_LENGTH = [34.5, 17.2, 8.5, 4.2, 2.0]   # rppd, 0.5 um wide
+DRAIN_BIAS_LENGTH = 13.0              # rhigh, 0.5 um wide, one per unit
+
+# CROSSOVER SIZES
+CROSS_FINGER = 6.0
+CROSS_FINGERS = 44
+CROSS_FEED_LENGTH = 6.2               # rppd
+WELL_TIE_LENGTH = 17.0                # rhigh
+
+# ARRAY AND SLICE PLAN
+PITCH = 10.0                          # unit pitch of the cap array
+COLUMNS, ROWS = 9, 7                  # ring of dummies included
+SLICE_HEIGHT = 124.0
+BUS_WIDTH = 6.0                       # summing bars, half of each bar per slice
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+GDS = os.path.join(ROOT, 'build', 'gds', 'shifter_array.gds')
+PNG = os.path.join(ROOT, 'doc', 'shifter_array_layout.png')
+
+layout = pya.Layout()
+layout.technology_name = 'sg13g2'
+layout.dbu = 0.001
+
+LAYERS = {
+    'Activ': (1, 0), 'pSD': (14, 0), 'GatPoly': (5, 0), 'Cont': (6, 0), 'Metal1': (8, 0), 'Via1': (19, 0),
+    'Metal2': (10, 0), 'Via2': (29, 0), 'Metal3': (30, 0), 'Via3': (49, 0), 'Metal4': (50, 0),
+    'Via4': (66, 0), 'Metal5': (67, 0), 'TopVia1': (125, 0), 'TopMetal1': (126, 0),
+    'TopVia2': (133, 0), 'TopMetal2': (134, 0),
+}
+TEXT_LAYERS = {name: (number, 25) for name, (number, _) in LAYERS.items()}
+METALS = ['Metal1', 'Metal2', 'Metal3', 'Metal4', 'Metal5', 'TopMetal1', 'TopMetal2']
+VIA_BETWEEN = {('Metal1', 'Metal2'): 'Via1', ('Metal2', 'Metal3'): 'Via2', ('Metal3', 'Metal4'): 'Via3',
+               ('Metal4', 'Metal5'): 'Via4', ('Metal5', 'TopMetal1'): 'TopVia1',
+               ('TopMetal1', 'TopMetal2'): 'TopVia2'}
+# size, space and the enclosure kept on every side, um
+VIA_RULES = {'Cont': (0.16, 0.18, 0.07), 'Via1': (0.19, 0.29, 0.05), 'Via2': (0.19, 0.29, 0.05),
+             'Via3': (0.19, 0.29, 0.05), 'Via4': (0.19, 0.29, 0.05), 'TopVia1': (0.42, 0.42, 0.42),
+             'TopVia2': (0.9, 1.06, 0.5)}
+
+
+def layer(name):
+    return layout.layer(*LAYERS[name])
+
+
+def box(cell, name, x1, y1, x2, y2):
+    cell.shapes(layer(name)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def vias(cell, name, x1, y1, x2, y2):
+    """Fill a rectangle with a centred array of cuts."""
+    size, space, margin = VIA_RULES[name]
+    x1, x2 = sorted((x1, x2))
+    y1, y2 = sorted((y1, y2))
+    columns = max(1, int((x2 - x1 - 2 * margin + space) // (size + space) + 1e-9))
+    rows = max(1, int((y2 - y1 - 2 * margin + space) // (size + space) + 1e-9))
+    left = (x1 + x2) / 2 - (columns * size + (columns - 1) * space) / 2
+    bottom = (y1 + y2) / 2 - (rows * size + (rows - 1) * space) / 2
+    for column in range(columns):
+        for row in range(rows):
+            x = round((left + column * (size + space)) / 0.005) * 0.005
+            y = round((bottom + row * (size + space)) / 0.005) * 0.005
+            box(cell, name, x, y, x + size, y + size)
+
+
+def stack(cell, bottom, top, x1, y1, x2, y2):
+    """Metal from bottom to top over one rectangle, with every via between."""
+    first, last = METALS.index(bottom), METALS.index(top)
+    for index in range(first, last + 1):
+        box(cell, METALS[index], x1, y1, x2, y2)
+        if index < last:
+            vias(cell, VIA_BETWEEN[(METALS[index], METALS[index + 1])], x1, y1, x2, y2)
+
+
+def pcell(parent, name, x, y, rotation=0, **parameters):
+    cell = layout.create_cell(name, 'SG13_dev', parameters)
+    parent.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, False, pya.DVector(x, y))))
+    return cell
+
+
+def resistor_across(parent, name, x, y, length, **extra):
+    """Poly resistor lying along +x from x, centred on y; returns the two contact centres."""
+    pcell(parent, name, x, y + 0.25, 3, w='0.5u', l=f'{length:g}u', b='0', **extra)
+    return (x - 0.28, y), (x + length + 0.28, y)
+
+
+def resistor_up(parent, name, x, y, length):
+    """Poly resistor standing along +y from y; returns the bottom and top contact centres."""
+    pcell(parent, name, x, y, 0, w='0.5u', l=f'{length:g}u', b='0')
+    return (x + 0.25, y - 0.28), (x + 0.25, y + length + 0.28)
+
+
+def tap(cell, x, y):
+    """A 1 um p+ tie drawn as shapes: the ptap1 PCell adds a device that the schematic does not hold."""
+    box(cell, 'Activ', x, y, x + 1.0, y + 1.0)
+    box(cell, 'pSD', x - 0.03, y - 0.03, x + 1.03, y + 1.03)
+    box(cell, 'Metal1', x + 0.08, y + 0.03, x + 0.92, y + 0.97)
+    vias(cell, 'Cont', x, y, x + 1.0, y + 1.0)
+
+
+def via1_at(cell, x, y):
+    box(cell, 'Via1', x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def switch(cell, x0, y0, finger, fingers, gate_side):
+    """One multi-finger sg13_lv_nmos with its source bus below its drain bus on Metal2.
+
+    Returns the spans of the source and drain buses and the end of the gate bar."""
+    pcell(cell, 'nmos', x0, y0, w=f'{finger * fingers:g}u', l='0.13u', ng=str(fingers))
+    width = fingers * 0.51 + 0.30
+    half = finger / 2
+    source = (y0 + 0.1, y0 + half - 0.15)
+    drain = (y0 + half + 0.15, y0 + finger - 0.1)
+    for strip in range(fingers + 1):
+        centre = x0 + 0.15 + 0.51 * strip
+        low, high = source if strip % 2 == 0 else drain
+        box(cell, 'Metal1', centre - 0.145, low + 0.15, centre + 0.145, high - 0.15)
+        vias(cell, 'Via1', centre - 0.145, low + 0.15, centre + 0.145, high - 0.15)
+    box(cell, 'Metal2', x0, source[0], x0 + width, source[1])
+    box(cell, 'Metal2', x0, drain[0], x0 + width, drain[1])
+
+    # gates tied by a poly bar above the active area
+    first, last = x0 + 0.34, x0 + 0.34 + 0.51 * (fingers - 1) + 0.13
+    box(cell, 'GatPoly', first - 0.15, y0 + finger + 0.18, last + 0.15, y0 + finger + 0.56)
+    for gate in range(fingers):
+        centre = x0 + 0.405 + 0.51 * gate
+        box(cell, 'Cont', centre - 0.08, y0 + finger + 0.29, centre + 0.08, y0 + finger + 0.45)
+    bar = (y0 + finger + 0.22, y0 + finger + 0.52)
+    if gate_side == 'left':
+        end = x0 - 0.8
+        box(cell, 'Metal1', end - 0.15, bar[0], last + 0.15, bar[1])
+    else:
+        end = last + 0.8
+        box(cell, 'Metal1', first - 0.15, bar[0], end + 0.15, bar[1])
+    via1_at(cell, end, (bar[0] + bar[1]) / 2)
+    return source, drain, (end, bar)
+
+
+# CROSSOVER IN ITS ISOLBOX
+# Origin at the inner corner of the isolbox. Rows from the stack-side bar: outp rows first.
+CROSS_ROWS = [('outp', 'inp'), ('outp', 'inn'), ('outn', 'inp'), ('outn', 'inn')]
+cross_x0 = 6.0
+cross_width = CROSS_FINGERS * 0.51 + 0.30
+cross_inner = (34.0, 33.0)
+in_strap = {'inn': (0.8, 2.3), 'inp': (2.8, 4.3)}
+out_strap = (cross_x0 + cross_width + 0.8, cross_x0 + cross_width + 2.8)
+
+
+def crossover(slice_cell, origin_x, origin_y, bar_low, bar_high):
+    cell = layout.create_cell('crossover_well')
+    pcell(cell, 'isolbox', 0, 0, l=f'{cross_inner[0] + 2.1:g}u', w=f'{cross_inner[1] + 2.1:g}u', cont_ring='O')
+    gates = []
+    for row, (drain_net, source_net) in enumerate(CROSS_ROWS):
+        y0 = 1.2 + 8.0 * row
+        source, drain, (end, bar) = switch(cell, cross_x0, y0, CROSS_FINGER, CROSS_FINGERS, 'left')
+        strap = in_strap[source_net]
+        box(cell, 'Metal2', strap[0], source[0], cross_x0, source[1])
+        vias(cell, 'Via2', strap[0], source[0], strap[1], source[1])
+        box(cell, 'Metal2', cross_x0, drain[0], out_strap[1], drain[1])
+        vias(cell, 'Via2', out_strap[0], drain[0], out_strap[1], drain[1])
+        box(cell, 'Metal2', -2.6, bar[0], end + 0.15, bar[1])
+        gates.append((bar[0] + bar[1]) / 2)
+    for low, high in in_strap.values():
+        box(cell, 'Metal3', low, 1.2, high, 1.2 + 24.0 + 6.0)
+
+    # out straps down to the sp bar and up to the sn bar
+    box(cell, 'Metal3', out_strap[0], bar_low - origin_y, out_strap[1], 1.2 + 8.0 + 5.9)
+    box(cell, 'Metal3', out_strap[0], 1.2 + 16.0 + 3.15, out_strap[1], bar_high - origin_y)
+
+    # p-well ties inside, to the ring
+    for row in range(len(CROSS_ROWS)):
+        y0 = 1.2 + 8.0 * row + 1.0
+        tap(cell, cross_x0 + cross_width + 3.3, y0)
+        box(cell, 'Metal1', cross_x0 + cross_width + 3.36, y0 + 0.1, cross_inner[0] + 0.5, y0 + 0.9)
+    slice_cell.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(origin_x, origin_y))))
+    return gates
+
+
+# CAPACITOR BANK
+def centroid_plan():
+    """Bit of every core position, point-symmetric about the centre; -1 is a dummy."""
+    core_columns, core_rows = COLUMNS - 2, ROWS - 2
+    positions = [(i, j) for j in range(core_rows) for i in range(core_columns)]
+    centre = (core_columns // 2, core_rows // 2)
+    pairs = [p for p in positions if p < (core_columns - 1 - p[0], core_rows - 1 - p[1])
+             and p != centre][:len(positions) // 2]
+    pairs.sort(key=lambda p: (p[1], p[0]))
+    order = [-1, 4, 3, 4, 2, 4, 3, 4, 1, 4, 3, 4, 2, 4, 3, 4, -1]
+    plan = {centre: 0}
+    for (i, j), bit in zip(pairs, order):
+        plan[(i, j)] = bit
+        plan[(core_columns - 1 - i, core_rows - 1 - j)] = bit
+    return {(i + 1, j + 1): bit for (i, j), bit in plan.items()}
+
+
+bank_inner = (58.6, 28.3)
+bank_rows = {'A': 1.5, 'B': 17.1}
+bank_gate_line = {0: 11.0, 1: 12.6, 2: 14.2, 3: 15.8, 4: 26.6}
+
+
+def bank(slice_cell, array_x, array_y, bar_low, bar_high):
+    plan = centroid_plan()
+    for bit in range(5):
+        assert sum(1 for value in plan.values() if value == bit) == UNITS_PER_BIT[bit]
+
+    # units, and dummies of plates only
+    # A dummy has no MIM layer, because the kit's LVS deck keeps a shorted cap_cmim as a device.
+    # Its plates are tied to p.
+    unit_cell = layout.create_cell('cmim', 'SG13_dev', {'w': f'{UNIT_SIDE:g}u', 'l': f'{UNIT_SIDE:g}u'})
+    for i in range(COLUMNS):
+        for j in range(ROWS):
+            x, y = array_x + PITCH * i + 0.6, array_y + PITCH * j + 0.6
+            bit = plan.get((i, j), -1)
+            if bit < 0:
+                box(slice_cell, 'Metal5', x - 0.6, y - 0.6, x + UNIT_SIDE + 0.6, y + UNIT_SIDE + 0.6)
+                vias(slice_cell, 'TopVia1', x + 0.25, y + 0.25, x + UNIT_SIDE - 0.25, y + UNIT_SIDE - 0.25)
+            else:
+                slice_cell.insert(pya.DCellInstArray(unit_cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
+                track = x + 0.6 + 1.2 * bit
+                vias(slice_cell, 'Via4', track, y + 1.0, track + 0.6, y + 5.8)
+        # top plates to the sp bar
+        x = array_x + PITCH * i + 0.6
+        box(slice_cell, 'TopMetal1', x + 0.25, bar_low + 0.9, x + 6.55, array_y + PITCH * (ROWS - 1) + 0.6 + 6.55)
+        vias(slice_cell, 'TopVia2', x + 0.25, bar_low + 0.9, x + 6.55, bar_low + BUS_WIDTH - 0.5)
+
+    # bit buses above the array
+    bus_y = [array_y + PITCH * ROWS + 1.0 + 1.4 * bit for bit in range(5)]
+    bank_x, bank_y = array_x + 2.0, array_y + PITCH * ROWS + 9.0
+    drain_bias_x = bank_x + bank_inner[0] + 1.05 + 2.0
+    feed_x = drain_bias_x + 1.6 * sum(UNITS_PER_BIT) + 2.0
+    for bit, y in enumerate(bus_y):
+        box(slice_cell, 'Metal3', array_x + 5.0, y, feed_x - 2.0, y + 0.8)
+    for i in range(1, COLUMNS - 1):
+        for bit in range(5):
+            track = array_x + PITCH * i + 1.2 + 1.2 * bit
+            box(slice_cell, 'Metal4', track, array_y + PITCH + 0.6, track + 0.6, bus_y[bit] + 0.8)
+            vias(slice_cell, 'Via3', track, bus_y[bit], track + 0.6, bus_y[bit] + 0.8)
+
+    # switches in their isolbox, drains down to the bit buses, sources up to the sn bar
+    cell = layout.create_cell('bank_well')
+    pcell(cell, 'isolbox', 0, 0, l=f'{bank_inner[0] + 2.1:g}u', w=f'{bank_inner[1] + 2.1:g}u', cont_ring='O')
+    for y0 in bank_rows.values():
+        tap(cell, 0.8, y0 + 3.5)
+        box(cell, 'Metal1', -0.5, y0 + 3.6, 1.2, y0 + 4.4)
+        tap(cell, bank_inner[0] - 2.0, y0 + 3.5)
+        box(cell, 'Metal1', bank_inner[0] - 1.95, y0 + 3.6, bank_inner[0] + 0.5, y0 + 4.4)
+    gaps = [PITCH * i + 6.9 for i in range(COLUMNS)]     # between the track groups, in bank coordinates
+    placed = []
+    x = 2.5
+    for bit in [3, 2, 1, 0]:
+        placed.append((bit, x, bank_rows['A']))
+        x += UNITS_PER_BIT[bit] * SWITCH_FINGERS_PER_UNIT * 0.51 + 0.30 + 2.0
+    placed.append((4, 2.5, bank_rows['B']))
+    stubs, sources = {}, {}
+    for bit, x0, y0 in placed:
+        fingers = UNITS_PER_BIT[bit] * SWITCH_FINGERS_PER_UNIT
+        width = fingers * 0.51 + 0.30
+        source, drain, (end, bar) = switch(cell, x0, y0, SWITCH_FINGER, fingers, 'right')
+        stub = min(gaps, key=lambda gap: abs(gap - (x0 + width / 2)))
+        stubs[bit] = stub
+        box(cell, 'Metal2', min(x0, stub - 0.5), drain[0], max(x0 + width, stub + 0.5), drain[1])
+        stack(cell, 'Metal2', 'Metal4', stub - 0.5, drain[0], stub + 0.5, drain[1])
+        box(cell, 'Metal4', stub - 0.5, bus_y[bit] - bank_y, stub + 0.5, drain[1])
+        vias(cell, 'Via3', stub - 0.5, bus_y[bit] - bank_y, stub + 0.5, bus_y[bit] - bank_y + 0.8)
+        line = bank_gate_line[bit]
+        box(cell, 'Metal2', end - 0.15, bar[0], end + 0.15, line + 0.2)
+        box(cell, 'Metal2', end - 0.15, line - 0.2, feed_x - bank_x - 0.1, line + 0.2)
+        sources[bit] = (x0, width, source)
+
+    # first source bus onto the ring, then every source up to the sn bar
+    x0, _, source = sources[placed[0][0]]
+    box(cell, 'Metal2', -0.75, source[0], x0, source[1])
+    via1_at(cell, -0.54, (source[0] + source[1]) / 2)
+    for bit in range(5):
+        x0, width, source = sources[bit]
+        centre = x0 + width / 2
+        if min(abs(centre - stub) for stub in stubs.values()) < 2.0:
+            centre = max(x0 + 0.6, centre - 3.0)
+        box(cell, 'Metal3', centre - 0.6, source[0], centre + 0.6, bar_high - bank_y - 1.0)
+        vias(cell, 'Via2', centre - 0.6, source[0], centre + 0.6, source[1])
+        stack(cell, 'Metal3', 'TopMetal2', centre - 1.3, bar_high - bank_y - BUS_WIDTH + 1.0,
+              centre + 1.3, bar_high - bank_y - 1.0)
+    slice_cell.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(bank_x, bank_y))))
+
+    # drain bias resistors, switch drain to n, outside the isolbox
+    unit = 0
+    top_contacts = []
+    for bit in range(5):
+        for _ in range(UNITS_PER_BIT[bit]):
+            x = drain_bias_x + 1.6 * unit
+            (bottom_x, bottom_y), (top_x, top_y) = resistor_up(slice_cell, 'rhigh', x, bank_y + 1.0, DRAIN_BIAS_LENGTH)
+            via1_at(slice_cell, bottom_x, bottom_y)
+            box(slice_cell, 'Metal2', bottom_x - 0.15, bus_y[bit], bottom_x + 0.15, bottom_y + 0.15)
+            vias(slice_cell, 'Via2', bottom_x - 0.15, bus_y[bit], bottom_x + 0.15, bus_y[bit] + 0.8)
+            top_contacts.append(top_y)
+            unit += 1
+    box(slice_cell, 'Metal1', bank_x + bank_inner[0] + 0.4, top_contacts[0] - 0.15,
+        drain_bias_x + 1.6 * (unit - 1) + 0.48, top_contacts[0] + 0.15)
+
+    # gate feeds, out to the code pins at the right edge
+    pins = {}
+    right_edge = feed_x + max(GATE_FEED_LENGTH) + 2.0
+    for bit in range(5):
+        y = bank_y + bank_gate_line[bit]
+        (left_x, _), (right_x, _) = resistor_across(slice_cell, 'rppd', feed_x, y, GATE_FEED_LENGTH[bit])
+        box(slice_cell, 'Metal2', feed_x - 2.2, y - 0.2, left_x + 0.15, y + 0.2)
+        via1_at(slice_cell, left_x, y)
+        via1_at(slice_cell, right_x, y)
+        box(slice_cell, 'Metal2', right_x - 0.15, y - 0.2, right_edge, y + 0.2)
+        pins[f'code{bit}'] = ('Metal2', right_edge - 1.0, y - 0.2, right_edge, y + 0.2)
+    return pins, right_edge
+
+
+# ONE SLICE
+# The switch side (sn) is at the top, the cap side (sp) at the bottom.
+def draw_slice():
+    cell = layout.create_cell('shifter_slice')
+    cross_x = 21.0
+    cross_y = (SLICE_HEIGHT - cross_inner[1]) / 2
+    array_x = cross_x + cross_inner[0] + 1.05 + 4.95
+    array_y = 8.0
+    pins = {}
+
+    gates = crossover(cell, cross_x, cross_y, 0.0, SLICE_HEIGHT)
+    bank_pins, right_edge = bank(cell, array_x, array_y, 0.0, SLICE_HEIGHT)
+    pins.update(bank_pins)
+
+    # summing bars
+    bar_left, bar_right = cross_x - 1.05, array_x + PITCH * COLUMNS
+    box(cell, 'TopMetal2', bar_left, 0.0, bar_right, BUS_WIDTH)
+    box(cell, 'TopMetal2', bar_left, SLICE_HEIGHT - BUS_WIDTH, bar_right, SLICE_HEIGHT)
+    centre = cross_x + (out_strap[0] + out_strap[1]) / 2
+    stack(cell, 'Metal3', 'TopMetal2', centre - 1.3, 1.0, centre + 1.3, BUS_WIDTH - 1.0)
+    stack(cell, 'Metal3', 'TopMetal2', centre - 1.3, SLICE_HEIGHT - BUS_WIDTH + 1.0, centre + 1.3,
+          SLICE_HEIGHT - 1.0)
+
+    # crossover gate feeds and the flip lines
+    feed_right = cross_x - 2.3
+    feed_left = feed_right - 0.43 - CROSS_FEED_LENGTH - 0.43
+    lines = {'flip_b': (feed_left - 3.0, feed_left - 2.0), 'flip': (feed_left - 5.0, feed_left - 4.0)}
+    for row, gate_y in enumerate(gates):
+        y = cross_y + gate_y
+        net = 'flip_b' if row in (0, 3) else 'flip'
+        (left_x, _), (right_x, _) = resistor_across(cell, 'rppd', feed_left + 0.43, y, CROSS_FEED_LENGTH)
+        via1_at(cell, right_x, y)
+        box(cell, 'Metal2', right_x - 0.15, y - 0.15, cross_x - 2.5, y + 0.15)
+        via1_at(cell, left_x, y)
+        box(cell, 'Metal2', lines[net][0], y - 0.2, left_x + 0.15, y + 0.2)
+        vias(cell, 'Via2', lines[net][0], y - 0.2, lines[net][1], y + 0.2)
+    for net, (low, high) in lines.items():
+        box(cell, 'Metal3', low, cross_y + gates[0] - 1.0, high, cross_y + gates[-1] + 1.0)
+        pins[net] = ('Metal3', low, cross_y + gates[0] - 1.0, high, cross_y + gates[0])
+
+    # antenna feeds on Metal4 to the left edge
+    for net, port, (y1, y2) in [('inp', 'ap', (18.0, 20.0)), ('inn', 'an', (12.0, 14.0))]:
+        low, high = in_strap[net]
+        box(cell, 'Metal4', 0.0, cross_y + y1, cross_x + high, cross_y + y2)
+        vias(cell, 'Via3', cross_x + low, cross_y + y1, cross_x + high, cross_y + y2)
+        pins[port] = ('Metal4', 0.0, cross_y + y1, 2.0, cross_y + y2)
+
+    # well tie of the crossover and the substrate tie on the vss strip
+    tie_y = cross_y - 3.0
+    tie_x = cross_x + 1.0 - 0.28 - WELL_TIE_LENGTH
+    (left_x, _), (right_x, _) = resistor_across(cell, 'rhigh', tie_x, tie_y, WELL_TIE_LENGTH)
+    box(cell, 'Metal1', right_x - 0.2, tie_y - 0.2, right_x + 0.2, cross_y - 0.45)
+    vss = (cross_x - 19.0, cross_x - 17.0)
+    tap(cell, vss[0] + 0.5, tie_y - 0.5)
+    box(cell, 'Metal1', vss[0] + 0.58, tie_y - 0.2, left_x + 0.15, tie_y + 0.2)
+    vias(cell, 'Via1', vss[0] + 0.58, tie_y - 0.42, vss[0] + 1.42, tie_y + 0.42)
+    box(cell, 'Metal2', vss[0], 0.0, vss[1], SLICE_HEIGHT)
+    pins['vss'] = ('Metal2', vss[0], tie_y - 1.0, vss[1], tie_y + 1.0)
+    return cell, pins, (bar_left, bar_right), right_edge
+
+
+# CORE: FOUR SLICES MIRRORED ABOUT B
+slice_cell, slice_pins, (bar_left, bar_right), core_width = draw_slice()
+top = layout.create_cell('shifter_array')
+# slice k: (bottom of its place, mirrored); slices 2 and 4 have sp at the top
+PLACES = {1: (3, False), 2: (2, True), 3: (1, False), 4: (0, True)}
+for number, (place, mirrored) in PLACES.items():
+    if mirrored:
+        trans = pya.DTrans(0, True, pya.DVector(0, SLICE_HEIGHT * (place + 1)))
+    else:
+        trans = pya.DTrans(pya.DVector(0, SLICE_HEIGHT * place))
+    top.insert(pya.DCellInstArray(slice_cell.cell_index(), trans))
+
+    def to_top(x1, y1, x2, y2):
+        return trans * pya.DBox(x1, y1, x2, y2)
+
+    for pin, (metal, x1, y1, x2, y2) in slice_pins.items():
+        name = {'ap': f'a{number}p', 'an': f'a{number}n', 'flip': f'flip{number}',
+                'flip_b': f'flip_b{number}', 'vss': 'vss'}.get(pin, pin.replace('code', f'code{number}_'))
+        if name == 'vss' and number != 4:
+            continue
+        shape = to_top(x1, y1, x2, y2)
+        top.shapes(layer(metal)).insert(shape)
+        top.shapes(layout.layer(*TEXT_LAYERS[metal])).insert(pya.DText(name, shape.center().x, shape.center().y))
+
+# summing bars and their labels
+for index, name in enumerate(['bottom', 'C', 'B', 'A', 'top']):
+    y = SLICE_HEIGHT * index
+    low, high = max(0.0, y - BUS_WIDTH), min(4 * SLICE_HEIGHT, y + BUS_WIDTH)
+    top.shapes(layer('TopMetal2')).insert(pya.DBox(bar_left, low, bar_left + 4.0, high))
+    top.shapes(layout.layer(*TEXT_LAYERS['TopMetal2'])).insert(
+        pya.DText(name, bar_left + 2.0, (low + high) / 2))
+
+os.makedirs(os.path.dirname(GDS), exist_ok=True)
+layout.write(GDS)
+
+# SUMMING WIRE LENGTHS
+# Each slice carries its stack current from one bar to the next, so the wire between two nodes is
+# the bar-to-bar run across one slice.
+run = SLICE_HEIGHT - BUS_WIDTH
+for name in ['top-A', 'A-B', 'B-C', 'C-bottom']:
+    print(f'summing wire {name}: {run:.1f} um bar to bar (Metal3 straps, TopMetal1 plates), '
+          f'bars {bar_right - bar_left:.1f} um long on TopMetal2')
+
+# PICTURE
+view = pya.LayoutView()
+view.load_layout(GDS, 'sg13g2')
+view.max_hier()
+view.zoom_fit()
+view.save_image(PNG, 400, 800)
+print(f'wrote {GDS} and {PNG} ({os.path.getsize(PNG)} bytes); make layout rebuilds both')
