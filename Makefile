@@ -4,9 +4,9 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 PYTHON ?= python3
 BENCHES := beam cascade noise stability wake steer p1db burst crossover_ron gate_levels node_caps bank_admittance
 
-.PHONY: all netlist core-netlist rtl table results check test signoff clean review-feeds
+.PHONY: all netlist core-netlist layout extracted lvs-core rtl table results check test signoff clean review-feeds
 
-all: netlist core-netlist rtl
+all: netlist core-netlist layout rtl
 
 # SCHEMATIC NETLISTS
 netlist: $(NETLISTS)
@@ -25,6 +25,60 @@ build/netlist/shifter_array.spice: build/netlist/crossover_switch.spice build/ne
   spice/phase_shifter.spice spice/shifter_array.spice
 	{ echo "* shifter_array with its leaves, estimated wire loads left out; written by make from the files below"; \
 	  cat $^ | grep -v -i -e 'cparasitic' -e '^\.include'; } > $@
+
+# DRAWN CORE
+# The script writes the GDS and the committed picture doc/shifter_array_layout.png.
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+GDS := build/gds/shifter_array.gds
+
+layout: $(GDS)
+
+$(GDS): layout/shifter_array.py
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/shifter_array.py
+
+# OWN EXTRACTION FOR PEX
+# Magic extracts no isolbox, so each one drawn is added as the schematic writes it: one per crossover
+# well (labelled well in the layout) and one per bank, on that bank's switch side.
+extracted: build/extracted/shifter_array.spice
+
+build/extracted/shifter_array_magic.spice: $(GDS) layout/extract.tcl
+	@mkdir -p $(dir $@)
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  $(CURDIR)/layout/extract.tcl > magic.log 2>&1
+	@test -s $@
+
+build/extracted/shifter_array.spice: build/extracted/shifter_array_magic.spice build/netlist/shifter_array.spice
+	cross=$$(awk '$$5 == "isolbox" && $$2 == "well" { print $$6, $$7 }' build/netlist/shifter_array.spice); \
+	bank=$$(awk '$$5 == "isolbox" && $$2 == "n" { print $$6, $$7 }' build/netlist/shifter_array.spice); \
+	test -n "$$cross" && test -n "$$bank"; \
+	{ echo "* shifter_array extracted by Magic from $(GDS), capacitance only, isolboxes added; written by make"; \
+	  sed -n '/^\.subckt shifter_array/,/^[^.+]/p' build/netlist/shifter_array.spice | grep -e '^\.subckt' -e '^+'; \
+	  grep -v -e '^\*' -e '^\.subckt' -e '^\.ends' $<; \
+	  awk '{ for (i = 2; i <= NF; i++) if ($$i ~ /[.\/]well$$/) print $$i }' $< | sort -u | \
+	    awk -v size="$$cross" '{ print "XDW" NR, $$1, $$1, "vss isolbox", size }'; \
+	  for net in top B B bottom; do echo "$$net $$bank"; done | awk '{ print "XDN" NR, $$1, $$1, "vss isolbox", $$2, $$3 }'; \
+	  echo ".ends"; } > $@
+	@test $$(grep -c ' isolbox ' $@) -eq 8 || { rm -f $@; echo "$@: expected 8 isolboxes"; exit 1; }
+
+# STAND-IN LVS WITH THE KIT'S KLAYOUT DECK
+# The deck reads kit devices by their SPICE letter, so the source's X lines for them are renamed. It
+# ties the isolbox's n-ring (terminal I) to nothing but its nBuLay, so each ring gets a net of its own.
+LVS_DECK := $(KLAYOUT_TECH)/tech/lvs/run_lvs.py
+
+build/lvs/shifter_array.cdl: build/netlist/shifter_array.spice
+	@mkdir -p $(dir $@)
+	awk '$$1 ~ /^X/ { if ($$6 == "sg13_lv_nmos") $$1 = "M" $$1; \
+	  else if ($$5 == "rppd" || $$5 == "rhigh") $$1 = "R" $$1; \
+	  else if ($$4 == "cap_cmim") $$1 = "C" $$1; \
+	  else if ($$5 == "isolbox") { $$1 = "D" $$1; $$3 = $$1 "_ring" } } { print }' $< > $@
+
+lvs-core: $(GDS) build/lvs/shifter_array.cdl
+	rm -rf build/lvs/run
+	$(PYTHON) $(LVS_DECK) --layout=$(GDS) --netlist=build/lvs/shifter_array.cdl --run_dir=build/lvs/run \
+	  --topcell=shifter_array --run_mode=deep > build/lvs/run.log 2>&1 || true
+	@grep -q "Congratulations! Netlists match." build/lvs/run/shifter_array.log \
+	  && echo "lvs-core: the kit deck reports a match" \
+	  || { grep -h -e "ERROR" -e "Outcome" build/lvs/run.log; echo "lvs-core: no match"; exit 1; }
 
 # SEQUENCER FOR D_COSIM
 RTL_SOURCES := rtl/beam_sequencer.sv rtl/beam_sequencer_cosim.sv

@@ -179,6 +179,7 @@ def crossover(slice_cell, origin_x, origin_y, bar_low, bar_high):
         y0 = 1.2 + 8.0 * row + 1.0
         tap(cell, cross_x0 + cross_width + 3.3, y0)
         box(cell, 'Metal1', cross_x0 + cross_width + 3.36, y0 + 0.1, cross_inner[0] + 0.5, y0 + 0.9)
+    cell.shapes(layout.layer(*TEXT_LAYERS['Metal1'])).insert(pya.DText('well', cross_inner[0] + 0.54, 1.7))
     slice_cell.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(origin_x, origin_y))))
     return gates
 
