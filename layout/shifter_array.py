@@ -416,12 +416,12 @@ os.makedirs(os.path.dirname(GDS), exist_ok=True)
 layout.write(GDS)
 
 # SUMMING WIRE LENGTHS
-# Each slice carries its stack current from one bar to the next, so the wire between two nodes is
-# the bar-to-bar run across one slice.
-run = SLICE_HEIGHT - BUS_WIDTH
-for name in ['top-A', 'A-B', 'B-C', 'C-bottom']:
-    print(f'summing wire {name}: {run:.1f} um bar to bar (Metal3 straps, TopMetal1 plates), '
-          f'bars {bar_right - bar_left:.1f} um long on TopMetal2')
+# Each slice carries the stack current from the centre of one bar to the centre of the next, on
+# Metal3 and Metal4 at the switches and on TopMetal1 over the array.
+for number, name in enumerate(['top-A', 'A-B', 'B-C', 'C-bottom'], start=1):
+    print(f'summing wire {name}: {SLICE_HEIGHT:.1f} um across slice {number} (Metal3, Metal4, TopMetal1), '
+          f'between TopMetal2 bars {2 * BUS_WIDTH:.0f} um wide ({BUS_WIDTH:.0f} um at the stack ends), '
+          f'{bar_right - bar_left:.1f} um long')
 
 # PICTURE
 view = pya.LayoutView()
