@@ -6,7 +6,7 @@ BENCHES := beam cascade noise stability wake steer p1db burst crossover_ron gate
 
 .PHONY: all netlist core-netlist layout extracted lvs-core rtl table results check test signoff clean review-feeds
 
-all: netlist core-netlist layout rtl
+all: netlist core-netlist layout extracted rtl
 
 # SCHEMATIC NETLISTS
 netlist: $(NETLISTS)
@@ -39,15 +39,15 @@ $(GDS): layout/shifter_array.py
 # OWN EXTRACTION FOR PEX
 # Magic extracts no isolbox, so each one drawn is added as the schematic writes it: one per crossover
 # well (labelled well in the layout) and one per bank, on that bank's switch side.
-extracted: build/extracted/shifter_array.spice
+extracted: build/pex/shifter_array.spice
 
-build/extracted/shifter_array_magic.spice: $(GDS) layout/extract.tcl
+build/pex/shifter_array_magic.spice: $(GDS) layout/extract.tcl
 	@mkdir -p $(dir $@)
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 	  $(CURDIR)/layout/extract.tcl > magic.log 2>&1
 	@test -s $@
 
-build/extracted/shifter_array.spice: build/extracted/shifter_array_magic.spice build/netlist/shifter_array.spice
+build/pex/shifter_array.spice: build/pex/shifter_array_magic.spice build/netlist/shifter_array.spice
 	cross=$$(awk '$$5 == "isolbox" && $$2 == "well" { print $$6, $$7 }' build/netlist/shifter_array.spice); \
 	bank=$$(awk '$$5 == "isolbox" && $$2 == "n" { print $$6, $$7 }' build/netlist/shifter_array.spice); \
 	test -n "$$cross" && test -n "$$bank"; \

@@ -1,4 +1,4 @@
-# Run in build/extracted with the kit's magicrc; writes shifter_array_magic.spice
+# Run in build/pex with the kit's magicrc; writes shifter_array_magic.spice
 # The core is flattened first: read hierarchically, Magic ties the isolated p-wells to the substrate.
 crashbackups stop
 drc off

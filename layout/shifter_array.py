@@ -186,16 +186,16 @@ def crossover(slice_cell, origin_x, origin_y, bar_low, bar_high):
 
 # CAPACITOR BANK
 def centroid_plan():
-    """Bit of every core position, point-symmetric about the centre; -1 is a dummy."""
+    """Bit of every core position, point-symmetric about the centre; the core's corners are dummies."""
     core_columns, core_rows = COLUMNS - 2, ROWS - 2
-    positions = [(i, j) for j in range(core_rows) for i in range(core_columns)]
     centre = (core_columns // 2, core_rows // 2)
-    pairs = [p for p in positions if p < (core_columns - 1 - p[0], core_rows - 1 - p[1])
-             and p != centre][:len(positions) // 2]
-    pairs.sort(key=lambda p: (p[1], p[0]))
-    order = [-1, 4, 3, 4, 2, 4, 3, 4, 1, 4, 3, 4, 2, 4, 3, 4, -1]
+    corners = {(i, j) for i in (0, core_columns - 1) for j in (0, core_rows - 1)}
+    pairs = sorted(((i, j) for j in range(core_rows) for i in range(core_columns)
+                    if (i, j) < (core_columns - 1 - i, core_rows - 1 - j) and (i, j) not in corners),
+                   key=lambda position: (position[1], position[0]))
+    order = [4, 3, 4, 2, 4, 3, 4, 1, 4, 3, 4, 2, 4, 3, 4]
     plan = {centre: 0}
-    for (i, j), bit in zip(pairs, order):
+    for (i, j), bit in zip(pairs, order, strict=True):
         plan[(i, j)] = bit
         plan[(core_columns - 1 - i, core_rows - 1 - j)] = bit
     return {(i + 1, j + 1): bit for (i, j), bit in plan.items()}
@@ -209,7 +209,10 @@ bank_gate_line = {0: 11.0, 1: 12.6, 2: 14.2, 3: 15.8, 4: 26.6}
 def bank(slice_cell, array_x, array_y, bar_low, bar_high):
     plan = centroid_plan()
     for bit in range(5):
-        assert sum(1 for value in plan.values() if value == bit) == UNITS_PER_BIT[bit]
+        units = [position for position, value in plan.items() if value == bit]
+        assert len(units) == UNITS_PER_BIT[bit]
+        assert sum(i for i, _ in units) * 2 == (COLUMNS - 1) * len(units)
+        assert sum(j for _, j in units) * 2 == (ROWS - 1) * len(units)
 
     # units, and dummies of plates only
     # A dummy has no MIM layer, because the kit's LVS deck keeps a shorted cap_cmim as a device.

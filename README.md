@@ -177,9 +177,33 @@ unit tests, most of it the fresh beam table. `.ci/run` on a clean clone took 16 
 The burst bench is over its 12-minute budget in this run, and the configuration doubles the tool's
 time-outs (`patience = 2`). Half of its cost is the 29 kit buffers and inverters on the control lines.
 
+## Drawn core
+
+![Drawn core](doc/shifter_array_layout.png)
+
+The core (`shifter_array`) is drawn by `layout/shifter_array.py` from the kit's PCells (`make layout`,
+which writes `build/gds/shifter_array.gds` and regenerates the picture above). One slice is drawn once
+and placed four times. Slices 1 and 3 have their switch side (sn) at the top, and slices 2 and 4 are their
+mirror images, so the layout is symmetric about node B. Each slice holds the crossover in its isolbox on the
+antenna side and the bank behind it: a 9 x 7 array of cap_cmim units at a 10 µm pitch, whose outer ring
+and core corners are dummies, and the five bit switches in a second isolbox. Every bit is placed point
+symmetric about the array's centre, so its centroid is the centre. The summing nodes are TopMetal2 bars
+where the slices meet, and each slice carries the stack current 124 µm from one bar centre to the next.
+
+| Check | How | State |
+| --- | --- | --- |
+| DRC, kit deck with the extra rules | `signoff run signoff/shifter_array.toml --only drawn` | zero errors |
+| Extraction | `make extracted`: Magic, capacitance only, the isolboxes added as in the schematic | matches the schematic, 4.70 pF of wiring |
+| LVS | signoff | refuses the schematic's isolboxes, a fault of the tool |
+| LVS stand-in | `make lvs-core`: the kit's KLayout deck in deep mode | match |
+
+The dummy units have Metal5 and TopMetal1 plates tied to p but no MIM layer, because the kit's LVS deck
+keeps a shorted cap_cmim as a device. That deck connects an isolbox's n-ring only to its nBuLay, so the
+stand-in compares each ring as a net of its own, and the ring's tie to the well is not checked by any LVS.
+The isolbox sizes in the two leaf schematics are the drawn ones (36.1 x 35.1 µm and 60.7 x 30.4 µm).
+
 ## Not built yet
 
-The real-number model and its bench, the sequencer bench, its reset test and its flow, the drawn core with
-its analog configuration, the second planted circuit fault (one that moves a figure of the model), and the
-planted faults of the layout and the logic. Each stands in
-`signoff/pending`.
+The real-number model and its bench, the sequencer bench, its reset test and its flow, the benches of the
+core's analog configuration, the second planted circuit fault (one that moves a figure of the model), and
+the planted fault of the logic. Each stands in `signoff/pending`.
