@@ -156,8 +156,9 @@ out_strap = (cross_x0 + cross_width + 0.8, cross_x0 + cross_width + 2.8)
 def crossover(slice_cell, origin_x, origin_y, bar_low, bar_high):
     cell = layout.create_cell('crossover_well')
     pcell(cell, 'isolbox', 0, 0, l=f'{cross_inner[0] + 2.1:g}u', w=f'{cross_inner[1] + 2.1:g}u', cont_ring='O')
+    assert [drain for drain, _ in CROSS_ROWS] == ['outp', 'outp', 'outn', 'outn']
     gates = []
-    for row, (drain_net, source_net) in enumerate(CROSS_ROWS):
+    for row, (_, source_net) in enumerate(CROSS_ROWS):
         y0 = 1.2 + 8.0 * row
         source, drain, (end, bar) = switch(cell, cross_x0, y0, CROSS_FINGER, CROSS_FINGERS, 'left')
         strap = in_strap[source_net]
@@ -299,7 +300,7 @@ def bank(slice_cell, array_x, array_y, bar_low, bar_high):
     for bit in range(5):
         for _ in range(UNITS_PER_BIT[bit]):
             x = drain_bias_x + 1.6 * unit
-            (bottom_x, bottom_y), (top_x, top_y) = resistor_up(slice_cell, 'rhigh', x, bank_y + 1.0, DRAIN_BIAS_LENGTH)
+            (bottom_x, bottom_y), (_, top_y) = resistor_up(slice_cell, 'rhigh', x, bank_y + 1.0, DRAIN_BIAS_LENGTH)
             via1_at(slice_cell, bottom_x, bottom_y)
             box(slice_cell, 'Metal2', bottom_x - 0.15, bus_y[bit], bottom_x + 0.15, bottom_y + 0.15)
             vias(slice_cell, 'Via2', bottom_x - 0.15, bus_y[bit], bottom_x + 0.15, bus_y[bit] + 0.8)
@@ -319,7 +320,7 @@ def bank(slice_cell, array_x, array_y, bar_low, bar_high):
         via1_at(slice_cell, right_x, y)
         box(slice_cell, 'Metal2', right_x - 0.15, y - 0.2, right_edge, y + 0.2)
         pins[f'code{bit}'] = ('Metal2', right_edge - 1.0, y - 0.2, right_edge, y + 0.2)
-    return pins, right_edge
+    return pins
 
 
 # ONE SLICE
@@ -333,8 +334,7 @@ def draw_slice():
     pins = {}
 
     gates = crossover(cell, cross_x, cross_y, 0.0, SLICE_HEIGHT)
-    bank_pins, right_edge = bank(cell, array_x, array_y, 0.0, SLICE_HEIGHT)
-    pins.update(bank_pins)
+    pins.update(bank(cell, array_x, array_y, 0.0, SLICE_HEIGHT))
 
     # summing bars
     bar_left, bar_right = cross_x - 1.05, array_x + PITCH * COLUMNS
@@ -380,11 +380,11 @@ def draw_slice():
     vias(cell, 'Via1', vss[0] + 0.58, tie_y - 0.42, vss[0] + 1.42, tie_y + 0.42)
     box(cell, 'Metal2', vss[0], 0.0, vss[1], SLICE_HEIGHT)
     pins['vss'] = ('Metal2', vss[0], tie_y - 1.0, vss[1], tie_y + 1.0)
-    return cell, pins, (bar_left, bar_right), right_edge
+    return cell, pins, (bar_left, bar_right)
 
 
 # CORE: FOUR SLICES MIRRORED ABOUT B
-slice_cell, slice_pins, (bar_left, bar_right), core_width = draw_slice()
+slice_cell, slice_pins, (bar_left, bar_right) = draw_slice()
 top = layout.create_cell('shifter_array')
 # slice k: (bottom of its place, mirrored); slices 2 and 4 have sp at the top
 PLACES = {1: (3, False), 2: (2, True), 3: (1, False), 4: (0, True)}
@@ -394,16 +394,12 @@ for number, (place, mirrored) in PLACES.items():
     else:
         trans = pya.DTrans(pya.DVector(0, SLICE_HEIGHT * place))
     top.insert(pya.DCellInstArray(slice_cell.cell_index(), trans))
-
-    def to_top(x1, y1, x2, y2):
-        return trans * pya.DBox(x1, y1, x2, y2)
-
     for pin, (metal, x1, y1, x2, y2) in slice_pins.items():
         name = {'ap': f'a{number}p', 'an': f'a{number}n', 'flip': f'flip{number}',
                 'flip_b': f'flip_b{number}', 'vss': 'vss'}.get(pin, pin.replace('code', f'code{number}_'))
         if name == 'vss' and number != 4:
             continue
-        shape = to_top(x1, y1, x2, y2)
+        shape = trans * pya.DBox(x1, y1, x2, y2)
         top.shapes(layer(metal)).insert(shape)
         top.shapes(layout.layer(*TEXT_LAYERS[metal])).insert(pya.DText(name, shape.center().x, shape.center().y))
 
