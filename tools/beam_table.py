@@ -18,13 +18,13 @@ STATES = 8
 BITS = 5
 CODES = 1 << BITS
 MID_CODE = CODES // 2
+# The drawn slice and core, extracted (make extracted)
+SLICE = ROOT / "build/pex/phase_shifter.spice"
+CORE = ROOT / "build/pex/shifter_array.spice"
 SOURCE_OHMS = 50.0
 # Inductors this much above mid-code resonance balance the pair error of the two MIM corners (12.3 and
 # 12.7 deg composed at tt MOS), where mid-code resonance leaves 15.5 deg at MIM -10% and 11.9 at +10%.
 MIM_BALANCE = 1.12
-# Summing wires on TopMetal2 about 120 um each, antenna legs about 40 um each (farads). The drawn core
-# replaces them in every bench; the composition keeps them, and the direct run checks the result.
-WIRE_LOADS = {"top": 12e-15, "a": 12e-15, "b": 12e-15, "c": 12e-15, "bottom": 12e-15, "a1p": 4e-15}
 MIM_CORNERS = ("bcs", "wcs")  # MIM -10% and +10%, for the sensitivity print only
 
 # stack nodes, and the LNA input
@@ -77,13 +77,12 @@ def _read_matrices(text, label, size):
     return found
 
 
-def slice_admittances(netlists, folder, caps=("typ",)):
-    """Y of one slice (ap, an, sp, sn) for every flip and code, at each MIM corner named: {cap: array[2, 32, 4, 4]}."""
+def slice_admittances(folder, caps=("typ",)):
+    """Y of the drawn slice (ap, an, sp, sn) for every flip and code, at each MIM corner named: {cap: array[2, 32, 4, 4]}."""
     result = {}
     for cap in caps:
         body = [f"* slice admittance at cap {cap}", spicerun.header("tt", cap),
-                _includes(netlists, "crossover_switch.spice", "capacitor_bank.spice"),
-                f".include {ROOT / 'spice/phase_shifter.spice'}", f".include {spicerun.STDCELLS}",
+                f".include {SLICE}", f".include {spicerun.STDCELLS}",
                 "Vvdd vdd 0 dc {vdd}",
                 # the control lines come from kit buffers, as in the top
                 "Vflip flip_in 0 dc 0", "Xbuf_flip flip flip_in vdd 0 sg13g2_buf_4",
@@ -145,11 +144,6 @@ def lna_input_admittance(netlists, folder, cap="typ"):
     return float(match[1]) + 1j * float(match[2])
 
 
-def wire_loads():
-    """Wire capacitances of the core that the schematic slices lack, as estimated before the core was drawn."""
-    return dict(WIRE_LOADS)
-
-
 def inductor_values():
     text = (ROOT / "spice/shunt_inductances.spice").read_text()
     values = dict(re.findall(r"(lsh_outer|lsh_inner)=(\S+)p", text))
@@ -192,20 +186,17 @@ def element_norton(feed, slice_y, antenna_load, inductor):
 class Chain:
     """Everything the search needs at one MIM corner."""
 
-    def __init__(self, slices, feed, balun, lna, loads, inductors, inductor_q=15):
+    def __init__(self, slices, feed, balun, lna, inductors, inductor_q=15):
         outer, inner = inductors
         self.lna = lna
         self.fixed = np.zeros((STACK_NODES, STACK_NODES), complex)
         stamp(self.fixed, [TOP, BOTTOM, LNA_IN], balun)
         self.fixed[LNA_IN, LNA_IN] += lna
-        for name, node in (("top", TOP), ("a", NODE_A), ("b", NODE_B), ("c", NODE_C), ("bottom", BOTTOM)):
-            self.fixed[node, node] += 1j * OMEGA * loads.get(name, 0.0)
-        antenna = 1j * OMEGA * loads.get("a1p", 0.0)
         self.elements = []
         for index in range(4):
             inductance = outer if index in (0, 3) else inner
             admittance = 1 / (1j * OMEGA * inductance + OMEGA * inductance / inductor_q)
-            self.elements.append(element_norton(feed, slices, antenna, admittance))
+            self.elements.append(element_norton(feed, slices, 0j, admittance))
 
     def responses(self, flips, codes):
         """LNA-input voltage for each element driven alone with 1 V: array[N, 4]. flips, codes: int arrays [N, 4]."""
@@ -314,16 +305,16 @@ def steer_pair(picked):
     return pair
 
 
-def tune_inductors(slices, feed, balun, lna, loads):
+def tune_inductors(slices, feed, balun, lna):
     """Outer inductance that resonates an outer element at mid-code, then the inner one that aligns the phases."""
     mid = np.zeros((1, 4), int) + MID_CODE
-    reduced, _ = element_norton(feed, slices[0, MID_CODE], 1j * OMEGA * loads.get("a1p", 0.0), 0j)
+    reduced, _ = element_norton(feed, slices[0, MID_CODE], 0j, 0j)
     difference = np.array([1, -1])
     susceptance = (difference @ reduced @ difference / 4).imag
     outer = 1 / (OMEGA * susceptance)
     best = None
     for inner in np.arange(0.6, 1.05, 0.005) * outer:
-        response = Chain(slices, feed, balun, lna, loads, (outer, inner)).responses(np.array([[0, 1, 0, 1]]), mid)[0]
+        response = Chain(slices, feed, balun, lna, (outer, inner)).responses(np.array([[0, 1, 0, 1]]), mid)[0]
         error = abs(np.degrees(np.angle(response[0] / response[1])))
         if best is None or error < best[0]:
             best = (error, inner)
@@ -364,7 +355,7 @@ def loss_budget(slices, netlists, folder):
     for name, change in parts.items():
         feed = block_admittance(folder, "feed", change.get("feed", "0 feed_line"), ["inp", "inn", "outp", "outn"], feed_file)
         balun = block_admittance(folder, "balun", change.get("balun", "0 balun"), ["top", "bottom", "out"], balun_file)
-        chain = Chain(slices, feed, balun, change.get("lna", lna), wire_loads(), inductor_values(),
+        chain = Chain(slices, feed, balun, change.get("lna", lna), inductor_values(),
                       change.get("inductor_q", 15))
         loss, _ = chain.figures(flips, codes, np.array(psis))
         reference = loss.max() if reference is None else reference
@@ -373,7 +364,7 @@ def loss_budget(slices, netlists, folder):
 
 def sensitivity(netlists, folder):
     """Each element's phase change from MIM -10% to +10% at tt MOS, for every state of the committed table."""
-    slices = slice_admittances(netlists, folder, ("typ", *MIM_CORNERS))
+    slices = slice_admittances(folder, ("typ", *MIM_CORNERS))
     chains = {cap: compose_chain(slices[cap], netlists, folder, cap) for cap in slices}
     picked = read_table()
     flips = np.array([p[0] for p in picked])
@@ -397,7 +388,7 @@ def confirm(picked, chain, out, netlists, folder):
     """Run the beam bench deck at tt on the fresh table and compare it with the composition."""
     import beam
 
-    deck = spicerun.bench_deck("beam.sp", "tt", netlists, out / "spice/beam_table.spice")
+    deck = spicerun.bench_deck("beam.sp", "tt", netlists, out / "spice/beam_table.spice", CORE)
     text = spicerun.run(deck, folder, "confirm")
     (folder / "run.log").write_text(text)
     losses, phases = beam.figures(beam.read(folder / "run.log"), phase.state_psis())
@@ -426,7 +417,7 @@ def blocks(netlists, folder, cap="typ"):
 
 
 def compose_chain(slices, netlists, folder, cap="typ"):
-    return Chain(slices, *blocks(netlists, folder, cap), wire_loads(), inductor_values())
+    return Chain(slices, *blocks(netlists, folder, cap), inductor_values())
 
 
 def main():
@@ -444,12 +435,12 @@ def main():
     if arguments.sensitivity:
         sensitivity(arguments.netlists, arguments.work)
         return
-    slices = slice_admittances(arguments.netlists, arguments.work)
+    slices = slice_admittances(arguments.work)
     if arguments.budget:
         loss_budget(slices["typ"], arguments.netlists, arguments.work)
         return
     if arguments.tune:
-        tune_inductors(slices["typ"], *blocks(arguments.netlists, arguments.work), wire_loads())
+        tune_inductors(slices["typ"], *blocks(arguments.netlists, arguments.work))
         return
     chain = compose_chain(slices["typ"], arguments.netlists, arguments.work)
     picked = search(chain, arguments.loss_margin)

@@ -19,7 +19,7 @@ import settle  # noqa: E402
 
 # BEAM PATTERNS
 def beam_patterns(netlists, work, path):
-    chain = beam_table.compose_chain(beam_table.slice_admittances(netlists, work)["typ"], netlists, work)
+    chain = beam_table.compose_chain(beam_table.slice_admittances(work)["typ"], netlists, work)
     picked = beam_table.read_table()
     angles, _ = beam_table.state_angles()
     theta = np.linspace(-90, 90, 361)

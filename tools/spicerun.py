@@ -49,14 +49,18 @@ def run(deck_text, folder, name="run"):
     return done.stdout
 
 
-def bench_deck(bench, corner, netlists, table=None):
-    """A bench deck made runnable here: kit models, the leaf netlists, and its includes by absolute path."""
+def bench_deck(bench, corner, netlists, table=None, core=None):
+    """A bench deck made runnable here: kit models, the leaf netlists, and its includes by absolute path.
+
+    With core, the drawn core's extraction stands in for the schematic core. It is included first,
+    because ngspice keeps the first definition of a subcircuit."""
     path = ROOT / "benches" / bench
     deck = path.read_text()
     if table:
         deck = deck.replace(".include ../spice/beam_table.spice", f".include {table}")
     deck = re.sub(r"(?m)^\.include (\S+)", lambda m: f".include {(path.parent / m[1]).resolve()}", deck)
     title, body = deck.split("\n", 1)
-    cells = "".join(f".include {Path(netlists) / name}.spice\n"
-                    for name in ("crossover_switch", "capacitor_bank", "lna", "lna_bias"))
+    leaves = ("lna", "lna_bias") if core else ("crossover_switch", "capacitor_bank", "lna", "lna_bias")
+    cells = f".include {core}\n" if core else ""
+    cells += "".join(f".include {Path(netlists) / name}.spice\n" for name in leaves)
     return f"{title}\n{header(corner)}.include {STDCELLS}\n{cells}{body}"
