@@ -60,23 +60,24 @@ C {devices/lab_pin.sym} -100 200 1 0 {name=l49 sig_type=std_logic lab=bias}
 N -100 280 -100 300 {lab=bref}
 C {devices/lab_pin.sym} -100 300 3 0 {name=l51 sig_type=std_logic lab=bref}
 T {20 x Rfeed, so both bases drop alike} -60 230 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 300 250 0 0 {name=Cbias model=cap_cmim w=25.82e-6 l=25.82e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 250 0 0 {name=Cbias model=cap_cmim w=18.26e-6 l=18.26e-6 m=1 spiceprefix=X}
 N 300 220 300 200 {lab=bias}
 C {devices/lab_pin.sym} 300 200 1 0 {name=l55 sig_type=std_logic lab=bias}
 N 300 280 300 300 {lab=vss}
 C {devices/lab_pin.sym} 300 300 3 0 {name=l57 sig_type=std_logic lab=vss}
-T {1 pF, 7 ns with Rref} 340 230 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 400 -400 0 0 {name=Rdiv1 w=1e-06 l=17.14e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {0.5 pF, 3.7 ns with Rref, so the gain stage is biased within the wake budget} 340 230 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 400 -400 0 0 {name=Rdiv1 w=1e-06 l=13.84e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 400 -430 400 -450 {lab=top}
 C {devices/lab_pin.sym} 400 -450 1 0 {name=l61 sig_type=std_logic lab=top}
 N 400 -370 400 -350 {lab=cascode}
 C {devices/lab_pin.sym} 400 -350 3 0 {name=l63 sig_type=std_logic lab=cascode}
-T {divider puts the cascode base near 1.67 V} 440 -420 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 400 -100 0 0 {name=Rdiv2 w=1e-06 l=38.42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {divider puts the cascode base near 2.07 V, so each HBT of the LNA holds about 1.25 V of the 1.6 V rating} 440 -420 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 400 -100 0 0 {name=Rdiv2 w=1e-06 l=82.30e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 400 -130 400 -150 {lab=cascode}
 C {devices/lab_pin.sym} 400 -150 1 0 {name=l67 sig_type=std_logic lab=cascode}
 N 400 -70 400 -50 {lab=vss}
 C {devices/lab_pin.sym} 400 -50 3 0 {name=l69 sig_type=std_logic lab=vss}
+T {3.1 kohm seen from the cascode base, with Rdiv1} 440 -80 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 550 -100 0 0 {name=Cdiv model=cap_cmim w=18.26e-6 l=18.26e-6 m=1 spiceprefix=X}
 N 550 -130 550 -150 {lab=cascode}
 C {devices/lab_pin.sym} 550 -150 1 0 {name=l72 sig_type=std_logic lab=cascode}
