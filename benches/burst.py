@@ -11,6 +11,7 @@ STATES = 8
 STEERED_STATE = 5
 POINTS_PER_PERIOD = 64
 EDGE_GUARD = 0.1e-9
+CURRENT_MATCH = 0.02
 RECORD = "burst.txt"
 COLUMNS = ("time", "rfout", "sample", "beam0", "beam1", "beam2", "vdd", "vcc", "ivdd", "ivcc",
            "emf1", "emf2", "emf3", "emf4")
@@ -114,16 +115,16 @@ def tone(time, signal, start, end, frequency=F_RF):
     return 2.0 * np.mean(values * np.exp(-2j * np.pi * frequency * grid))
 
 
-def mean_power(time, power, windows):
-    """Time average of power over the union of the windows."""
-    energy = duration = 0.0
+def window_mean(time, values, windows):
+    """Time average of values over the union of the windows."""
+    total = duration = 0.0
     for start, end, _ in windows:
         inside = (time > start) & (time < end)
         grid = np.concatenate(([start], time[inside], [end]))
-        values = np.interp(grid, time, power)
-        energy += np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))
+        points = np.interp(grid, time, values)
+        total += np.sum(0.5 * (points[1:] + points[:-1]) * np.diff(grid))
         duration += end - start
-    return energy / duration
+    return total / duration
 
 
 def state_gains(record, windows):
@@ -143,6 +144,22 @@ def selectivity(gains, steered=STEERED_STATE):
     return gains[steered] - max(gain for state, gain in gains.items() if state != steered)
 
 
+# WAKE AHEAD OF THE FIRST STATE
+def first_window_ratio(time, current, windows):
+    """Mean vcc current in the first window in time over that in the last."""
+    first = window_mean(time, current, windows[:1])
+    last = window_mean(time, current, windows[-1:])
+    if last <= 0:
+        raise MeasurementError(f"the LNA draws {last * 1e3:.4g} mA from vcc in the last window")
+    return first / last
+
+
+def check_wake(ratio):
+    if abs(ratio - 1) > CURRENT_MATCH:
+        raise MeasurementError(f"the vcc current in the first window is {ratio:.4f} times that in the last, "
+                               f"outside 1 +- {CURRENT_MATCH}, so the LNA is not awake at the first state")
+
+
 def measure(folder):
     record = read_record(os.path.join(folder, RECORD), COLUMNS)
     level = 0.5 * float(np.median(record["vdd"]))
@@ -153,7 +170,9 @@ def measure(folder):
 
     # ngspice gives a source's current into its positive node, so the drawn current is its negative.
     supply = -(record["vcc"] * record["ivcc"] + record["vdd"] * record["ivdd"])
-    return gains, selectivity(gains), mean_power(record["time"], supply, windows)
+    power = window_mean(record["time"], supply, windows)
+    ratio = first_window_ratio(record["time"], -record["ivcc"], windows)
+    return gains, selectivity(gains), power, ratio
 
 
 def main(argv=None):
@@ -162,7 +181,7 @@ def main(argv=None):
                         help=f"folder that holds {RECORD}")
     arguments = parser.parse_args(argv)
     try:
-        gains, selected, power = measure(arguments.folder)
+        gains, selected, power, ratio = measure(arguments.folder)
     except MeasurementError as error:
         print(f"error: burst: {error}", file=sys.stderr)
         return 1
@@ -170,6 +189,12 @@ def main(argv=None):
         print(f"gain_state{state}_db = {gains[state]:.4f}")
     print(f"selectivity_db = {selected:.4f}")
     print(f"power_mw = {power * 1e3:.4f}")
+    print(f"first_window_current_ratio = {ratio:.5f}")
+    try:
+        check_wake(ratio)
+    except MeasurementError as error:
+        print(f"error: burst: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

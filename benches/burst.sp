@@ -3,8 +3,11 @@ Burst of eight beam states with the sequencer acting through d_cosim
 .include antennas.spice
 
 .param vdd=1.2 vcc=2.5
-.param period=10n dwell=2 t_release=12n start_edge=35n
-.param t_stop={start_edge + (14 + 8*dwell)*period}
+* wake_cycles must equal WAKE_CYCLES of the sequencer. The record starts at the first state change
+* and stops 1 ns after the last sample pulse falls.
+.param period=10n dwell=2 wake_cycles=4 t_release=2n start_edge=25n
+.param t_record={start_edge + wake_cycles*period}
+.param t_stop={start_edge + (wake_cycles + 8*dwell)*period + 1n}
 
 * SOURCE AT THE ANGLE OF STATE 5
 .param theta_deg={asin(3/7*sqrt(0.5))*180/3.14159265358979} tran_amp=10m
@@ -98,7 +101,7 @@ Rcode4_4 code4_4_a code4_4 1k
 * The default output delay of d_cosim is 1 ns; 150 ps stands for the flops' clock-to-output time.
 .model sequencer d_cosim simulation="ivlng" delay=150p sim_args=["$ROOT/build/rtl/beam_sequencer_cosim.vvp"]
 
-.tran 3p {t_stop} 0 6p
+.tran 3p {t_stop} {t_record} 6p
 .save v(rfout) v(sample) v(beam0) v(beam1) v(beam2) v(vdd) v(vcc) i(vvdd) i(vvcc)
 + v(src1p) v(src1m) v(src2p) v(src2m) v(src3p) v(src3m) v(src4p) v(src4m)
 

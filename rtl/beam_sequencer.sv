@@ -16,7 +16,7 @@ module beam_sequencer (
 
   `include "beam_table.svh"
 
-  localparam int WAKE_CYCLES = 12;
+  localparam int WAKE_CYCLES = 4;  // 40 ns, at least three times the slowest LNA wake
   localparam logic [7:0] DWELL_MIN = 8'd2;
 
   typedef enum logic [1:0] {

@@ -17,8 +17,8 @@ VCC = 2.5
 EMF = 10e-3
 PSI = np.radians(54.55)
 
-# Sequencer timing of the deck: start edge at 35 ns, 12 wake cycles, 2 cycles per state.
-STATE_START = 155e-9
+# Sequencer timing of the deck: start edge at 25 ns, 4 wake cycles, 2 cycles per state.
+STATE_START = 65e-9
 STATE_LENGTH = 20e-9
 
 
@@ -66,26 +66,37 @@ def test_tone_gives_peak_amplitude_and_phase():
 
 def test_selectivity_and_gains(tmp_path):
     write_record(tmp_path / "burst.txt", GAINS)
-    gains, selected, power = burst.measure(tmp_path)
+    gains, selected, power, ratio = burst.measure(tmp_path)
     assert sorted(gains) == list(range(8))
     for state in range(8):
         assert gains[state] == pytest.approx(GAINS[state], abs=0.02)
     assert selected == pytest.approx(2.5, abs=0.02)
     assert power * 1e3 == pytest.approx(VCC * 6 + VDD * 0.3, rel=0.01)
+    assert ratio == pytest.approx(1.0, abs=1e-6)
 
 
 def test_other_state_largest_gives_negative_selectivity(tmp_path):
     swapped = list(GAINS)
     swapped[2] = 8.0
     write_record(tmp_path / "burst.txt", swapped)
-    _, selected, _ = burst.measure(tmp_path)
+    _, selected, _, _ = burst.measure(tmp_path)
     assert selected == pytest.approx(6.5 - 8.0, abs=0.02)
+
+
+@pytest.mark.parametrize("runner_up", [4, 6])
+def test_runner_up_before_or_after_the_steered_state(tmp_path, runner_up):
+    gains = list(GAINS)
+    gains[4], gains[6] = 3.0, 3.0
+    gains[runner_up] = 5.0
+    write_record(tmp_path / "burst.txt", gains)
+    _, selected, _, _ = burst.measure(tmp_path)
+    assert selected == pytest.approx(1.5, abs=0.02)
 
 
 def test_states_in_any_order(tmp_path):
     order = [3, 7, 0, 5, 1, 6, 2, 4]
     write_record(tmp_path / "burst.txt", GAINS, order=order)
-    gains, selected, _ = burst.measure(tmp_path)
+    gains, selected, _, _ = burst.measure(tmp_path)
     assert gains[5] == pytest.approx(6.5, abs=0.02)
     assert gains[0] == pytest.approx(-20.0, abs=0.02)
     assert selected == pytest.approx(2.5, abs=0.02)
@@ -111,14 +122,14 @@ def test_window_cut_by_stop_time_fails(tmp_path):
 
 
 def test_power_counts_only_the_windows(tmp_path):
-    # The LNA draws 0.1 mA until lna_en at 35 ns and 6 mA from 60 ns, so a whole-record mean would read low.
+    # The LNA draws 0.1 mA until lna_en at 25 ns and 6 mA from 50 ns, so a whole-record mean would read low.
     def supply(time):
-        drawn = np.where(time < 35e-9, 0.1e-3, 6e-3)
-        drawn = np.where((time >= 35e-9) & (time < 60e-9), 3e-3, drawn)
+        drawn = np.where(time < 25e-9, 0.1e-3, 6e-3)
+        drawn = np.where((time >= 25e-9) & (time < 50e-9), 3e-3, drawn)
         return drawn, np.full_like(time, 0.3e-3)
 
     write_record(tmp_path / "burst.txt", GAINS, supply=supply)
-    _, _, power = burst.measure(tmp_path)
+    _, _, power, _ = burst.measure(tmp_path)
     assert power * 1e3 == pytest.approx(VCC * 6 + VDD * 0.3, rel=0.01)
 
 
@@ -130,7 +141,7 @@ def test_power_step_inside_the_burst(tmp_path):
         return np.where(time < step, 2e-3, 6e-3), np.zeros_like(time)
 
     write_record(tmp_path / "burst.txt", GAINS, supply=supply)
-    _, _, power = burst.measure(tmp_path)
+    _, _, power, _ = burst.measure(tmp_path)
     assert power * 1e3 == pytest.approx(VCC * 4.25, rel=0.01)
 
 
@@ -141,9 +152,61 @@ def test_cli_prints_figures(tmp_path, capsys):
     assert float(lines["selectivity_db"]) == pytest.approx(2.5, abs=0.02)
     assert float(lines["power_mw"]) == pytest.approx(15.36, rel=0.01)
     assert float(lines["gain_state5_db"]) == pytest.approx(6.5, abs=0.02)
+    assert float(lines["first_window_current_ratio"]) == pytest.approx(1.0, abs=1e-4)
 
 
-@pytest.mark.parametrize("case", ["logic_burst_garbled.txt", "logic_burst_no_emf.txt", "logic_burst_header_only.txt"])
+# FIRST WINDOW AGAINST THE LAST
+def scaled_slots(first=1.0, last=1.0):
+    """6 mA from vcc, scaled in the first and the last state slot of the record."""
+    def supply(time):
+        drawn = np.full_like(time, 6e-3)
+        drawn[(time >= STATE_START) & (time < STATE_START + STATE_LENGTH)] *= first
+        drawn[(time >= STATE_START + 7 * STATE_LENGTH) & (time < STATE_START + 8 * STATE_LENGTH)] *= last
+        return drawn, np.full_like(time, 0.3e-3)
+
+    return supply
+
+
+def figures(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def test_first_window_one_percent_low_passes(tmp_path, capsys):
+    write_record(tmp_path / "burst.txt", GAINS, supply=scaled_slots(first=0.99))
+    assert burst.measure(tmp_path)[3] == pytest.approx(0.99, abs=1e-4)
+    assert burst.main([str(tmp_path)]) == 0
+    assert float(figures(capsys)["first_window_current_ratio"]) == pytest.approx(0.99, abs=1e-4)
+
+
+@pytest.mark.parametrize("first,last", [(0.97, 1.0), (1.0, 1.03), (1.03, 1.0), (1.0, 0.97)])
+def test_first_and_last_windows_three_percent_apart_fail(tmp_path, capsys, first, last):
+    write_record(tmp_path / "burst.txt", GAINS, supply=scaled_slots(first, last))
+    assert burst.main([str(tmp_path)]) != 0
+    output = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in output.out.splitlines())
+    assert float(printed["first_window_current_ratio"]) == pytest.approx(first / last, abs=1e-4)
+    assert "not awake at the first state" in output.err
+
+
+def test_first_window_is_first_in_time(tmp_path):
+    # State 3 comes first here, so its window is the one held against the last.
+    write_record(tmp_path / "burst.txt", GAINS, order=[3, 7, 0, 5, 1, 6, 2, 4], supply=scaled_slots(first=0.97))
+    assert burst.measure(tmp_path)[3] == pytest.approx(0.97, abs=1e-4)
+    assert burst.main([str(tmp_path)]) != 0
+
+
+def test_current_of_the_wrong_sign_fails(tmp_path):
+    def supply(time):
+        return np.full_like(time, -6e-3), np.full_like(time, 0.3e-3)
+
+    write_record(tmp_path / "burst.txt", GAINS, supply=supply)
+    with pytest.raises(burst.MeasurementError, match="last window"):
+        burst.measure(tmp_path)
+    assert burst.main([str(tmp_path)]) != 0
+
+
+@pytest.mark.parametrize("case", ["logic_burst_garbled.txt", "logic_burst_no_emf.txt", "logic_burst_header_only.txt",
+                                  "logic_burst_no_vcc_current.txt"])
 def test_bad_records_fail(tmp_path, case):
     (tmp_path / "burst.txt").write_text((CASES / case).read_text())
     with pytest.raises(burst.MeasurementError):
