@@ -101,6 +101,10 @@ Rcode4_4 code4_4_a code4_4 1k
 * The default output delay of d_cosim is 1 ns; 150 ps stands for the flops' clock-to-output time.
 .model sequencer d_cosim simulation="ivlng" delay=150p sim_args=["$ROOT/build/rtl/beam_sequencer_cosim.vvp"]
 
+* With the XSPICE bridges in the circuit, the default charge tolerance holds the step near 3.7 ps whatever
+* the maximum step. At 1e-13 C the 6 ps maximum governs, which reads the 12 GHz gain about 0.25 dB under
+* the AC value (0.1 dB at the default) and saves about a third of the CPU time.
+.options chgtol=1e-13
 .tran 3p {t_stop} {t_record} 6p
 .save v(rfout) v(sample) v(beam0) v(beam1) v(beam2) v(vdd) v(vcc) i(vvdd) i(vvcc)
 + v(src1p) v(src1m) v(src2p) v(src2m) v(src3p) v(src3m) v(src4p) v(src4m)
