@@ -157,7 +157,7 @@ def first_window_ratio(time, current, windows):
 def check_wake(ratio):
     if abs(ratio - 1) > CURRENT_MATCH:
         raise MeasurementError(f"the vcc current in the first window is {ratio:.4f} times that in the last, "
-                               f"outside 1 +- {CURRENT_MATCH}, so the LNA is not awake at the first state")
+                               f"outside 1 +- {CURRENT_MATCH}, so the LNA has not settled by the first state")
 
 
 def measure(folder):

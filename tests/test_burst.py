@@ -185,7 +185,7 @@ def test_first_and_last_windows_three_percent_apart_fail(tmp_path, capsys, first
     output = capsys.readouterr()
     printed = dict(line.split(" = ") for line in output.out.splitlines())
     assert float(printed["first_window_current_ratio"]) == pytest.approx(first / last, abs=1e-4)
-    assert "not awake at the first state" in output.err
+    assert "not settled by the first state" in output.err
 
 
 def test_first_window_is_first_in_time(tmp_path):
