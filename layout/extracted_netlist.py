@@ -100,6 +100,20 @@ def main():
         raise ValueError("continued lines in Magic's netlist are not expected")
     devices = merge_fingers(body)
 
+    # Magic leaves the body of each poly resistor as a floating piece, held by a few femtofarads. With no
+    # DC path it stops the operating point at hot corners, so its capacitors are left out. A piece with
+    # more than 10 fF would be an open wire rather than a resistor body, and fails.
+    touched = {word for line in devices if not line.startswith("C") for word in line.split()[1:5]}
+    floating = [line for line in devices if line.startswith("C") and not set(line.split()[1:3]) <= touched | {"0"}]
+    pieces = defaultdict(float)
+    for line in floating:
+        for node in line.split()[1:3]:
+            if node not in touched:
+                pieces[node] += number(line.split()[3])
+    if pieces and max(pieces.values()) > 10e-15:
+        raise ValueError(f"a floating piece holds {max(pieces.values()) * 1e15:.3g} fF, more than a resistor body")
+    devices = [line for line in devices if line not in floating]
+
     # Magic extracts no isolbox: one per crossover well, as labelled, and one per bank on its switch side
     wells = sorted({word for line in body for word in line.split()[1:5] if re.search(r"[./]well$", word)})
     if len(wells) != len(switch_sides):

@@ -18,13 +18,15 @@ STATES = 8
 BITS = 5
 CODES = 1 << BITS
 MID_CODE = CODES // 2
+PAIR_WINDOW = 4  # codes by which a pair may miss exactly opposite codes
 # The drawn slice and core, extracted (make extracted)
 SLICE = ROOT / "build/pex/phase_shifter.spice"
 CORE = ROOT / "build/pex/shifter_array.spice"
 SOURCE_OHMS = 50.0
-# Inductors this much above mid-code resonance balance the pair error of the two MIM corners (12.3 and
-# 12.7 deg composed at tt MOS), where mid-code resonance leaves 15.5 deg at MIM -10% and 11.9 at +10%.
-MIM_BALANCE = 1.12
+# Inductors this much above mid-code resonance balance the MIM corners: on the extracted core, 1.09, 1.15
+# and 1.18 gave pair errors of 16.1, 12.9 and 11.7 deg at ff_cold (MIM -10%) against 12.1, 13.6 and 15.1
+# deg at ss_hot (MIM +10%).
+MIM_BALANCE = 1.15
 MIM_CORNERS = ("bcs", "wcs")  # MIM -10% and +10%, for the sensitivity print only
 
 # stack nodes, and the LNA input
@@ -233,8 +235,8 @@ def candidates():
     for flips in range(16):
         for outer in range(CODES):
             for inner in range(CODES):
-                for d4 in range(-2, 3):
-                    for d3 in range(-2, 3):
+                for d4 in range(-PAIR_WINDOW, PAIR_WINDOW + 1):
+                    for d3 in range(-PAIR_WINDOW, PAIR_WINDOW + 1):
                         c4, c3 = CODES - outer + d4, CODES - inner + d3
                         if 0 <= c4 < CODES and 0 <= c3 < CODES:
                             rows.append((flips & 1, flips >> 1 & 1, flips >> 2 & 1, flips >> 3 & 1, outer, inner, c3, c4))
@@ -425,7 +427,9 @@ def main():
     parser.add_argument("--out", type=Path, default=ROOT)
     parser.add_argument("--netlists", type=Path, default=ROOT / "build/netlist")
     parser.add_argument("--work", type=Path, default=ROOT / "build/table")
-    parser.add_argument("--loss-margin", type=float, default=1.0)
+    # A 1 dB margin cost 0.08 dB of worst-state loss against 0.3 dB and gained no phase, and 0.15 dB lost
+    # 0.8 deg at tt, on the extracted core.
+    parser.add_argument("--loss-margin", type=float, default=0.3)
     parser.add_argument("--tune", action="store_true", help="print the shunt inductances for spice/shunt_inductances.spice and stop")
     parser.add_argument("--budget", action="store_true", help="print the committed table's loss by mechanism and stop")
     parser.add_argument("--sensitivity", action="store_true",
