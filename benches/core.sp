@@ -1,6 +1,5 @@
 Pewsteer core with its shunt inductors, feed lines and balun into 50 ohm: loss and slice sameness at 12 GHz
-.include ../spice/shunt_inductor.spice
-.include ../spice/shunt_inductances.spice
+.include ../spice/summing_network.spice
 .include ../spice/balun.spice
 .include ../spice/beam_table.spice
 .include antennas.spice
@@ -12,19 +11,16 @@ Pewsteer core with its shunt inductors, feed lines and balun into 50 ohm: loss a
 
 Vvdd vdd 0 dc {vdd}
 
-* CORE AND SHUNT INDUCTORS
+* CORE, SUMMING WIRES AND SHUNT INDUCTORS
 Xcore a1p a1n a2p a2n a3p a3n a4p a4n top A B C bottom
 + flip1 flip2 flip3 flip4 flip_b1 flip_b2 flip_b3 flip_b4
 + code1_0 code1_1 code1_2 code1_3 code1_4 code2_0 code2_1 code2_2 code2_3 code2_4
 + code3_0 code3_1 code3_2 code3_3 code3_4 code4_0 code4_1 code4_2 code4_3 code4_4
 + 0 shifter_array
-Xlsh1 top A shunt_inductor l={lsh_outer}
-Xlsh2 A B shunt_inductor l={lsh_inner}
-Xlsh3 B C shunt_inductor l={lsh_inner}
-Xlsh4 C bottom shunt_inductor l={lsh_outer}
+Xsum top A B C bottom pin_top pin_bottom summing_network
 
 * BALUN INTO 50 OHM
-Xbalun top bottom out 0 balun
+Xbalun pin_top pin_bottom out 0 balun
 Vsense out load 0
 Rload load 0 50
 

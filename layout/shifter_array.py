@@ -432,12 +432,15 @@ options.select_cell(alone.cell_index())
 layout.write(SLICE_GDS, options)
 
 # SUMMING WIRE LENGTHS
-# Each slice carries the stack current from the centre of one bar to the centre of the next, on
-# Metal3 and Metal4 at the switches and on TopMetal1 over the array.
-for number, name in enumerate(['top-A', 'A-B', 'B-C', 'C-bottom'], start=1):
-    print(f'summing wire {name}: {SLICE_HEIGHT:.1f} um across slice {number} (Metal3, Metal4, TopMetal1), '
-          f'between TopMetal2 bars {2 * BUS_WIDTH:.0f} um wide ({BUS_WIDTH:.0f} um at the stack ends), '
-          f'{bar_right - bar_left:.1f} um long')
+# The inductors and the balun land on each bar at its label; the crossover and the bank hang on the bar
+# further along. Their mean distance at 0.7 nH/mm on the top metals is the top's lumped estimate.
+pin_x = bar_left + 2.0
+crossover_x = 21.0 + (out_strap[0] + out_strap[1]) / 2
+array_centre_x = 21.0 + cross_inner[0] + 1.05 + 4.95 + PITCH * COLUMNS / 2
+mean = ((crossover_x - pin_x) + (array_centre_x - pin_x)) / 2
+print(f'summing bars: TopMetal2, {2 * BUS_WIDTH:.0f} um wide ({BUS_WIDTH:.0f} um at the stack ends), '
+      f'{bar_right - bar_left:.1f} um long; pin to crossover {crossover_x - pin_x:.1f} um, to array centre '
+      f'{array_centre_x - pin_x:.1f} um, mean {mean:.1f} um, about {0.7 * mean:.0f} pH at 0.7 nH/mm')
 
 # PICTURE
 view = pya.LayoutView()

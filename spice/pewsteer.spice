@@ -1,8 +1,7 @@
 * Pewsteer top: core, shunt inductors, balun, LNA, bias and control buffers
-.include shunt_inductor.spice
 .include balun.spice
 .include shifter_array.spice
-.include shunt_inductances.spice
+.include summing_network.spice
 
 .subckt pewsteer a1p a1n a2p a2n a3p a3n a4p a4n rfout flip1 flip2 flip3 flip4
 + code1_0 code1_1 code1_2 code1_3 code1_4 code2_0 code2_1 code2_2 code2_3 code2_4
@@ -47,14 +46,11 @@ Xcore a1p a1n a2p a2n a3p a3n a4p a4n top A B C bottom
 + code3_0_d code3_1_d code3_2_d code3_3_d code3_4_d code4_0_d code4_1_d code4_2_d code4_3_d code4_4_d
 + vss shifter_array
 
-* SHUNT INDUCTORS
-Xlsh1 top A shunt_inductor l={lsh_outer}
-Xlsh2 A B shunt_inductor l={lsh_inner}
-Xlsh3 B C shunt_inductor l={lsh_inner}
-Xlsh4 C bottom shunt_inductor l={lsh_outer}
+* SUMMING WIRES AND SHUNT INDUCTORS
+Xsum top A B C bottom pin_top pin_bottom summing_network
 
 * BALUN AND LNA
-Xbalun top bottom lna_in vss balun
+Xbalun pin_top pin_bottom lna_in vss balun
 Xlna lna_in rfout vcc vss bias cascode lna
 Xbias lna_en_d vcc vss bias cascode lna_bias
 

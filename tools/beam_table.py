@@ -23,15 +23,16 @@ PAIR_WINDOW = 4  # codes by which a pair may miss exactly opposite codes
 SLICE = ROOT / "build/pex/phase_shifter.spice"
 CORE = ROOT / "build/pex/shifter_array.spice"
 SOURCE_OHMS = 50.0
-# Inductors this much above mid-code resonance balance the MIM corners: on the extracted core, 1.09, 1.15
-# and 1.18 gave pair errors of 16.1, 12.9 and 11.7 deg at ff_cold (MIM -10%) against 12.1, 13.6 and 15.1
-# deg at ss_hot (MIM +10%).
-MIM_BALANCE = 1.15
+# Inductors this much above mid-code resonance balance the MIM corners. On the extracted core, 1.12 and
+# 1.15 gave 14.1 and 13.4 deg of pair error at ff_cold (MIM -10%) against 14.0 and 14.2 deg at ss_hot
+# (MIM +10%); 1.09 and 1.18 left 16 and 15 deg at one end.
+MIM_BALANCE = 1.12
 MIM_CORNERS = ("bcs", "wcs")  # MIM -10% and +10%, for the sensitivity print only
 
-# stack nodes, and the LNA input
-TOP, NODE_A, NODE_B, NODE_C, BOTTOM, LNA_IN = range(6)
-STACK_NODES = 6
+# stack nodes, the LNA input, and the pins where the balun lands beyond the summing wires of the stack ends
+TOP, NODE_A, NODE_B, NODE_C, BOTTOM, LNA_IN, PIN_TOP, PIN_BOTTOM = range(8)
+STACK_NODES = 8
+WIRE_Q = 30
 # (sp, sn) of each slice: bank switch sides face the stack ends in slices 1 and 4 and B in slices 2 and 3
 SLICE_PORTS = [(NODE_A, TOP), (NODE_A, NODE_B), (NODE_C, NODE_B), (NODE_C, BOTTOM)]
 
@@ -147,9 +148,10 @@ def lna_input_admittance(netlists, folder, cap="typ"):
 
 
 def inductor_values():
+    """Outer and inner shunt inductance and each summing wire's estimate, henries."""
     text = (ROOT / "spice/shunt_inductances.spice").read_text()
-    values = dict(re.findall(r"(lsh_outer|lsh_inner)=(\S+)p", text))
-    return float(values["lsh_outer"]) * 1e-12, float(values["lsh_inner"]) * 1e-12
+    values = dict(re.findall(r"(lsh_outer|lsh_inner|lsum)=(\S+)p", text))
+    return tuple(float(values[name]) * 1e-12 for name in ("lsh_outer", "lsh_inner", "lsum"))
 
 
 # COMPOSITION
@@ -159,6 +161,11 @@ def stamp(matrix, nodes, block):
         for j, b in enumerate(nodes):
             if a is not None and b is not None:
                 matrix[..., a, b] += block[..., i, j]
+
+
+def lumped(inductance, quality):
+    """Admittance of an inductor with series loss for its Q at 12 GHz."""
+    return 1 / (1j * OMEGA * inductance + OMEGA * inductance / quality)
 
 
 def two_terminal(admittance):
@@ -189,16 +196,17 @@ class Chain:
     """Everything the search needs at one MIM corner."""
 
     def __init__(self, slices, feed, balun, lna, inductors, inductor_q=15):
-        outer, inner = inductors
+        outer, inner, wire = inductors
         self.lna = lna
         self.fixed = np.zeros((STACK_NODES, STACK_NODES), complex)
-        stamp(self.fixed, [TOP, BOTTOM, LNA_IN], balun)
+        stamp(self.fixed, [PIN_TOP, PIN_BOTTOM, LNA_IN], balun)
         self.fixed[LNA_IN, LNA_IN] += lna
+        for node, pin in ((TOP, PIN_TOP), (BOTTOM, PIN_BOTTOM)):
+            stamp(self.fixed, [node, pin], two_terminal(lumped(wire, WIRE_Q)))
         self.elements = []
         for index in range(4):
             inductance = outer if index in (0, 3) else inner
-            admittance = 1 / (1j * OMEGA * inductance + OMEGA * inductance / inductor_q)
-            self.elements.append(element_norton(feed, slices, 0j, admittance))
+            self.elements.append(element_norton(feed, slices, 0j, lumped(inductance, inductor_q)))
 
     def responses(self, flips, codes):
         """LNA-input voltage for each element driven alone with 1 V: array[N, 4]. flips, codes: int arrays [N, 4]."""
@@ -309,6 +317,7 @@ def steer_pair(picked):
 
 def tune_inductors(slices, feed, balun, lna):
     """Outer inductance that resonates an outer element at mid-code, then the inner one that aligns the phases."""
+    wire = inductor_values()[2]
     mid = np.zeros((1, 4), int) + MID_CODE
     reduced, _ = element_norton(feed, slices[0, MID_CODE], 0j, 0j)
     difference = np.array([1, -1])
@@ -316,7 +325,7 @@ def tune_inductors(slices, feed, balun, lna):
     outer = 1 / (OMEGA * susceptance)
     best = None
     for inner in np.arange(0.6, 1.05, 0.005) * outer:
-        response = Chain(slices, feed, balun, lna, (outer, inner)).responses(np.array([[0, 1, 0, 1]]), mid)[0]
+        response = Chain(slices, feed, balun, lna, (outer, inner, wire)).responses(np.array([[0, 1, 0, 1]]), mid)[0]
         error = abs(np.degrees(np.angle(response[0] / response[1])))
         if best is None or error < best[0]:
             best = (error, inner)

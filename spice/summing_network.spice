@@ -1,0 +1,15 @@
+* Shunt inductors across the core's stack nodes, and the summing wires from the stack ends to the balun
+.include shunt_inductor.spice
+.include shunt_inductances.spice
+
+.subckt summing_network top A B C bottom pin_top pin_bottom
+Xlsh1 top A shunt_inductor l={lsh_outer}
+Xlsh2 A B shunt_inductor l={lsh_inner}
+Xlsh3 B C shunt_inductor l={lsh_inner}
+Xlsh4 C bottom shunt_inductor l={lsh_outer}
+
+* The extraction holds no inductance, so each end bar carries a lumped estimate from its pin, where
+* the balun lands, to the elements along it. Top metal, so Q 30 like the balun.
+Xwire_top top pin_top shunt_inductor l={lsum} q=30
+Xwire_bottom bottom pin_bottom shunt_inductor l={lsum} q=30
+.ends summing_network
