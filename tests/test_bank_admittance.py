@@ -156,7 +156,8 @@ def test_damaged_table_fails(tmp_path, damage):
 
 def test_deck_and_script_on_a_known_stand_in(tmp_path):
     # Bit k: 2^k x 40 fF behind 20 / 2^k ohm; 500 fF with 5 ohm fixed; 25 fF and 200 fF to ground.
-    body = DECK.read_text().split("\n", 1)[1]
+    # the stand-in replaces the leaf netlist that the deck includes
+    body = "".join(line for line in DECK.read_text().splitlines(True)[1:] if not line.startswith(".include ../build/netlist/"))
     (tmp_path / "deck.sp").write_text(f"bank_admittance with a stand-in\n.include {CASES / 'switch_bank_standin.sp'}\n" + body)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr

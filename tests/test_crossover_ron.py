@@ -16,7 +16,8 @@ SWAPS = [("1/2 ", "1/@ "), ("1/3 ", "1/2 "), ("1/@ ", "1/3 "),
 
 
 def run(folder, standin):
-    body = DECK.read_text().split("\n", 1)[1]
+    # the stand-in replaces the leaf netlist that the deck includes
+    body = "".join(line for line in DECK.read_text().splitlines(True)[1:] if not line.startswith(".include ../build/netlist/"))
     deck = folder / "deck.sp"
     deck.write_text("crossover_ron with a stand-in\n" + (f".include {standin}\n" if standin else "") + body)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)

@@ -67,3 +67,45 @@ The table is searched at tt only (tt models, typical MIM) in every attempt, and 
 - **Failed:** the slowest element settled in 7.0 ns at tt and 9.7 ns at ss_hot, against a budget of 6 ns and a limit of 10 ns. The phase stayed put for 3 ns after the control change before it moved.
 - **Cause:** the 6.5 kΩ crossover feeds and the bank feeds (τ about 3 ns), and behind them sg13g2_buf_1 buffers, whose output resistance with 1.3 pF of gate on the bank MSB added about 2 ns.
 - **Fix:** feeds halved (3.3 kΩ on the crossover, τ about 1.5 ns) and sg13g2_buf_4 and sg13g2_inv_4 on every control line. The slowest element settles in 2.8 ns at tt. `make review-feeds` showed the crossover feeds cost less than 0.1 dB between 2 and 12 kΩ at ss_cold.
+
+## LNA cascode above its rating
+
+- **Failed:** the cascode npn13G2 sat at 1.64 V collector-emitter at tt and 1.70 V at ff_cold, above the 1.6 V maximum of the kit's model card.
+- **Cause:** the cascode base divider put nearly all of the supply across the cascode.
+- **Fix:** the divider now holds the cascode base near 2.07 V with the same 3.1 kΩ source, so each HBT takes about 1.25 V. The hbt_voltage bench reads 1.24 to 1.31 V over the corners.
+
+## Wake dead time
+
+- **Failed:** after the rebias the LNA still woke in 12.5 ns at ss_cold.
+- **Cause:** node probes showed 9 ns of dead time while the 1 pF bias capacitor charged through the reference resistor.
+- **Fix:** the bias capacitor is 0.5 pF. The wake takes 10.9 ns at ss_cold, a quarter of the 4-cycle lead.
+
+## Burst step held short
+
+- **Failed:** a longer maximum step (6, 8 and 10 ps) and a looser trtol left the burst bench's CPU time and its average step of 3.7 ps unchanged.
+- **Cause:** with XSPICE bridges in the circuit, the default charge tolerance holds the step near 3.7 ps.
+- **Fix:** `chgtol=1e-13` lets the 6 ps limit govern and cuts the CPU time by about a third. The 12 GHz gain of the burst stays within 0.25 dB of the AC cascade figure.
+
+## isolbox refused by the sign-off LVS
+
+- **Failed:** signoff's LVS rejects every isolbox of the core's schematic as neither a subcircuit nor a device of the kit.
+- **Cause:** the tool's list of IHP device kinds has no isolbox, although the kit's own KLayout LVS deck extracts it.
+- **Fix:** none in the tool, which is not ours to change. The kit's deck stands in (`make lvs-core`), and the row is open in `signoff/pending`.
+
+## Kit LVS of the drawn core
+
+- **Failed:** the first runs of the kit's LVS deck mismatched whole slices, counted the ptap1 PCells and the dummy capacitors as devices, and left the isolbox rings unconnected.
+- **Cause:** layout cells named like the schematic's subcircuits, so the deck compared them hierarchically while it extracts isolboxes at the top; ptap1 and a shorted cap_cmim are devices to the deck; the deck ties an isolbox's n-ring only to its nBuLay.
+- **Fix:** the layout cells have names of their own, taps are drawn as plain shapes, dummies are Metal5 and TopMetal1 plates without the MIM layer, and the deck's view of the source gives each ring a net of its own.
+
+## Magic extraction of the core
+
+- **Failed:** read hierarchically, Magic put every nmos body on vss. Read flat, it wrote each finger as its own device, about 1,450 MOSFETs where the schematic has 36, and the beam bench took four times as long. At ss_hot the operating point then failed.
+- **Cause:** the isolated p-wells are only seen in the flat cell; finger merging is not done by ext2spice; each poly resistor's body is left as a floating piece held by a few femtofarads, with no DC path.
+- **Fix:** the core is flattened before extraction, `layout/extracted_netlist.py` joins the fingers of each device with their areas per net, and drops the capacitors of the floating pieces (261 fF over 164 pieces). A piece with more than 10 fF fails the step.
+
+## Extracted core detuned
+
+- **Failed:** the first beam run on the extracted core lost 6.67 dB with 22.9° of pair error at tt, against 5.58 dB and 9.1° on the schematic.
+- **Cause:** the slice as drawn carries about 240 fF more across its stack port and 1.5 mS more loss at mid-code, mostly Metal1 coupling between the fingers of the switches and the bit tracks under the array, so inductors tuned on the schematic missed resonance by 13%.
+- **Fix:** the layout script also writes the slice alone, the table tool composes the extracted slice and confirms on the extracted core, and the inductors are tuned on it. Bit tracks now run only where their bit has units. The MIM balance and the table's loss margin were set again on the extracted core (1.12, 0.3 dB), which brought the loss at ss_hot to 6.38 dB.
