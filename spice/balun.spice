@@ -14,6 +14,6 @@ Kab Lpa Lpb 0.9
 Kas Lpa Ls 0.78
 Kbs Lpb Ls 0.78
 
-* secondary tuning, about 200 fF
-Xtune out vss cap_cmim w=11.5u l=11.5u
+* secondary tuning, about 300 fF: into 50 ohm at ss_hot the core lost 6.99 dB with 200 fF and 6.86 dB with 300 fF
+Xtune out vss cap_cmim w=14u l=14u
 .ends balun
