@@ -436,9 +436,9 @@ def main():
     parser.add_argument("--out", type=Path, default=ROOT)
     parser.add_argument("--netlists", type=Path, default=ROOT / "build/netlist")
     parser.add_argument("--work", type=Path, default=ROOT / "build/table")
-    # A 1 dB margin cost 0.08 dB of worst-state loss against 0.3 dB and gained no phase, and 0.15 dB lost
-    # 0.8 deg at tt, on the extracted core.
-    parser.add_argument("--loss-margin", type=float, default=0.3)
+    # The margin trades phase for the spacing of the beams. On the extracted core, composed at MIM +10%,
+    # the burst's selectivity is 1.17 dB at 0.3 dB and 1.65 dB at 0.15 dB, for 0.3 deg more pair error.
+    parser.add_argument("--loss-margin", type=float, default=0.15)
     parser.add_argument("--tune", action="store_true", help="print the shunt inductances for spice/shunt_inductances.spice and stop")
     parser.add_argument("--budget", action="store_true", help="print the committed table's loss by mechanism and stop")
     parser.add_argument("--sensitivity", action="store_true",
