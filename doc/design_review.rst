@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it (R1 to R11). A second
 reading of the plan found R12 to R14, and a review of the revised plan after the first cut found R15
 to R21. Each row gives the failing case, its severity, the fix,
-the test or run that covers it, and where it stands. The figures quoted under "state" name their run.
+the test or run that covers it, and where it stands. The figures quoted under "state" come from the
+extracted core in the ``make signoff`` run that the README reports.
 
 .. list-table::
    :header-rows: 1
@@ -48,8 +49,9 @@ the test or run that covers it, and where it stands. The figures quoted under "s
      - The straight pair had no flip_b and its gates floated.
      - moderate
      - flip_b pins through every level; kit inverters in the top.
-     - ``gate_levels`` bench: every crossover gate within 10 mV of 0 V or vdd in both flip states.
-     - covered; LVS of the core comes with the layout
+     - ``gate_levels`` bench: every crossover gate feed at the core within 10 mV of 0 V or vdd in both
+       flip states; the kit's LVS deck on the drawn core (``make lvs-core``) for the gate wiring.
+     - covered; signoff's own LVS refuses the isolboxes, so the kit's deck stands in
    * - R6
      - The model was compared with the run it was built from.
      - moderate
@@ -92,10 +94,10 @@ the test or run that covers it, and where it stands. The figures quoted under "s
        reach the ±63.6° that the inner elements need in the ±17.6° and ±45° states.
      - serious
      - ``beam.phase_rms_deg`` is now the RMS over every adjacent pair and state; the slope RMS is printed
-       as ``slope_rms_deg``. The bank was widened to ±42 mS and the table is searched for the least
-       pair error over the three MIM corners within 1 dB of the least loss.
+       as ``slope_rms_deg``. The bank was widened to ±42 mS in the first cut and to about ±60 mS since,
+       and the table is searched at tt (R20).
      - ``tests/test_beam.py`` and ``tests/test_phase.py`` (the +15, 0, 0, +15 case); ``beam`` bench.
-     - still open: with Q-limited parts an element reaches about ±54°, so the row is pending
+     - still open: the phase row stands out of reach (R15)
    * - R13
      - The steering bench drove all four antennas coherently, so opposite settling errors of symmetric
        elements cancelled in the sum and a slow gate feed could pass.
@@ -118,20 +120,20 @@ the test or run that covers it, and where it stands. The figures quoted under "s
        error within it.
      - Three recorded attempts in ``doc/failures.md``; ``tools/beam_table.py --sensitivity``; ``beam``
        bench at every corner.
-     - STATE_R15
+     - open: the phase row stands out of reach at 14.4 degrees (ss_hot, extracted), with three attempts
    * - R16
      - A wider bank shrinks the inductors and raises G, so the loss grows faster than the plan said
        (about 6.4 dB at ss_hot for a 70 mS bank before extraction).
      - serious
      - The range is the widest that keeps the extracted core within 6.5 dB at ss_hot.
      - ``beam`` bench and ``core`` bench at ss_hot on the extracted core.
-     - STATE_R16
+     - covered: 6.42 dB at ss_hot on the extracted core (bank of 70 fF units, about ±60 mS)
    * - R17
      - The burst transient could take 6 to 13 minutes at ss_hot against its 12-minute budget.
      - serious
      - Shorter wake lead, later start, shorter stop time; both configurations run at once in CI.
      - CPU time of every bench at ss_hot and the CI wall time, in the README.
-     - STATE_R17
+     - covered: burst 124 s of CPU at ss_hot with 13 benches on 8 cores; see the README
    * - R18
      - A 4-cycle wake lead covers a 12.75 ns wake only 3.1 times, and a half-awake LNA in state 0
        would pass every row.
@@ -139,14 +141,14 @@ the test or run that covers it, and where it stands. The figures quoted under "s
      - Wake within 13 ns at every corner; lead at least 3 times the worst wake; the burst bench fails
        unless the vcc current of the first window is within 2% of the last.
      - ``wake`` bench and ``burst`` bench at every corner; ``tests/test_burst.py``.
-     - STATE_R18
+     - covered: wake 10.9 ns worst (ss_cold), lead 40 ns; first-window ratio 1.0003 to 1.0006
    * - R19
      - ``core_passive_loss`` nearly repeats the full-chain loss, so the core's own risks went unjudged.
      - moderate
      - Project rows in the core configuration for the capacitance of A and C and the spread of mirror
        slices at equal codes.
      - ``core_caps`` and ``core`` benches of the core configuration at every corner.
-     - STATE_R19
+     - open: A and C carry 264 to 291 fF against the row's 264 fF; spread rows met
    * - R20
      - The table was chosen over the MIM corners, where the specification computes it at typical.
      - moderate
@@ -158,4 +160,4 @@ the test or run that covers it, and where it stands. The figures quoted under "s
      - moderate
      - A lumped estimate of that inductance from the drawn lengths in the top.
      - ``beam`` bench on the extracted core.
-     - STATE_R21
+     - covered: 40 pH on each stack end from 57 um of bar, absorbed by the balun's primary
