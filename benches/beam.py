@@ -14,20 +14,27 @@ SOURCE_OHMS = 50.0
 AVAILABLE_W = 4 / (8 * SOURCE_OHMS)  # four sources of 1 V open circuit
 
 
-def read(path):
-    """{(state, drive): (v, i)} at the LNA input; every state and drive must be there exactly once."""
+def read_records(path, label, keys, values):
+    """{key tuple: values} from lines 'label key... value...'; a garbled, non-finite or repeated line fails."""
     found = {}
     for line in Path(path).read_text().splitlines():
         words = line.split()
-        if not words or words[0] != "BEAM":
+        if not words or words[0] != label:
             continue
-        if len(words) != 7:
+        if len(words) != 1 + keys + values:
             raise ValueError(f"garbled line: {line!r}")
-        state, drive = int(float(words[1])), int(float(words[2]))
-        values = [float(word) for word in words[3:]]
-        if not all(map(math.isfinite, values)) or (state, drive) in found:
+        key = tuple(int(float(word)) for word in words[1:1 + keys])
+        numbers = [float(word) for word in words[1 + keys:]]
+        if not all(map(math.isfinite, numbers)) or key in found:
             raise ValueError(f"bad or repeated line: {line!r}")
-        found[state, drive] = (complex(values[0], values[1]), complex(values[2], values[3]))
+        found[key] = numbers
+    return found
+
+
+def read(path):
+    """{(state, drive): (v, i)} at the LNA input; every state and drive must be there exactly once."""
+    found = {key: (complex(values[0], values[1]), complex(values[2], values[3]))
+             for key, values in read_records(path, "BEAM", 2, 4).items()}
     missing = [(s, d) for s in range(STATES) for d in range(DRIVES) if (s, d) not in found]
     if missing:
         raise ValueError(f"no result for state/drive {missing[:4]}")

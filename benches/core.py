@@ -17,19 +17,7 @@ MIRROR_PAIRS = ((1, 4), (2, 3))
 
 def read_slices(path):
     """{(code, flip): the four element transfers}; every code, flip and element must be there exactly once."""
-    found = {}
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if not words or words[0] != "SLICE":
-            continue
-        if len(words) != 6:
-            raise ValueError(f"garbled line: {line!r}")
-        code, flip, element = (int(float(word)) for word in words[1:4])
-        values = [float(word) for word in words[4:]]
-        if not all(map(math.isfinite, values)) or (code, flip, element) in found:
-            raise ValueError(f"bad or repeated line: {line!r}")
-        found[code, flip, element] = complex(values[0], values[1])
-
+    found = {key: complex(*values) for key, values in beam.read_records(path, "SLICE", 3, 2).items()}
     expected = [(code, flip, element) for code in CODES for flip in FLIPS for element in range(1, ELEMENTS + 1)]
     missing = [key for key in expected if key not in found]
     if missing:
