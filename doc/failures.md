@@ -109,3 +109,15 @@ The table is searched at tt only (tt models, typical MIM) in every attempt, and 
 - **Failed:** the first beam run on the extracted core lost 6.67 dB with 22.9° of pair error at tt, against 5.58 dB and 9.1° on the schematic.
 - **Cause:** the slice as drawn carries about 240 fF more across its stack port and 1.5 mS more loss at mid-code, mostly Metal1 coupling between the fingers of the switches and the bit tracks under the array, so inductors tuned on the schematic missed resonance by 13%.
 - **Fix:** the layout script also writes the slice alone, the table tool composes the extracted slice and confirms on the extracted core, and the inductors are tuned on it. Bit tracks now run only where their bit has units. The MIM balance and the table's loss margin were set again on the extracted core (1.12, 0.3 dB), which brought the loss at ss_hot to 6.38 dB.
+
+## Core loss into 50 Ω at ss_hot
+
+- **Failed:** the core testbench (extracted core, balun into 50 Ω) lost 6.99 dB at ss_hot against its 7 dB limit, while the full chain lost 6.42 dB there.
+- **Cause:** the LNA's input falls to about 34 Ω at ss_hot, which matches the lossier stack better than 50 Ω does, and the balun's 200 fF secondary tuning moves with the MIM corner.
+- **Fix:** about 300 fF of secondary tuning (a 14 µm unit), which gives 6.86 dB into 50 Ω and leaves the full chain at 6.42 dB. Larger values cost the full chain at tt.
+
+## Burst selectivity at the slow corners
+
+- **Failed:** with the balun retuned, the function row read 0.84 dB at ss_cold and 0.96 dB at ss_hot, against 1 dB.
+- **Cause:** the table search took any pattern within 0.3 dB of the least loss, so the ±17.6° states kept lossier, better-phased patterns and their neighbours came within 1 dB of them. Composed at MIM +10%, the selectivity was 1.17 dB.
+- **Fix:** a loss margin of 0.15 dB, which composes to 1.65 dB at MIM +10% for 0.3° more pair error. The burst bench reads 1.25 dB at ss_cold and 1.41 dB at ss_hot.
