@@ -68,7 +68,7 @@ The mirror-slice spread is exactly zero because one slice cell is placed four ti
 extraction gives the four slices the same parasitics. The row is there to catch a layout that breaks that.
 
 Other figures at tt from the schematic leaf, by `signoff sim` of the bank_admittance bench: bank range
-±59.7 mS with a 3.99 mS LSB (±65.5 mS at ss_hot, ±53.0 mS at ff_cold), unit on/off ratio 4.0 (3.8 at
+±59.6 mS with a 3.99 mS LSB (±65.5 mS at ss_hot, ±53.0 mS at ff_cold), unit on/off ratio 4.0 (3.8 at
 ff_cold), least on-state Q 15.0 (9.6 at ss_hot). `make review-feeds` was run on the first cut's schematic
 only (worst loss 5.14 to 5.24 dB at ss_cold with the crossover feeds at 2 to 12 kΩ) and not again.
 
@@ -109,8 +109,9 @@ errors, is printed for information as `beam.slope_rms_deg`.
 
 - **Capacitance of A and C.** The extracted core carries 264 to 291 fF on A and on C against the 264 fF
   of its project row (164 fF on the schematic with estimated wire loads, plus the 100 fF budget). The
-  drawn bars, the top-plate stripes and the dummy plates, which are tied to p, add about 170 fF. The inner
-  inductors are tuned on the extracted slice, and the loss rows are met, but the row is open.
+  extraction puts 110 fF of wiring between A and the substrate, and a run with the dummy units left out
+  read 22 fF less. The inner inductors are tuned on the extracted slice, and the loss rows are met, but
+  the row is open.
 - **Core loss into 50 Ω.** `core_passive_loss` holds at ss_hot with 0.14 dB of margin. Into 50 Ω the
   stack's match at ss_hot is worse than into the LNA, whose input falls to about 34 Ω there, so the same
   core loses 6.86 dB into 50 Ω and 6.42 dB into the LNA.
