@@ -394,6 +394,13 @@ def sensitivity(netlists, folder):
     whole = [phase.rms(chains[cap].figures(flips, codes, np.array(psis))[1]) for cap in ("bcs", "typ", "wcs")]
     print(f"pair rms over the table: {whole[0]:.2f} (bcs), {whole[1]:.2f} (typ), {whole[2]:.2f} (wcs) deg")
 
+    # The inner inductors are tuned at typical MIM; this shows whether their offset holds at both corners.
+    mid = np.full((1, 4), MID_CODE)
+    offsets = [np.degrees(np.angle(np.divide(*chains[cap].responses(np.array([[0, 1, 0, 1]]), mid)[0][:2])))
+               for cap in ("bcs", "typ", "wcs")]
+    print(f"outer less inner element at mid-code: {offsets[0]:+.2f} (bcs), {offsets[1]:+.2f} (typ),"
+          f" {offsets[2]:+.2f} (wcs) deg")
+
 
 def confirm(picked, chain, out, netlists, folder):
     """Run the beam bench deck at tt on the fresh table and compare it with the composition."""

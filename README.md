@@ -107,6 +107,11 @@ errors, is printed for information as `beam.slope_rms_deg`.
   | 7 | +45.0° | 14 31 0 15 | -20.7 -5.1 +12.8 -15.7 | 19.3 / 14.2 / 17.1 |
   | all | | | | 14.88 (bcs), 10.99 (typ), 13.78 (wcs) deg |
 
+  The four slices are drawn alike, and the smaller inner inductors take up what A and C add. That offset
+  holds at both MIM corners: at mid-code the outer element leads the inner one by 2.3°, 0.7° and −0.6° at
+  MIM −10%, typical and +10%. The corner error comes from the codes instead, since each element's MIM
+  susceptance, and so its shift, grows with its code.
+
 - **Capacitance of A and C.** The extracted core carries 264 to 291 fF on A and on C against the 264 fF
   of its project row (164 fF on the schematic with estimated wire loads, plus the 100 fF budget). The
   extraction puts 110 fF of wiring between A and the substrate, and a run with the dummy units left out
