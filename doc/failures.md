@@ -41,7 +41,13 @@ The table is searched at tt only (tt models, typical MIM) in every attempt, and 
 - **Attempt 2 failed:** the same units with the smaller first-cut switch raise the on/off ratio to 4.0 (bank ±60 mS, LSB 4.0 mS at tt) and cut ff_cold to 15.8°. The on-state Q fell from 12.7 to 9.6 at ss_hot, and the loss at ss_hot rose to 6.21 dB.
 - **Attempt 3 failed:** with the inductors resonating mid-code at typical MIM, `--sensitivity` showed the MIM corners unbalanced (15.5° at −10%, 11.9° at +10%, composed at tt MOS). Inductors 12% larger balance them (12.3° and 12.7°) and lower the loss, but the worst corner is still 13.7° (ss_hot), where hot MOS adds about 1° to the wcs MIM figure.
 - **Cause:** the architecture's ideal-element estimate with an on/off ratio near 3 puts the best worst-corner figure at 9 to 11°, and the real parts sit above it. A wider bank still reaches further at tt (7.2 µm units: 7.6° at tt composed, 8.0 µm: 5.6°), but it loses 5.78 and 6.41 dB at tt composed, which leaves no room for ss_hot and extraction within 6.5 dB. Under 8° at both MIM corners needs a unit on/off ratio near 6, and with this switch that means an on-state Q near 5 and about 6.9 dB of loss at ss_hot.
-- **State:** attempt 3 is the design. The phase rows stay in `signoff/pending` with their best figures.
+- **State:** attempt 3 is the design. Drawn and extracted, it was tuned again (see "Extracted core detuned" below), and the sign-off run on the extracted core gives:
+
+| Design | Loss tt / ss_cold / ss_hot / ff_cold, dB | Pair RMS tt / ss_cold / ss_hot / ff_cold, deg |
+| --- | --- | --- |
+| 3, extracted core, inductors 104.0/87.4 pH, table margin 0.15 dB | 5.93 / 6.01 / 6.42 / 5.81 | 10.62 / 13.24 / 14.42 / 13.69 |
+
+  The phase rows stay in `signoff/pending` with these figures.
 
 ## Beam bench time-out
 
