@@ -27,7 +27,7 @@ build/netlist/shifter_array.spice: build/netlist/crossover_switch.spice build/ne
 	  cat $^ | grep -v -i -e 'cparasitic' -e '^\.include'; } > $@
 
 # DRAWN CORE
-# The script writes the GDS and the committed picture doc/shifter_array_layout.png.
+# The script writes the core and the slice alone as GDS, and the committed picture doc/shifter_array_layout.png.
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 GDS := build/gds/shifter_array.gds
 
@@ -81,7 +81,7 @@ build/rtl/beam_sequencer_cosim.vvp: $(RTL_SOURCES) rtl/beam_table.svh
 	iverilog -g2012 -Wall -I rtl -s beam_sequencer_cosim -o $@ $(RTL_SOURCES)
 
 # BEAM TABLE
-table: netlist
+table: all
 	$(PYTHON) tools/beam_table.py
 
 # REVIEW RUNS

@@ -39,3 +39,9 @@ def test_missing_entry_fails():
 def test_garbled_entry_fails():
     with pytest.raises(ValueError):
         beam_table._read_matrices("Y 1 7 0 0 1 x\n", "Y", 2)
+
+
+def test_lumped_inductor_has_its_reactance_and_q():
+    impedance = 1 / beam_table.lumped(100e-12, 15)
+    assert impedance.imag == pytest.approx(2 * np.pi * 12e9 * 100e-12, rel=1e-6)
+    assert impedance.imag / impedance.real == pytest.approx(15, rel=1e-6)
