@@ -62,7 +62,7 @@ The active power is the mean of the vcc and vdd supply power over the eight samp
 include the sequencer's logic, which draws nothing in d_cosim and has no flow report yet, nor the
 switching energy at the state changes, which fall between the windows. The noise figure is from
 `.noise`, with the four antenna resistors at 290 K. With `lna_en` low the wake bench reads a vcc current
-below 0.3 nA and a gain 69 to 77 dB below the on-state gain at every corner. The burst bench fails unless
+of 0.04 to 0.15 nA and a gain 69 to 78 dB below the on-state gain over the corners. The burst bench fails unless
 the vcc current of its first sample window is within 2% of that of the last, and it read 1.0003 to 1.0006.
 The mirror-slice spread is exactly zero because one slice cell is placed four times and mirrored, so the
 extraction gives the four slices the same parasitics. The row is there to catch a layout that breaks that.
@@ -121,9 +121,11 @@ errors, is printed for information as `beam.slope_rms_deg`.
   stack's match at ss_hot is worse than into the LNA, whose input falls to about 34 Ω there, so the same
   core loses 6.86 dB into 50 Ω and 6.42 dB into the LNA.
 - **Loss budget.** The full chain loses 6.42 dB at ss_hot on the extracted core, within the 6.5 dB that the
-  architecture allows after extraction. The drawn slice carries about 240 fF more across its port and
-  1.5 mS more loss at mid-code than the schematic, most of it the Metal1 coupling between the fingers of
-  the switches, which cost about 0.5 dB after the inductors were tuned again.
+  architecture allows after extraction, and about 0.5 dB more than the schematic of the same design
+  (5.95 dB) after the inductors were tuned again. The drawn slice carries about 240 fF more across its
+  port and 1.5 mS more loss at mid-code. The largest new capacitances in the extraction are the Metal1
+  couplings between the fingers of the switches: 122 fF across the MSB switch of each bank and 40 fF
+  across each crossover device.
 
 ## Blocks
 
