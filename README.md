@@ -121,8 +121,8 @@ errors, is printed for information as `beam.slope_rms_deg`.
   stack's match at ss_hot is worse than into the LNA, whose input falls to about 34 Ω there, so the same
   core loses 6.86 dB into 50 Ω and 6.42 dB into the LNA.
 - **Loss budget.** The full chain loses 6.42 dB at ss_hot on the extracted core, within the 6.5 dB that the
-  architecture allows after extraction, and about 0.5 dB more than the schematic of the same design
-  (5.95 dB) after the inductors were tuned again. The drawn slice carries about 240 fF more across its
+  architecture allows after extraction, and about 0.5 dB more than attempt 3 lost on the schematic
+  (5.95 dB, `doc/failures.md`), with the inductors tuned again on the extracted slice. The drawn slice carries about 240 fF more across its
   port and 1.5 mS more loss at mid-code. The largest new capacitances in the extraction are the Metal1
   couplings between the fingers of the switches: 122 fF across the MSB switch of each bank and 40 fF
   across each crossover device.
