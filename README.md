@@ -201,7 +201,7 @@ beam bench at ss_cold on the schematic with the crossover feeds at 2, 3.3, 6.5 a
 CPU time of each bench at ss_hot, from `signoff sim BENCH --corner ss_hot` with all thirteen benches
 started at once on 8 cores, against its `minutes` budget. The whole `make signoff` of both
 configurations, with both planted faults, took 3.5 minutes of wall time on 8 cores, and `.ci/run` on a
-clean clone took 6.9 minutes of wall time in all, 1.4 of them for the unit tests.
+clean clone took 6.9 and 7.1 minutes of wall time in two runs, 1.4 to 1.7 of them for the unit tests.
 
 | Bench | Budget, min | ss_hot CPU, s |
 | --- | --- | --- |
