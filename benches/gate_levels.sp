@@ -112,6 +112,7 @@ while flip < 2
   if error > worst
     let worst = error
   end
+  destroy all
   let flip = flip + 1
 end
 echo gate_error_mv = $&worst
