@@ -44,7 +44,8 @@ def merge_fingers(lines):
             others.append(line)
 
     merged = []
-    for number_, ((_, gate, body, model, _, _), fingers) in enumerate(sorted(groups.items(), key=lambda item: sorted(item[0][0]) + list(item[0][1:4]))):
+    ordered = sorted(groups.items(), key=lambda item: sorted(item[0][0]) + list(item[0][1:4]))
+    for index, ((_, gate, body, model, _, _), fingers) in enumerate(ordered):
         drain, source, first = fingers[0]
         area, perimeter = defaultdict(float), defaultdict(float)
         for finger_drain, finger_source, values in fingers:
@@ -53,7 +54,7 @@ def merge_fingers(lines):
             area[finger_source] += values["as"]
             perimeter[finger_source] += values["ps"]
         width = sum(values["w"] for _, _, values in fingers)
-        merged.append(f"XM{number_} {drain} {gate} {source} {body} {model} w={width * 1e6:.6g}u l={first['l'] * 1e6:.6g}u"
+        merged.append(f"XM{index} {drain} {gate} {source} {body} {model} w={width * 1e6:.6g}u l={first['l'] * 1e6:.6g}u"
                       f" ng={len(fingers)} m=1 as={area[source] * 1e12:.6g}p ad={area[drain] * 1e12:.6g}p"
                       f" ps={perimeter[source] * 1e6:.6g}u pd={perimeter[drain] * 1e6:.6g}u")
     return merged + others
@@ -104,7 +105,7 @@ def main():
     # DC path it stops the operating point at hot corners, so its capacitors are left out. A piece with
     # more than 10 fF would be an open wire rather than a resistor body, and fails.
     touched = {word for line in devices if not line.startswith("C") for word in line.split()[1:5]}
-    floating = [line for line in devices if line.startswith("C") and not set(line.split()[1:3]) <= touched | {"0"}]
+    floating = {line for line in devices if line.startswith("C") and not set(line.split()[1:3]) <= touched | {"0"}}
     pieces = defaultdict(float)
     for line in floating:
         for node in line.split()[1:3]:
