@@ -302,6 +302,7 @@ def build_parameters(header, netlist, frequencies, work):
 
 def main():
     parser = argparse.ArgumentParser(description="Real-number model against the transistors at this corner")
+    parser.add_argument("--parameters", type=Path, help="only write this corner's block parameters at 12 GHz here")
     parser.add_argument("--sweep", type=Path, help="write the model's gain over angle and frequency to this CSV, "
                         "and skip the comparison")
     parser.add_argument("--start", type=float, default=10e9)
@@ -315,6 +316,11 @@ def main():
     work = Path(os.environ.get("SIGNOFF_DIR", ".")) / "model"
     if work.exists():
         shutil.rmtree(work)
+
+    if arguments.parameters:
+        built = build_parameters(header, netlist, [FREQUENCY], work)
+        shutil.copytree(built, arguments.parameters, dirs_exist_ok=True)
+        return
 
     if arguments.sweep:
         frequencies = np.linspace(arguments.start, arguments.stop, arguments.points)
