@@ -80,6 +80,13 @@ build/rtl/beam_sequencer_cosim.vvp: $(RTL_SOURCES) rtl/beam_table.svh
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -I rtl -s beam_sequencer_cosim -o $@ $(RTL_SOURCES)
 
+# SEQUENCER FLOW
+# The stock ORFS flow to detailed routing in build/flow, then the routed block timed at each corner.
+.PHONY: flow
+
+flow: rtl/beam_sequencer.sv rtl/beam_table.svh
+	flow/run.sh
+
 # BEAM TABLE
 table: all
 	$(PYTHON) tools/beam_table.py
