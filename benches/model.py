@@ -33,9 +33,9 @@ SUMMING_PORTS = ["top", "A", "B", "C", "bottom", "pin_top", "pin_bottom"]
 SUMMING_BRANCHES = [(1, 0), (1, 2), (3, 2), (3, 4), (0, 5), (4, 6)]
 
 
-def read_table():
+def read_table(path=ROOT / "rtl/beam_table.svh"):
     """The committed beam table as [(flips[4], codes[4])] for states 0 to 7."""
-    text = (ROOT / "rtl/beam_table.svh").read_text()
+    text = Path(path).read_text()
     flips = re.search(r"BEAM_FLIP = 32'h([0-9a-fA-F]{8});", text)
     codes = re.search(r"BEAM_CODE = 160'h([0-9a-fA-F]{40});", text)
     if not flips or not codes:
