@@ -303,8 +303,8 @@ def build_parameters(header, netlist, frequencies, work):
 def main():
     parser = argparse.ArgumentParser(description="Real-number model against the transistors at this corner")
     parser.add_argument("--parameters", type=Path, help="only write this corner's block parameters at 12 GHz here")
-    parser.add_argument("--sweep", type=Path, help="write the model's gain over angle and frequency to this CSV, "
-                        "and skip the comparison")
+    parser.add_argument("--sweep", type=Path, help="write the model's gain over angle at 12 GHz and over frequency at"
+                        " each state's own angle to this CSV, and skip the comparison")
     parser.add_argument("--start", type=float, default=10e9)
     parser.add_argument("--stop", type=float, default=14e9)
     parser.add_argument("--points", type=int, default=17)
@@ -324,16 +324,20 @@ def main():
 
     if arguments.sweep:
         frequencies = np.linspace(arguments.start, arguments.stop, arguments.points)
-        if not np.any(np.isclose(frequencies, FREQUENCY)):
-            frequencies = np.sort(np.append(frequencies, FREQUENCY))[:]
+        if not np.any(np.abs(frequencies - FREQUENCY) < 1e3):
+            raise SystemExit("the sweep's frequencies must include 12 GHz")
         parameters = build_parameters(header, netlist, list(frequencies), work)
+        # every state over angle at 12 GHz, and over frequency at its own angle
         angles = np.arange(-90, 90 + arguments.angle_step / 2, arguments.angle_step)
-        points = [(s, a, f) for s in range(STATES) for f in frequencies for a in angles]
+        points = [(s, a, FREQUENCY) for s in range(STATES) for a in angles]
+        kinds = ["angle"] * len(points)
+        points += [(s, state_angle(s), f) for s in range(STATES) for f in frequencies]
+        kinds += ["frequency"] * (len(points) - len(kinds))
         gains = run_model(parameters, points, work / "run")
         arguments.sweep.parent.mkdir(parents=True, exist_ok=True)
         with open(arguments.sweep, "w") as out:
-            out.write("state,angle_deg,frequency_hz,gain_db\n")
-            out.writelines(f"{s},{a:.3f},{f:.6e},{g:.4f}\n" for (s, a, f), g in zip(points, gains))
+            out.write("sweep,state,angle_deg,frequency_hz,gain_db\n")
+            out.writelines(f"{k},{s},{a:.4f},{f:.6e},{g:.4f}\n" for k, (s, a, f), g in zip(kinds, points, gains))
         return
 
     parameters = build_parameters(header, netlist, [FREQUENCY], work)
