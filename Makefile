@@ -80,6 +80,16 @@ build/rtl/beam_sequencer_cosim.vvp: $(RTL_SOURCES) rtl/beam_table.svh
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -I rtl -s beam_sequencer_cosim -o $@ $(RTL_SOURCES)
 
+# SEQUENCER BENCHES
+# The bench drives the model, whose parameters come from the netlists. The reset test needs the RTL only.
+.PHONY: sequencer-bench sequencer-reset
+
+sequencer-bench: all
+	signoff sim signoff/pewsteer.toml sequencer --corner tt
+
+sequencer-reset:
+	signoff sim signoff/pewsteer.toml sequencer_reset --corner tt
+
 # BEAM TABLE
 table: all
 	$(PYTHON) tools/beam_table.py
