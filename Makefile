@@ -87,6 +87,16 @@ build/rtl/beam_sequencer_cosim.vvp: $(RTL_SOURCES) rtl/beam_table.svh
 flow: rtl/beam_sequencer.sv rtl/beam_table.svh
 	flow/run.sh
 
+# SEQUENCER BENCHES
+# The bench drives the model, whose parameters come from the netlists. The reset test needs the RTL only.
+.PHONY: sequencer-bench sequencer-reset
+
+sequencer-bench: all
+	signoff sim signoff/pewsteer.toml sequencer --corner tt
+
+sequencer-reset:
+	signoff sim signoff/pewsteer.toml sequencer_reset --corner tt
+
 # BEAM TABLE
 table: all
 	$(PYTHON) tools/beam_table.py
