@@ -4,7 +4,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 PYTHON ?= python3
 BENCHES := beam cascade noise stability wake steer p1db burst crossover_ron gate_levels bank_admittance hbt_voltage
 
-.PHONY: all netlist core-netlist layout extracted lvs-core rtl table results check test signoff clean review-feeds noise-sweep FORCE
+.PHONY: all netlist core-netlist layout extracted lvs-core rtl table results check test signoff clean review-feeds noise-sweep sweeps FORCE
 
 all: netlist core-netlist layout extracted rtl
 
@@ -109,6 +109,12 @@ review-feeds: all
 # The noise bench's circuit at tt and ss_hot, every state from 10 to 14 GHz, into build/noise_sweep.csv
 noise-sweep: all
 	$(PYTHON) tools/noise_sweep.py
+
+# MODEL SWEEPS
+# Angle and frequency sweeps of the model at every corner, too long for CI; the record goes to
+# doc/model_sweeps.md and the plots to doc/, whatever the record holds.
+sweeps: all
+	$(PYTHON) tools/model_sweeps.py
 
 # MAIN JOB: every bench at typical, then the results table
 # Each bench is its own target, so make -j runs them side by side. A missed row is a result; a row with
