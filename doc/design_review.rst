@@ -56,8 +56,9 @@ extracted core in the ``make signoff`` run that the README reports.
      - The model was compared with the run it was built from.
      - moderate
      - Model built from block parameters, compared with the full-chain run.
-     - Model bench with one slice perturbed in the full chain only.
-     - open (model not built)
+     - ``model`` bench at every corner; the planted fault ``slice_perturbed`` puts about 2 pF across
+       slice 2's port in the top only, and model agreement must then fail.
+     - covered
    * - R7
      - A straight-line fit of raw ±180° phases gave false errors of 108° and 144°.
      - moderate
@@ -67,15 +68,17 @@ extracted core in the ``make signoff`` run that the README reports.
    * - R8
      - Active power averaged over the whole burst read 22.5 mW as 19.5 mW.
      - moderate
-     - Mean over the eight ``sample`` windows; flow power added as a labelled estimate later.
+     - Mean over the eight ``sample`` windows; the flow's power estimate added by a goal of the sign-off
+       configuration (``active_power_with_logic_mw``).
      - ``tests/test_burst.py`` (supply step to a known current within 1%).
      - covered
    * - R9
      - ``dwell`` of 0 or 1 was undefined, and a write during a burst changed the rest of it.
      - moderate
      - ``dwell`` latched at start; values below 2 count as 2.
-     - Sequencer bench with dwell 0, 1, 2 and 255.
-     - open (sequencer bench not built)
+     - ``sequencer`` bench with dwell 0, 1, 2 and 255, a dwell change during a burst, reset in the middle
+       of a state and ``start`` on the cycle where ``busy`` falls; the planted fault ``short_wake_lead``.
+     - covered
    * - R10
      - Gate feeds were not in the loss budget.
      - moderate

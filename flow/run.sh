@@ -21,6 +21,9 @@ rm -rf "$WORK"
 mkdir -p "$STA"
 
 # SYNTHESIS TO DETAILED ROUTING
+# The flow must not join the job server of a make that started this script, whose parallel jobs break
+# the order of its floorplan steps.
+unset MAKEFLAGS MFLAGS MAKELEVEL
 if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$PWD/flow/config.mk" WORK_HOME="$WORK" route > "$WORK/flow.log" 2>&1; then
   tail -n 40 "$WORK/flow.log"
   echo "flow: the ORFS flow failed, see $WORK/flow.log" >&2
