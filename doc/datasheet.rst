@@ -1,0 +1,322 @@
+Pewsteer datasheet
+==================
+
+Pewsteer is a four-element 12 GHz receive beamformer IP for the IHP SG13G2 die of an industrial radar
+sensor. The four differential antenna feeds are stacked in series into one summing node, so the array
+combines without a Wilkinson tree and without an amplifier per element. Each feed has a
+balanced-impedance phase shifter: an NMOS crossover switch that adds 180°, and a bank of switched
+cap_cmim units across its stack-side port, which a shunt inductor resonates at mid-code. A centre-tapped
+balun turns the stack into 50 Ω single-ended, and one cascode npn13G2 LNA with a power-down bias mirror
+drives the output. A sequencer steps a fixed table of eight beam states over ±45° per burst and wakes the
+LNA four clock cycles ahead of the first state.
+
+Block diagram
+-------------
+
+::
+
+               feed line        shifter_array (drawn core)
+    antenna 1 ──[Q 30]──[crossover 1]──┬─[bank 1]─┬─[104 pH]──┐ top ──[40 pH]──┐
+    antenna 2 ──[Q 30]──[crossover 2]──┼─[bank 2]─┼─[87 pH]───┤ A               │
+    antenna 3 ──[Q 30]──[crossover 3]──┼─[bank 3]─┼─[87 pH]───┤ B (virtual gnd) │ balun 1.5:1
+    antenna 4 ──[Q 30]──[crossover 4]──┴─[bank 4]─┴─[104 pH]──┤ C               │ centre tap to vss
+                                                              ┘ bottom ─[40 pH]─┘
+                                                                                │
+                                 lna_en ──> lna_bias ──> lna (cascode npn13G2) ──> rfout, 50 Ω
+    clk, rst_n, start, dwell ──> beam_sequencer ──> flip[4:1], code[4:1][4:0], lna_en, beam, sample, busy
+
+The shunt inductors have a Q of 15, and the feed lines and balun a Q of 30. They are lumped models outside
+the drawn core, since the kit has no inductor model. Every switch source and drain sits at 0 V through the
+balun's centre tap, so every gate sees the full 1.2 V drive.
+
+Ports and supplies
+------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - a1p, a1n … a4p, a4n
+     - in
+     - differential antenna feeds, 50 Ω, DC at vss through the core
+   * - rfout
+     - out
+     - 50 Ω single-ended RF output, AC coupled
+   * - flip1 … flip4
+     - in
+     - 1.2 V logic, 1 adds 180° to the element
+   * - code1_0 … code4_4
+     - in
+     - 1.2 V logic, 5-bit bank code per element, bit 0 the LSB, 16 is mid-code
+   * - lna_en
+     - in
+     - 1.2 V logic, 1 wakes the LNA
+   * - vdd
+     - supply
+     - 1.2 V, switches, control buffers and logic
+   * - vcc
+     - supply
+     - 2.5 V, LNA and its bias
+   * - vss
+     - ground
+     -
+
+The beam sequencer is delivered as RTL (``rtl/beam_sequencer.sv``) with the generated table:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - in
+     - 100 MHz
+   * - rst_n
+     - in
+     - asynchronous on assertion, synchronous on release; every output low in reset
+   * - start
+     - in
+     - starts a burst; ignored while ``busy``
+   * - dwell[7:0]
+     - in
+     - cycles per state, latched at ``start``; 0 and 1 count as 2
+   * - flip[3:0], code[19:0]
+     - out
+     - controls of elements 1 to 4 (element k at ``code[5*(k-1) +: 5]``), registered
+   * - lna_en
+     - out
+     - high from ``start`` to the end of the burst, four cycles (40 ns) ahead of state 0
+   * - beam[2:0]
+     - out
+     - index of the state applied
+   * - sample
+     - out
+     - high from one cycle after each state change until the next change
+   * - busy
+     - out
+     - high during the burst
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - vdd
+     - vcc
+     - Temperature
+     - Resistors, MIM, HBT
+   * - tt
+     - typical
+     - 1.2 V
+     - 2.5 V
+     - 25 °C
+     - typical
+   * - ss_cold
+     - slow
+     - 1.08 V
+     - 2.375 V
+     - −40 °C
+     - worst case (MIM +10%)
+   * - ss_hot
+     - slow
+     - 1.08 V
+     - 2.375 V
+     - 105 °C
+     - worst case (MIM +10%)
+   * - ff_cold
+     - fast
+     - 1.32 V
+     - 2.625 V
+     - −40 °C
+     - best case (MIM −10%)
+
+The RF figures are at 12 GHz with 50 Ω antenna sources at the state's arrival angle and 50 Ω on
+``rfout``. Mismatch runs 16 fixed seeds at tt. The antennas are λ/2 apart at 12 GHz.
+
+Beam table
+----------
+
+The eight states are evenly spaced in sin θ over ±45°. The table is computed once at tt by
+``tools/beam_table.py`` from the drawn slice's extracted admittances and held fixed at every corner, so every
+phase figure is untrimmed. It is generated into ``rtl/beam_table.svh`` and ``spice/beam_table.spice``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Arrival angle
+     - Flips, elements 1 to 4
+     - Codes, elements 1 to 4
+   * - 0
+     - −45.0°
+     - 0 0 1 1
+     - 15 0 31 14
+   * - 1
+     - −30.3°
+     - 1 1 0 0
+     - 30 8 22 2
+   * - 2
+     - −17.6°
+     - 0 1 1 0
+     - 14 31 0 15
+   * - 3
+     - −5.8°
+     - 1 0 1 0
+     - 1 9 19 31
+   * - 4
+     - +5.8°
+     - 0 1 0 1
+     - 31 19 9 1
+   * - 5
+     - +17.6°
+     - 0 1 1 0
+     - 15 0 31 14
+   * - 6
+     - +30.3°
+     - 0 0 1 1
+     - 2 22 8 30
+   * - 7
+     - +45.0°
+     - 1 1 0 0
+     - 14 31 0 15
+
+Results
+-------
+
+The table below holds every row of both sign-off configurations (``signoff/pewsteer.toml``, kind models,
+and ``signoff/shifter_array.toml``, the drawn core, kind analog) with the worst value over the corners,
+or over the 16 mismatch samples, from RUN_NAME. "From" says what was simulated. The full-chain rows use
+the drawn core from its own extraction (capacitance only) with the schematic LNA, bias and kit buffers and
+the lumped passives. The model rows come from the real-number model. Stretch rows gate nothing.
+
+.. include:: results.rst
+
+The core configuration also passes DRC with the kit's KLayout deck (zero errors). signoff's own LVS
+refuses the isolboxes of the schematic, which its device list lacks, so the kit's KLayout LVS deck stands
+in (``make lvs-core``) and reports a match. That item stays open in ``signoff/pending`` with a
+``tool:`` reason. Four planted faults are caught, one in the logic (the wake lead one cycle short), two in
+the circuits (slice 3's flip lines swapped in the top, and the LNA's degeneration inductor ten times too
+large, which takes the model's gain below 3 dB) and one in the layout (two crossover rows swapped, caught by
+the stand-in LVS). A fifth case puts about 2 pF across slice 2's port in the top only, and the model's
+agreement must then fail (review finding R6).
+
+Active power
+~~~~~~~~~~~~
+
+The active power is the mean of the vcc and vdd power over the eight sample windows of the burst bench,
+12.6 mW at tt. The sequencer draws no supply current in ngspice's d_cosim, so its power comes from the
+flow's report at 100 MHz and the typical Liberty, LOGIC_POWER mW, with 0.1 transitions per cycle on every
+input. That figure is an estimate and not a simulated activity. The goal
+``active_power_with_logic_mw`` adds the two, TOTAL_POWER mW against the 20 mW limit.
+
+Where the design misses
+~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Inter-element phase.** The RMS phase error stands out of reach at 14.4° (ss_hot) and 10.6° (tt)
+  against 8°. An element's phase is −atan(B/G), and the MIM corners move every cap_cmim by 10%. With the
+  kit's switch the unit's on/off ratio is about 4, and the architecture's ideal-element estimate puts the
+  floor at 9 to 11° at the MIM corners; under 8° needs a ratio near 6, which costs an on-state Q near 5
+  and about 6.9 dB of loss at ss_hot. Three attempts are recorded in ``doc/failures.md``.
+- **Capacitance of A and C.** The extracted core carries up to NODE_CAP fF on A and on C against the 264 fF
+  of its project row. The inner inductors are tuned on the extracted slice and the loss rows are met.
+  The attempts to cut it are recorded in ``doc/failures.md``.
+- **Beams at the corners.** The function rows judge state 5 in the burst bench. The model's angle sweeps
+  (``doc/model_sweeps.md``) judge every state: at ss_hot states 0, 3, 4 and 7, and at ff_cold states 1 and
+  6, beat their neighbours at their own angle by 0.7 to 0.97 dB rather than 1 dB. The beam peaks of the
+  ±45° states lie near ±39°.
+
+Model
+-----
+
+``model/`` holds a real-number SystemVerilog model of the receive chain, one module a file, with complex
+values as pairs of reals. It follows the series-array equations of the reference thesis (section 2.3).
+Each element's 50 Ω source, feed line and slice reduce to a Norton source at the slice's stack-side port.
+The four sources, the shunt inductors and summing wires (as two-ports), the balun and the LNA's input
+admittance form the stack's nodal equations, and the LNA's two-port, loaded by 50 Ω, gives the output. It
+gives the cascade gain of any table state at any arrival angle and simulated frequency.
+
+The ``model`` bench builds its parameters at each corner from fresh ngspice runs of the blocks: the
+extracted core with all four slices at each crossover state and code that the table uses (each slice's
+4-port is cut from the core's 13-port admittance), the feed line, summing network and balun, and the LNA
+with its bias as a two-port. It then runs the model in Icarus and the full-chain AC of the eight states,
+which the model does not take as input, and compares the two. The model agrees with the transistors within
+MODEL_ERROR dB at every corner (limit 0.5 dB).
+
+The beam patterns and the frequency sweep below come from the model (``make sweeps``). The sweep records
+every state's gain at its own angle, its selectivity over the other states and its beam peak at each
+corner, and the worst-state gain from 10 to 14 GHz, in ``doc/model_sweeps.md``. The worst-state cascade
+gain stays above 3 dB from 10 to 14 GHz at every corner.
+
+.. image:: beam_patterns.png
+
+.. image:: gain_frequency.png
+
+Sequencer
+---------
+
+On ``start`` the sequencer latches ``dwell``, raises ``lna_en`` and ``busy``, waits four cycles (40 ns, at
+least three times the slowest measured wake of 10.9 ns), then applies states 0 to 7 for ``dwell`` cycles
+each, drops ``lna_en`` and clears ``busy``. Every control output is registered. The ``sequencer`` bench
+runs the RTL in Icarus around the model with tt parameters and checks every output on every cycle against
+the table, the wake lead (the model must be awake in every sample window), ``sample``, ``beam`` and
+``busy``, ``start`` during a burst, ``dwell`` of 0, 1, 2 and 255, a ``dwell`` change during a burst, reset
+in the middle of a state and ``start`` on the cycle where ``busy`` falls. The reset test counts unknown
+output bits after reset with every other input unknown and the clock running, held or unknown.
+
+The kit's stock OpenROAD flow (``flow/run.sh``) places and routes the sequencer at 100 MHz with the slow
+and fast corners, and times the routed and extracted block one corner at a time with a 5% derate:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow (1.08 V, 125 °C)
+     - Fast (1.32 V, −40 °C)
+   * - Setup slack
+     - SETUP_SLOW ns
+     - SETUP_FAST ns
+   * - Hold slack
+     - HOLD_SLOW ns
+     - HOLD_FAST ns
+
+It routes with no violation, in 311 cells on a 143 µm × 143 µm die.
+
+Curves
+------
+
+.. image:: state_loss_gain.png
+
+Passive loss and cascade gain of each beam state at every corner, from the beam and cascade benches of
+RUN_NAME (``tools/bench_plots.py``).
+
+.. image:: noise_figure.png
+
+Cascade noise figure of the worst state from 10 to 14 GHz at tt and ss_hot, from ``make noise-sweep``
+(the noise bench's method over frequency). ngspice has no periodic noise analysis, and the figure is from
+``.noise`` with the four antenna resistors at 290 K.
+
+.. image:: wake.png
+
+Output amplitude against its final value, and the vcc current, after ``lna_en`` rises, from the wake bench
+of RUN_NAME at every corner (``tools/bench_plots.py``).
+
+.. image:: steer_tt.png
+
+Output phase after the table's largest control change, one antenna at a time, from the steering bench of
+RUN_NAME at tt (``tools/plots.py``).
+
+Layout
+------
+
+.. image:: shifter_array_layout.png
+
+The core is drawn by ``layout/shifter_array.py`` from the kit's PCells. One slice (crossover in its
+isolbox, bank in its isolbox) is drawn once and placed four times, mirrored about node B. Each bank is a
+9 × 7 array of cap_cmim units with a ring of dummies, and every bit is placed point-symmetric about the
+array's centre. The summing bars are TopMetal2. The core measures CORE_AREA µm².
