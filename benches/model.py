@@ -232,8 +232,7 @@ def run_model(parameters, points, folder):
     (folder / "model.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
         raise RuntimeError(f"model run failed: {(done.stdout + done.stderr)[-2000:]}")
-    gains = read_gains(done.stdout, len(points))
-    return gains
+    return read_gains(done.stdout, len(points))
 
 
 def read_gains(text, count):

@@ -48,8 +48,9 @@ extraction gives the four slices the same parasitics. The row is there to catch 
 
 Other figures at tt from the schematic leaf, by `signoff sim` of the bank_admittance bench: bank range
 ±59.6 mS with a 3.99 mS LSB (±65.5 mS at ss_hot, ±53.0 mS at ff_cold), unit on/off ratio 4.0 (3.8 at
-ff_cold), least on-state Q 15.0 (9.6 at ss_hot). `make review-feeds` was run on the first cut's schematic
-only (worst loss 5.14 to 5.24 dB at ss_cold with the crossover feeds at 2 to 12 kΩ) and not again.
+ff_cold), least on-state Q 15.0 (9.6 at ss_hot). `make review-feeds` on this revision's schematic core at
+ss_cold gave a worst loss of 5.76, 5.70, 5.65 and 5.64 dB and a pair error of 11.4 to 11.5° with the
+crossover feeds at 2, 3.3 (as drawn), 6.5 and 12 kΩ, so the feeds cost under 0.1 dB of loss.
 
 ![Beam states](doc/beam_patterns.png)
 
