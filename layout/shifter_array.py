@@ -18,7 +18,7 @@ WELL_TIE_LENGTH = 17.0                # rhigh
 # ARRAY AND SLICE PLAN
 PITCH = 10.0                          # unit pitch of the cap array
 COLUMNS, ROWS = 9, 7                  # ring of dummies included
-SLICE_HEIGHT = 124.0
+SLICE_HEIGHT = 116.0
 BUS_WIDTH = 6.0                       # summing bars, half of each bar per slice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -217,24 +217,33 @@ def bank(slice_cell, array_x, array_y, bar_low, bar_high):
         assert sum(j for _, j in units) * 2 == (ROWS - 1) * len(units)
 
     # units, and dummies of plates only
-    # A dummy has no MIM layer, because the kit's LVS deck keeps a shorted cap_cmim as a device.
-    # Its plates are tied to p.
+    # A dummy has no MIM layer, because the kit's LVS deck keeps a shorted cap_cmim as a device. Dummies
+    # under a top-plate strip are tied to p. The two side columns of the ring have no strip and are tied to
+    # the substrate by a tap under each plate: on p with their strips they added about 24 fF to A and to C.
+    # The other dummies stay on p, because a strip or the bit tracks cross them.
     unit_cell = layout.create_cell('cmim', 'SG13_dev', {'w': f'{UNIT_SIDE:g}u', 'l': f'{UNIT_SIDE:g}u'})
+    strip_columns = {i for i, _ in plan}
     for i in range(COLUMNS):
         for j in range(ROWS):
             x, y = array_x + PITCH * i + 0.6, array_y + PITCH * j + 0.6
             bit = plan.get((i, j), -1)
-            if bit < 0:
-                box(slice_cell, 'Metal5', x - 0.6, y - 0.6, x + UNIT_SIDE + 0.6, y + UNIT_SIDE + 0.6)
-                vias(slice_cell, 'TopVia1', x + 0.25, y + 0.25, x + UNIT_SIDE - 0.25, y + UNIT_SIDE - 0.25)
-            else:
+            if bit >= 0:
                 slice_cell.insert(pya.DCellInstArray(unit_cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
                 track = x + 0.6 + 1.2 * bit
                 vias(slice_cell, 'Via4', track, y + 1.0, track + 0.6, y + 5.8)
-        # top plates to the sp bar
-        x = array_x + PITCH * i + 0.6
-        box(slice_cell, 'TopMetal1', x + 0.25, bar_low + 0.9, x + 6.55, array_y + PITCH * (ROWS - 1) + 0.6 + 6.55)
-        vias(slice_cell, 'TopVia2', x + 0.25, bar_low + 0.9, x + 6.55, bar_low + BUS_WIDTH - 0.5)
+                continue
+            box(slice_cell, 'Metal5', x - 0.6, y - 0.6, x + UNIT_SIDE + 0.6, y + UNIT_SIDE + 0.6)
+            if i in strip_columns:
+                vias(slice_cell, 'TopVia1', x + 0.25, y + 0.25, x + UNIT_SIDE - 0.25, y + UNIT_SIDE - 0.25)
+            else:
+                tap(slice_cell, x + 2.9, y + 2.9)
+                stack(slice_cell, 'Metal1', 'Metal5', x + 2.98, y + 2.93, x + 3.82, y + 3.87)
+
+        # top plates to the sp bar, each strip joining its mirror image at the bar's centre line
+        if i in strip_columns:
+            x = array_x + PITCH * i + 0.6
+            box(slice_cell, 'TopMetal1', x + 0.25, bar_low, x + 6.55, array_y + PITCH * (ROWS - 1) + 0.6 + 6.55)
+            vias(slice_cell, 'TopVia2', x + 0.25, bar_low + 0.9, x + 6.55, bar_low + BUS_WIDTH - 0.5)
 
     # bit buses above the array
     bus_y = [array_y + PITCH * ROWS + 1.0 + 1.4 * bit for bit in range(5)]
@@ -333,7 +342,7 @@ def draw_slice():
     cross_x = 21.0
     cross_y = (SLICE_HEIGHT - cross_inner[1]) / 2
     array_x = cross_x + cross_inner[0] + 1.05 + 4.95
-    array_y = 8.0
+    array_y = 0.0                   # bar-side dummies under the sp bar, so the strips need no lead-in
     pins = {}
 
     gates = crossover(cell, cross_x, cross_y, 0.0, SLICE_HEIGHT)

@@ -127,3 +127,29 @@ The table is searched at tt only (tt models, typical MIM) in every attempt, and 
 - **Failed:** with the balun retuned, the function row read 0.84 dB at ss_cold and 0.96 dB at ss_hot, against 1 dB.
 - **Cause:** the table search took any pattern within 0.3 dB of the least loss, so the ±17.6° states kept lossier, better-phased patterns and their neighbours came within 1 dB of them. Composed at MIM +10%, the selectivity was 1.17 dB.
 - **Fix:** a loss margin of 0.15 dB, which composes to 1.65 dB at MIM +10% for 0.3° more pair error. The burst bench reads 1.25 dB at ss_cold and 1.41 dB at ss_hot.
+
+## Capacitance of A and C on the drawn core: three attempts
+
+- **Failed:** in its worst state the extracted core put 276.5 fF on A and on C at tt and 290.5 fF at ss_hot, against the 264 fF of the project row.
+- **Cause:** at the worst tt state, with every port driven, the capacitance of A falls by the amounts below when each group of elements is taken out of the extracted netlist.
+
+| Part of A | fF at tt |
+| --- | --- |
+| A's own wiring to the substrate: TopMetal1 strips (8440 µm²), dummy Metal5 plates (4120 µm²), TopMetal2 bar (1570 µm²) | 110 |
+| wiring of the bottom-plate nodes of the off units: Metal4 tracks, Metal3 bit buses, Metal5 plates | 76 |
+| crossover isolboxes, reached through the drain junctions on A | 61 |
+| bodies of the drain bias resistors | 23 |
+
+  Only the first two are set by the layout script, since the isolbox sizes and the resistors come from the leaf schematics. Most of A's own wiring is the dummy ring and the strips over it. An extraction without dummies read 22 fF less, and one that also ended each strip at its column's last unit read 47 fF less.
+
+| Design | A and C, tt / ss_cold / ss_hot / ff_cold, fF | each stack end at tt, fF | `--tune`, outer/inner pH (with the MIM balance) |
+| --- | --- | --- | --- |
+| drawn core before | 276.5 / 271.4 / 290.5 / 264.5 | 399.5 | 92.9/78.0 (104.0/87.4) |
+| 1: ring to the substrate | 260.9 / 256.7 / 275.7 / 248.0 | 423.4 | 93.6/79.6 (104.9/89.1) |
+| 2: ring to the sn bar | 227.6 / 222.6 / 241.8 / 215.6 | 421.5 | 93.0/80.0 (104.2/89.6) |
+| 3: side columns to the substrate, array under the sp bar | 242.3 / 237.3 / 256.5 / 230.3 | 400.7 | 93.1/79.6 (104.3/89.2) |
+
+- **Attempt 1 failed:** every dummy that no strip crosses (the ring's row next to the bit buses, its two side columns and the two core corners on that side) was tied to the substrate by a tap under its plate, and each strip ended at its column's last unit. A's own wiring fell by 42 fF, but the bit tracks under the bus-side row now coupled the bottom-plate nodes to ground (the MSB node from 30 to 40 fF), and the off units carried about 25 fF of it back onto A. The on units carried it onto the switch side instead.
+- **Attempt 2 failed:** the same dummies were bridged on Metal5 and tied to the sn bar by a TopMetal1 strap from the far corner. The row was met with 22 fF to spare at ss_hot, but the ring's capacitance moved onto B (50 fF) and onto each stack end (22 fF). With the committed inductors the core testbench lost 6.96 dB at ss_hot against 6.86 dB, and 22 fF added to each stack end of the earlier core raised it by 0.10 dB by itself. The tracks under the bus-side row also added to the off-state capacitance, so the slice's bank range (antenna ports held at 0 V) fell from 120.3 to 117.6 mS. It was not kept.
+- **Attempt 3:** only the ring's two side columns, which have neither units nor tracks, are tied to the substrate by a tap under each plate. The bus-side row, the bar-side row and the core corners stay on p, because strips or tracks cross them. The array starts under the sp bar, so the bar-side dummies shield the bar and the strips have no lead-in over the substrate, and the slice is 8 µm shorter (116 µm). Each strip starts at the slice edge and joins its mirror image, because one that started 0.9 µm in left 0.37 µm of TopMetal1 around the TopVia1 of the bar-side dummies (TV1.d). DRC is clean and `make lvs-core` matches. The stack ends and B gained about 1 fF, the bank range moved by 0.1%, and the core testbench lost 6.88 dB at ss_hot with the committed inductors, which the smaller load on A and C detunes.
+- **State:** attempt 3 is the layout. The inductors, the table and the full-chain figures have not been updated for it, and `--tune` puts the inner inductors 2% higher. The largest parts left on A and C are the crossover isolboxes and the drain bias resistors, which only the leaf schematics can change.
