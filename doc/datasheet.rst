@@ -17,8 +17,8 @@ Block diagram
 
                feed line        shifter_array (drawn core)
     antenna 1 ──[Q 30]──[crossover 1]──┬─[bank 1]─┬─[104 pH]──┐ top ──[40 pH]──┐
-    antenna 2 ──[Q 30]──[crossover 2]──┼─[bank 2]─┼─[87 pH]───┤ A               │
-    antenna 3 ──[Q 30]──[crossover 3]──┼─[bank 3]─┼─[87 pH]───┤ B (virtual gnd) │ balun 1.5:1
+    antenna 2 ──[Q 30]──[crossover 2]──┼─[bank 2]─┼─[89 pH]───┤ A               │
+    antenna 3 ──[Q 30]──[crossover 3]──┼─[bank 3]─┼─[89 pH]───┤ B (virtual gnd) │ balun 1.5:1
     antenna 4 ──[Q 30]──[crossover 4]──┴─[bank 4]─┴─[104 pH]──┤ C               │ centre tap to vss
                                                               ┘ bottom ─[40 pH]─┘
                                                                                 │
@@ -191,7 +191,7 @@ Results
 
 The table below holds every row of both sign-off configurations (``signoff/pewsteer.toml``, kind models,
 and ``signoff/shifter_array.toml``, the drawn core, kind analog) with the worst value over the corners,
-or over the 16 mismatch samples, from RUN_NAME. "From" says what was simulated. The full-chain rows use
+or over the 16 mismatch samples, from the ``make signoff`` run of revision 209f6f0. "From" says what was simulated. The full-chain rows use
 the drawn core from its own extraction (capacitance only) with the schematic LNA, bias and kit buffers and
 the lumped passives. The model rows come from the real-number model. Stretch rows gate nothing.
 
@@ -210,25 +210,26 @@ Active power
 ~~~~~~~~~~~~
 
 The active power is the mean of the vcc and vdd power over the eight sample windows of the burst bench,
-12.6 mW at tt. The sequencer draws no supply current in ngspice's d_cosim, so its power comes from the
-flow's report at 100 MHz and the typical Liberty, LOGIC_POWER mW, with 0.1 transitions per cycle on every
+12.60 mW at tt. The sequencer draws no supply current in ngspice's d_cosim, so its power comes from the
+flow's report at 100 MHz and the typical Liberty, 0.63 mW, with 0.1 transitions per cycle on every
 input. That figure is an estimate and not a simulated activity. The goal
-``active_power_with_logic_mw`` adds the two, TOTAL_POWER mW against the 20 mW limit.
+``active_power_with_logic_mw`` adds the two, 13.24 mW against the 20 mW limit.
 
 Where the design misses
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-- **Inter-element phase.** The RMS phase error stands out of reach at 14.4° (ss_hot) and 10.6° (tt)
+- **Inter-element phase.** The RMS phase error stands out of reach at 13.9° (ss_hot) and 10.5° (tt)
   against 8°. An element's phase is −atan(B/G), and the MIM corners move every cap_cmim by 10%. With the
   kit's switch the unit's on/off ratio is about 4, and the architecture's ideal-element estimate puts the
   floor at 9 to 11° at the MIM corners; under 8° needs a ratio near 6, which costs an on-state Q near 5
   and about 6.9 dB of loss at ss_hot. Three attempts are recorded in ``doc/failures.md``.
-- **Capacitance of A and C.** The extracted core carries up to NODE_CAP fF on A and on C against the 264 fF
-  of its project row. The inner inductors are tuned on the extracted slice and the loss rows are met.
-  The attempts to cut it are recorded in ``doc/failures.md``.
+- **Thin margins.** The capacitance of A and of C reads 263 fF at ss_hot against its 264 fF project row,
+  and the burst's selectivity 1.02 dB at ss_cold against 1 dB. The last layout change took the dummy
+  ring's side columns off A and C, and the table searched again on the new slice changed states 3 and 4,
+  which left state 5 less ahead of its neighbours at ss_cold.
 - **Beams at the corners.** The function rows judge state 5 in the burst bench. The model's angle sweeps
   (``doc/model_sweeps.md``) judge every state: at ss_hot states 0, 3, 4 and 7, and at ff_cold states 1 and
-  6, beat their neighbours at their own angle by 0.7 to 0.97 dB rather than 1 dB. The beam peaks of the
+  6, beat their neighbours at their own angle by 0.75 to 0.99 dB rather than 1 dB. The beam peaks of the
   ±45° states lie near ±39°.
 
 Model
@@ -246,12 +247,12 @@ extracted core with all four slices at each crossover state and code that the ta
 4-port is cut from the core's 13-port admittance), the feed line, summing network and balun, and the LNA
 with its bias as a two-port. It then runs the model in Icarus and the full-chain AC of the eight states,
 which the model does not take as input, and compares the two. The model agrees with the transistors within
-MODEL_ERROR dB at every corner (limit 0.5 dB).
+0.031 dB at every corner (limit 0.5 dB).
 
 The beam patterns and the frequency sweep below come from the model (``make sweeps``). The sweep records
 every state's gain at its own angle, its selectivity over the other states and its beam peak at each
 corner, and the worst-state gain from 10 to 14 GHz, in ``doc/model_sweeps.md``. The worst-state cascade
-gain stays above 3 dB from 10 to 14 GHz at every corner.
+gain stays above 3 dB from 10 to 14 GHz at tt, ss_cold and ff_cold, and up to 13.75 GHz at ss_hot.
 
 .. image:: beam_patterns.png
 
@@ -279,13 +280,13 @@ and fast corners, and times the routed and extracted block one corner at a time 
      - Slow (1.08 V, 125 °C)
      - Fast (1.32 V, −40 °C)
    * - Setup slack
-     - SETUP_SLOW ns
-     - SETUP_FAST ns
+     - 6.83 ns
+     - 7.46 ns
    * - Hold slack
-     - HOLD_SLOW ns
-     - HOLD_FAST ns
+     - 0.37 ns
+     - 0.10 ns
 
-It routes with no violation, in 311 cells on a 143 µm × 143 µm die.
+It routes with no violation, with 4723 µm² of cells at 42% utilisation.
 
 Curves
 ------
@@ -293,7 +294,7 @@ Curves
 .. image:: state_loss_gain.png
 
 Passive loss and cascade gain of each beam state at every corner, from the beam and cascade benches of
-RUN_NAME (``tools/bench_plots.py``).
+the ``make signoff`` run of revision 209f6f0 (``tools/bench_plots.py``).
 
 .. image:: noise_figure.png
 
@@ -304,12 +305,12 @@ Cascade noise figure of the worst state from 10 to 14 GHz at tt and ss_hot, from
 .. image:: wake.png
 
 Output amplitude against its final value, and the vcc current, after ``lna_en`` rises, from the wake bench
-of RUN_NAME at every corner (``tools/bench_plots.py``).
+of the ``make signoff`` run of revision 209f6f0 at every corner (``tools/bench_plots.py``).
 
 .. image:: steer_tt.png
 
 Output phase after the table's largest control change, one antenna at a time, from the steering bench of
-RUN_NAME at tt (``tools/plots.py``).
+the ``make signoff`` run of revision 209f6f0 at tt (``tools/plots.py``).
 
 Layout
 ------
@@ -319,4 +320,4 @@ Layout
 The core is drawn by ``layout/shifter_array.py`` from the kit's PCells. One slice (crossover in its
 isolbox, bank in its isolbox) is drawn once and placed four times, mirrored about node B. Each bank is a
 9 × 7 array of cap_cmim units with a ring of dummies, and every bit is placed point-symmetric about the
-array's centre. The summing bars are TopMetal2. The core measures CORE_AREA µm².
+array's centre. The summing bars are TopMetal2. The core measures 98,716 µm².

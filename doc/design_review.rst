@@ -123,7 +123,7 @@ extracted core in the ``make signoff`` run that the README reports.
        error within it.
      - Three recorded attempts in ``doc/failures.md``; ``tools/beam_table.py --sensitivity``; ``beam``
        bench at every corner.
-     - open: the phase row stands out of reach at 14.4 degrees (ss_hot, extracted), with three attempts
+     - open: the phase row stands out of reach at 13.9 degrees (ss_hot, extracted), with three attempts
    * - R16
      - A wider bank shrinks the inductors and raises G, so the loss grows faster than the plan said
        (about 6.4 dB at ss_hot for a 70 mS bank before extraction).
@@ -151,7 +151,7 @@ extracted core in the ``make signoff`` run that the README reports.
      - Project rows in the core configuration for the capacitance of A and C and the spread of mirror
        slices at equal codes.
      - ``core_caps`` and ``core`` benches of the core configuration at every corner.
-     - open: A and C carry 264 to 291 fF against the row's 264 fF; spread rows met
+     - covered: A and C carry 237 to 263 fF against the row's 264 fF after three layout attempts (``doc/failures.md``); spread rows met
    * - R20
      - The table was chosen over the MIM corners, where the specification computes it at typical.
      - moderate

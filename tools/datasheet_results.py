@@ -24,6 +24,15 @@ SOURCES = {
     "core_caps": "extracted layout",
 }
 FULL_CHAIN = "extracted core, schematic LNA"
+# Rows with no process corner, whose "where" signoff gives as tt
+WHERE = {
+    "sequencer_bench": "model at tt",
+    "sequencer_reset": "no corner",
+    "flow_setup": "slow and fast Liberty",
+    "flow_hold": "slow and fast Liberty",
+    "flow_routing": "no corner",
+    "logic_power": "typical Liberty",
+}
 
 
 def rows(config):
@@ -91,7 +100,7 @@ def table(run_root):
                 reason = pending.get(f"{config}:spec:{name}", "")
                 state = "out of reach, pending" if reason.startswith("out of reach") else "missed, pending"
             bench = row["figure"].split(".")[0]
-            lines.append((name, bound, f"{number(value)} {unit}".rstrip(), where, state,
+            lines.append((name, bound, f"{number(value)} {unit}".rstrip(), WHERE.get(name, where), state,
                           SOURCES.get(bench, FULL_CHAIN)))
     return lines
 

@@ -101,7 +101,7 @@ def plots(sweeps, results, frequencies):
     import matplotlib.pyplot as plt
 
     worst_corner = min(results, key=lambda corner: results[corner][1][np.argmin(np.abs(frequencies - 12e9))])
-    figure, panels = plt.subplots(1, 2, figsize=(9, 3.6), dpi=90, sharey=True)
+    figure, panels = plt.subplots(1, 2, figsize=(9, 3.4), dpi=80, sharey=True)
     for axes, corner in zip(panels, ["tt", worst_corner]):
         pattern, angles, _, _ = sweeps[corner]
         for state in range(model.STATES):
@@ -112,12 +112,12 @@ def plots(sweeps, results, frequencies):
         axes.set_title(f"{corner}, 12 GHz", fontsize=9)
         axes.grid(alpha=0.3)
     panels[0].set_ylabel("cascade gain (dB)")
-    panels[1].legend(fontsize=6, ncol=2, loc="lower center", title="state", title_fontsize=6)
+    panels[1].legend(fontsize=6, loc="center left", bbox_to_anchor=(1.01, 0.5), title="state", title_fontsize=6)
     figure.suptitle("Beam states from the model (make sweeps), extracted core and schematic LNA", fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/beam_patterns.png")
 
-    figure, axes = plt.subplots(figsize=(7, 3.4), dpi=90)
+    figure, axes = plt.subplots(figsize=(7, 3.4), dpi=80)
     for corner, (_, worst) in results.items():
         axes.plot(frequencies / 1e9, worst, marker=".", label=corner)
     axes.axhline(GAIN_DB, color="grey", linestyle="--", linewidth=1)
@@ -134,12 +134,14 @@ def main():
     parser = argparse.ArgumentParser(description="Model sweeps over angle and frequency at every corner")
     parser.add_argument("--work", type=Path, default=ROOT / "build/sweeps")
     parser.add_argument("--corners", nargs="+", default=list(spicerun.CORNERS))
+    parser.add_argument("--records-only", action="store_true", help="write the record and plots from earlier sweeps")
     arguments = parser.parse_args()
 
-    runs = {corner: sweep_corner(corner, arguments.work) for corner in arguments.corners}
-    failed = [corner for corner, run in runs.items() if run.wait() != 0]
-    if failed:
-        raise SystemExit(f"sweep failed at {', '.join(failed)}: see {arguments.work}/CORNER/sweep.log")
+    if not arguments.records_only:
+        runs = {corner: sweep_corner(corner, arguments.work) for corner in arguments.corners}
+        failed = [corner for corner, run in runs.items() if run.wait() != 0]
+        if failed:
+            raise SystemExit(f"sweep failed at {', '.join(failed)}: see {arguments.work}/CORNER/sweep.log")
     sweeps = {corner: read_sweep(arguments.work / corner / "sweep.csv") for corner in arguments.corners}
     frequencies = sweeps[arguments.corners[0]][3]
     results = {corner: figures(*sweeps[corner]) for corner in arguments.corners}

@@ -152,4 +152,4 @@ The table is searched at tt only (tt models, typical MIM) in every attempt, and 
 - **Attempt 1 failed:** every dummy that no strip crosses (the ring's row next to the bit buses, its two side columns and the two core corners on that side) was tied to the substrate by a tap under its plate, and each strip ended at its column's last unit. A's own wiring fell by 42 fF, but the bit tracks under the bus-side row now coupled the bottom-plate nodes to ground (the MSB node from 30 to 40 fF), and the off units carried about 25 fF of it back onto A. The on units carried it onto the switch side instead.
 - **Attempt 2 failed:** the same dummies were bridged on Metal5 and tied to the sn bar by a TopMetal1 strap from the far corner. The row was met with 22 fF to spare at ss_hot, but the ring's capacitance moved onto B (50 fF) and onto each stack end (22 fF). With the committed inductors the core testbench lost 6.96 dB at ss_hot against 6.86 dB, and 22 fF added to each stack end of the earlier core raised it by 0.10 dB by itself. The tracks under the bus-side row also added to the off-state capacitance, so the slice's bank range (antenna ports held at 0 V) fell from 120.3 to 117.6 mS. It was not kept.
 - **Attempt 3:** only the ring's two side columns, which have neither units nor tracks, are tied to the substrate by a tap under each plate. The bus-side row, the bar-side row and the core corners stay on p, because strips or tracks cross them. The array starts under the sp bar, so the bar-side dummies shield the bar and the strips have no lead-in over the substrate, and the slice is 8 µm shorter (116 µm). Each strip starts at the slice edge and joins its mirror image, because one that started 0.9 µm in left 0.37 µm of TopMetal1 around the TopVia1 of the bar-side dummies (TV1.d). DRC is clean and `make lvs-core` matches. The stack ends and B gained about 1 fF, the bank range moved by 0.1%, and the core testbench lost 6.88 dB at ss_hot with the committed inductors, which the smaller load on A and C detunes.
-- **State:** attempt 3 is the layout. The inductors, the table and the full-chain figures have not been updated for it, and `--tune` puts the inner inductors 2% higher. The largest parts left on A and C are the crossover isolboxes and the drain bias resistors, which only the leaf schematics can change.
+- **State:** attempt 3 is the layout. The inductors were tuned again on its slice (104.3 and 89.2 pH) and the table searched again, which changed states 3 and 4. In the `make signoff` run of that revision A and C read 237 to 263 fF (worst at ss_hot), so the rows are met with 1 fF to spare, and the burst's selectivity at ss_cold fell from 1.25 to 1.02 dB. The largest parts left on A and C are the crossover isolboxes and the drain bias resistors, which only the leaf schematics can change.
