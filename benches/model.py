@@ -127,8 +127,8 @@ def block_admittance(name, subckt, size, includes, header, frequencies, folder, 
 def core_admittances(settings, header, netlist, frequencies, folder):
     """{(flip, code): Y[f, 13, 13]} of the core with every slice at that crossover state and code.
 
-    The copies share one set of kit buffers, as the top has one per control line. The gate currents that
-    other copies send into a shared buffer output move a copy's port currents by parts per million."""
+    The copies share one set of kit buffers, as the top has one per control line, so the other copies'
+    gate currents reach a copy only through a buffer's output and the gate feeds."""
     body = deck_head("core admittance, every slice at one crossover state and code", header, netlist)
     body += ["Vvdd vdd 0 dc {vdd}", "Vflip flip_in 0 dc 0", *(f"Vcode{b} code{b}_in 0 dc 0" for b in range(BITS))]
     for element in range(1, ELEMENTS + 1):
@@ -138,7 +138,7 @@ def core_admittances(settings, header, netlist, frequencies, folder):
     controls = [f"flip{e}" for e in range(1, 5)] + [f"flip_b{e}" for e in range(1, 5)]
     controls += [f"code{e}_{b}" for e in range(1, 5) for b in range(BITS)]
     body += port_copies("p", len(CORE_PORTS), lambda j, nodes: f"Xcore{j} {' '.join(nodes + controls)} 0 shifter_array")
-    level = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    level = float(os.environ["SIGNOFF_VDD"])
     # Only the port currents are kept, since every vector lookup of the echo lines searches the whole plot.
     control = [".control", "set num_threads=1",
                "save " + " ".join(f"vp{j}_{i}#branch" for j in range(len(CORE_PORTS)) for i in range(len(CORE_PORTS)))]

@@ -126,11 +126,11 @@ def test_slices_cut_from_a_core_of_equal_slices():
 def test_slices_keep_their_own_ports():
     slices = [random_admittance(4) for _ in range(4)]
     cut, _ = model.slice_admittances(core_from_slices(slices))
-    # an entry between a slice's antenna port and its stack end is that slice's alone
+    # an entry between two of a slice's own ports is that slice's alone, whatever the others hold
     assert np.allclose(cut[0][:, 0, 3], slices[0][:, 0, 3])
     assert np.allclose(cut[3][:, 1, 3], slices[3][:, 1, 3])
-    assert np.allclose(cut[2][:, 2, 3], slices[2][:, 2, 3])
-    assert not np.allclose(cut[1][:, 2, 3], slices[2][:, 2, 3])
+    assert np.allclose(cut[1][:, 2, 3], slices[1][:, 2, 3])
+    assert np.allclose(cut[2][:, 3, 2], slices[2][:, 3, 2])
 
 
 def test_summing_branches():
@@ -212,20 +212,20 @@ def test_model_fails_off_its_frequencies(synthetic, tmp_path):
         model.run_model(folder, [(0, 0.0, 13e9)], tmp_path / "run")
 
 
-def test_model_fails_without_a_parameter_file(synthetic, tmp_path):
+def drop_balun(folder):
+    (folder / "balun.txt").unlink()
+
+
+def cut_lna(folder):
+    lines = (folder / "lna.txt").read_text().splitlines()
+    (folder / "lna.txt").write_text("\n".join(lines[:-2]) + "\n")
+
+
+@pytest.mark.parametrize("damage", [drop_balun, cut_lna])
+def test_model_fails_on_damaged_parameters(synthetic, tmp_path, damage):
     folder, _, _ = synthetic
     damaged = tmp_path / "damaged"
     shutil.copytree(folder, damaged)
-    (damaged / "balun.txt").unlink()
-    with pytest.raises(RuntimeError):
-        model.run_model(damaged, [(0, 0.0, 12e9)], tmp_path / "run")
-
-
-def test_model_fails_on_a_short_parameter_file(synthetic, tmp_path):
-    folder, _, _ = synthetic
-    damaged = tmp_path / "damaged"
-    shutil.copytree(folder, damaged)
-    lines = (damaged / "lna.txt").read_text().splitlines()
-    (damaged / "lna.txt").write_text("\n".join(lines[:-2]) + "\n")
+    damage(damaged)
     with pytest.raises(RuntimeError):
         model.run_model(damaged, [(0, 0.0, 12e9)], tmp_path / "run")

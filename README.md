@@ -81,8 +81,8 @@ extraction gives the four slices the same parasitics. The row is there to catch 
 Other figures at tt from the schematic leaf, by `signoff sim` of the bank_admittance bench: bank range
 ±59.6 mS with a 3.99 mS LSB (±65.5 mS at ss_hot, ±53.0 mS at ff_cold), unit on/off ratio 4.0 (3.8 at
 ff_cold), least on-state Q 15.0 (9.6 at ss_hot). `make review-feeds` on this revision's schematic core at
-ss_cold gave a worst loss of 5.76, 5.70, 5.65 and 5.64 dB and a pair error of 11.4 to 11.5° with the
-crossover feeds at 2, 3.3 (as drawn), 6.5 and 12 kΩ, so the feeds cost under 0.1 dB of loss.
+ss_cold gave a worst loss of 5.75, 5.69, 5.64 and 5.63 dB and a pair error of 11.7 to 11.9° with the
+crossover feeds at 2, 3.3 (as drawn), 6.5 and 12 kΩ, so the feeds as drawn cost about 0.06 dB against 12 kΩ.
 
 ![Beam states](doc/beam_patterns.png)
 
@@ -245,7 +245,8 @@ beam bench at ss_cold on the schematic with the crossover feeds at 2, 3.3, 6.5 a
 CPU time of each bench at ss_hot, from `signoff sim BENCH --corner ss_hot` with the thirteen circuit
 benches started at once on 8 cores, against its `minutes` budget; the model, sequencer and flow benches
 were timed alone, the sequencer's and the flow's at their one corner. The whole `make signoff` of both
-configurations, with the five planted faults, took 8.8 minutes of wall time on 8 cores (CI_TIME).
+configurations, with the five planted faults, took 8.8 minutes of wall time on 8 cores, and `.ci/run` on a clean clone
+12.3 minutes, 2.6 of them for the unit tests.
 
 | Bench | Budget, min | ss_hot CPU, s |
 | --- | --- | --- |
