@@ -4,7 +4,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 PYTHON ?= python3
 BENCHES := beam cascade noise stability wake steer p1db burst crossover_ron gate_levels bank_admittance hbt_voltage
 
-.PHONY: all netlist core-netlist layout extracted lvs-core rtl table results check test signoff clean review-feeds noise-sweep sweeps FORCE
+.PHONY: all netlist core-netlist layout extracted lvs-core rtl table results check test signoff clean review-feeds noise-sweep sweeps crossed-corners FORCE
 
 all: netlist core-netlist layout extracted rtl
 
@@ -109,6 +109,12 @@ review-feeds: all
 # The noise bench's circuit at tt and ss_hot, every state from 10 to 14 GHz, into build/noise_sweep.csv
 noise-sweep: all
 	$(PYTHON) tools/noise_sweep.py
+
+# CROSSED CORNERS
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI; the record goes
+# to doc/crossed_corners.md, misses too.
+crossed-corners: all
+	$(PYTHON) tools/crossed_corners.py
 
 # MODEL SWEEPS
 # Angle and frequency sweeps of the model at every corner, too long for CI; the record goes to

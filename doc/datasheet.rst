@@ -139,6 +139,11 @@ Operating conditions
 The RF figures are at 12 GHz with 50 Ω antenna sources at the state's arrival angle and 50 Ω on
 ``rfout``. Mismatch runs 16 fixed seeds at tt. The antennas are λ/2 apart at 12 GHz.
 
+Each block's shortest bench was also run once at five crossings of these ranges (slow MOS cold at the
+high supplies, fast MOS hot at the low supplies, each MOS corner against the other passive and HBT corner,
+and fast MOS hot at the high supplies) by ``make crossed-corners``, outside CI, and every row held there
+(``doc/crossed_corners.md``).
+
 Beam table
 ----------
 

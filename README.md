@@ -64,6 +64,13 @@ worst of tt, ss_cold, ss_hot and ff_cold, or of the 16 mismatch samples at tt. T
 | core_pair_gain_spread | at most 0.2 dB | 0 dB | tt | met | extracted layout |
 <!-- end of results -->
 
+Outside CI, `make crossed-corners` ran each block's shortest bench (crossover_ron, bank_admittance,
+core, core_caps, stability, hbt_voltage, wake, gate_levels, cascade) once at five crossings of the
+specification's ranges that the locked corners leave out: slow MOS cold at the high supplies, fast MOS
+hot at the low supplies, slow MOS with fast passives and HBT, fast MOS with slow passives and HBT, and
+fast MOS hot at the high supplies. Every row held there (`doc/crossed_corners.md`). The largest HBT
+voltage is 1.40 V (fast and hot at the high supplies), and A and C read 256 fF at most.
+
 The core configuration also passes DRC with the kit's deck (zero errors). Its LVS item stays open with a
 `tool:` reason, since signoff's LVS refuses the isolboxes, and `make lvs-core` (the kit's KLayout deck)
 stands in with a match. All four planted faults and the R6 case are caught.
@@ -230,6 +237,7 @@ this revision ends in SIGNOFF OPEN for both configurations, with every open item
 | `make -j8 results` | builds everything, runs every bench of both configurations at tt side by side and prints their rows |
 | `make check` | the same build, the unit tests (`pytest`), then `signoff run` on both configurations at once |
 | `make sweeps` | the model's angle and frequency sweeps at every corner, into `doc/model_sweeps.md` and two plots |
+| `make crossed-corners` | each block's shortest bench at five crossings of the corner ranges, into `doc/crossed_corners.md` |
 | `make noise-sweep` | the cascade noise figure from 10 to 14 GHz at tt and ss_hot, into `build/noise_sweep.csv` |
 | `make flow` | the sequencer's OpenROAD flow and timing, as the `flow` bench runs it |
 
