@@ -12,6 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import spicerun  # noqa: E402
+from beam_table import read_table  # noqa: E402
 
 STATES = 8
 ELEMENTS = 4
@@ -28,21 +29,8 @@ TOP, NODE_A, NODE_B, NODE_C, BOTTOM = range(8, 13)
 SLICE_PORTS = [(0, 1, NODE_A, TOP), (2, 3, NODE_A, NODE_B), (4, 5, NODE_C, NODE_B), (6, 7, NODE_C, BOTTOM)]
 # A, B and C each join two slices of the same orientation, so each slice takes half of that node's own admittance.
 SHARED_NODES = (NODE_A, NODE_B, NODE_C)
-SUMMING_PORTS = ["top", "A", "B", "C", "bottom", "pin_top", "pin_bottom"]
 # shunt inductors 1 to 4 across each slice's (sp, sn), then the summing wires top and bottom
 SUMMING_BRANCHES = [(1, 0), (1, 2), (3, 2), (3, 4), (0, 5), (4, 6)]
-
-
-def read_table(path=ROOT / "rtl/beam_table.svh"):
-    """The committed beam table as [(flips[4], codes[4])] for states 0 to 7."""
-    text = Path(path).read_text()
-    flips = re.search(r"BEAM_FLIP = 32'h([0-9a-fA-F]{8});", text)
-    codes = re.search(r"BEAM_CODE = 160'h([0-9a-fA-F]{40});", text)
-    if not flips or not codes:
-        raise ValueError("rtl/beam_table.svh: no table found")
-    flip_word, code_word = int(flips[1], 16), int(codes[1], 16)
-    return [([flip_word >> (4 * s + e) & 1 for e in range(ELEMENTS)],
-             [code_word >> (20 * s + 5 * e) & 31 for e in range(ELEMENTS)]) for s in range(STATES)]
 
 
 def state_angle(state):

@@ -74,8 +74,8 @@ def test_read_table(tmp_path):
     path.write_text(f"localparam logic [31:0]  BEAM_FLIP = 32'h{flips:08x};\n"
                     f"localparam logic [159:0] BEAM_CODE = 160'h{codes:040x};\n")
     made_up = model.read_table(path)
-    assert made_up[1] == ([0, 1, 0, 0], [0, 21, 0, 0])
-    assert made_up[0] == ([0, 0, 0, 0], [0, 0, 0, 0])
+    assert [part.tolist() for part in made_up[1]] == [[0, 1, 0, 0], [0, 21, 0, 0]]
+    assert [part.tolist() for part in made_up[0]] == [[0, 0, 0, 0], [0, 0, 0, 0]]
     path.write_text("localparam logic [31:0] BEAM_FLIP = 32'h3c6a;\n")
     with pytest.raises(ValueError):
         model.read_table(path)

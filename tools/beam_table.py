@@ -335,11 +335,14 @@ def tune_inductors(slices, feed, balun, lna):
           f" lsh_inner={best[1] * MIM_BALANCE * 1e12:.1f}p")
 
 
-def read_table():
+def read_table(path=ROOT / "rtl/beam_table.svh"):
     """The committed table as [(flips, codes)] per state."""
-    text = (ROOT / "rtl/beam_table.svh").read_text()
-    flip_word = int(re.search(r"BEAM_FLIP = 32'h(\w+)", text)[1], 16)
-    code_word = int(re.search(r"BEAM_CODE = 160'h(\w+)", text)[1], 16)
+    text = Path(path).read_text()
+    flips = re.search(r"BEAM_FLIP = 32'h([0-9a-fA-F]{8});", text)
+    codes = re.search(r"BEAM_CODE = 160'h([0-9a-fA-F]{40});", text)
+    if not flips or not codes:
+        raise ValueError(f"{path}: no table found")
+    flip_word, code_word = int(flips[1], 16), int(codes[1], 16)
     return [(np.array([flip_word >> (4 * s + e) & 1 for e in range(4)]),
              np.array([code_word >> (20 * s + 5 * e) & 31 for e in range(4)])) for s in range(STATES)]
 
