@@ -1,4 +1,4 @@
-LNA two-port stability factor from 0.1 to 40 GHz with the on-state bias
+LNA two-port stability factor from 0.1 to 200 GHz with the on-state bias
 
 Vvdd vdd 0 dc {vdd}
 Vvcc vcc 0 dc {vcc}
@@ -15,7 +15,7 @@ Vport2 out 0 dc 0 ac 1 portnum 2 z0 50
 .control
 set num_threads=1
 op
-sp lin 800 100meg 40g
+sp lin 2000 100meg 200g
 
 * Edwards-Sinsky mu, taken at every point of the sweep
 let s11_conj = real(S_1_1) - j(imag(S_1_1))
