@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it (R1 to R11). A second
 reading of the plan found R12 to R14, and a review of the revised plan after the first cut found R15
-to R21. Each row gives the failing case, its severity, the fix,
-the test or run that covers it, and where it stands. The figures quoted under "state" come from the
+to R21. A review of the first release found R22 to R30, and a review of the plan as revised after it
+found R31 to R38. Each row gives the failing case, its severity, the fix, the test or run that covers
+it, and where it stands. The figures quoted under "state" come from the
 extracted core in the ``make signoff`` run that the README reports.
 
 .. list-table::
@@ -164,3 +165,164 @@ extracted core in the ``make signoff`` run that the README reports.
      - A lumped estimate of that inductance from the drawn lengths in the top.
      - ``beam`` bench on the extracted core.
      - covered: 40 pH on each stack end from 57 um of bar, absorbed by the balun's primary
+   * - R22
+     - The extraction is capacitance only, so the bank's bit routing (Metal3 buses 0.8 um wide, Metal4
+       tracks 0.6 um wide, two-cut Via3s) went into the netlist with no resistance. Estimated from the
+       drawn shapes, each bit's wiring is 8.6 to 17.6 ohm at typical values, while the MSB switch is
+       about 1.2 ohm at ss_hot. A core bench run of the review at ss_hot, on the extracted core with
+       those resistors added, lost 8.6 dB against the 7 dB limit, and 7.9 dB with half of them.
+     - serious
+     - Each switch beside or under its units, with a via stack on every finger; the layout script
+       computes every RF path's resistance from its drawn shapes, and the extraction step inserts it;
+       budget 20% of each switch at ss_hot (R32).
+     - ``core`` and ``beam`` benches at every corner with the wiring resistors in;
+       ``tests/test_wiring.py`` (a shape with a known answer); one core run with the wiring doubled,
+       recorded in Design failures.
+     - covered
+   * - R23
+     - The function rows look at state 5 alone. The model's angle sweeps (``make sweeps``) give states 0,
+       3, 4 and 7 only 0.90 to 0.99 dB over every other state at their own angle at ss_hot, and states 1
+       and 6 only 0.75 dB at ff_cold, so not every state beats all the others by the row's 1 dB.
+     - serious
+     - A ``selectivity`` bench puts a source at each state's angle and reads the 8 x 8 gain matrix; its
+       least margin is a project row of at least 1 dB at every corner; the table search at tt weighs
+       the least selectivity of all eight states.
+     - ``selectivity`` bench at every corner.
+     - not built yet
+   * - R24
+     - The n-ring of each crossover isolbox was tied to its isolated p-well, which held the deep n-well's
+       junctions at 0 V, where their capacitance is largest. The LVS stand-in gave every ring a net of
+       its own, so no check saw the tie. In a core_caps run of the review at ss_hot on the extracted
+       core, holding the ring at 1.08 V through 200 kohm took A and C from 263 to 211 fF (row 264 fF).
+     - serious
+     - Every isolbox ring to vdd through an rhigh; vdd carried up to the core's pins; the LVS stand-in
+       compares the ring's net.
+     - ``core_caps`` bench at every corner; ``make lvs-core`` with a source whose ring is left on the
+       well, which must fail.
+     - covered
+   * - R25
+     - The shunt inductor models had no capacitance to substrate, no leads and no coupling, though the
+       inductors sit outside the drawn core. In a core run of the review at ss_hot on the extracted core,
+       10 pH of lead on each inductor raised the loss from 6.85 to 6.99 dB and moved mid-code resonance
+       by 5%. A TopMetal2 loop near 100 pH has an estimated 10 to 20 fF to substrate, and two such ends
+       land on each of A and C.
+     - serious
+     - Inductor models with capacitance to substrate at each end and the lead from the landing, from a
+       stated drawn size; coupling stated from the placement; inductors tuned with both.
+     - ``core`` and ``beam`` benches at every corner.
+     - not built yet
+   * - R26
+     - ``gate_levels`` reads the buffer outputs at the core's control pins instead of the gates behind
+       the 3.3 kohm feeds, so only a broken buffer could make it fail.
+     - moderate
+     - The gate nets are labelled in the core's top cell, and the bench probes them there.
+     - ``gate_levels`` at every corner.
+     - not built yet
+   * - R27
+     - The stability sweep ended at 40 GHz. Carried on to 200 GHz, the least mu at ff_cold falls from
+       1.66 to 1.21 (stability run of the review at ff_cold, schematic LNA).
+     - moderate
+     - The row's sweep runs from 0.1 to 200 GHz, as its description in the lock says.
+     - ``stability`` at every corner.
+     - covered
+   * - R28
+     - The HBT voltage row is taken at the operating point, and nothing checks the collector swing at
+       the input P1dB.
+     - moderate
+     - The ``p1db`` bench prints the peak collector-base and collector-emitter voltages at the
+       compression point and holds them to the model card's limits.
+     - ``p1db`` at every corner.
+     - not built yet
+   * - R29
+     - The datasheet's beam table differed from the committed table: state 3, element 1 read 1 where
+       the table holds 2.
+     - moderate
+     - The datasheet's beam table is generated from the committed table.
+     - A unit test that compares the two.
+     - not built yet
+   * - R30
+     - In a composition of the extracted slice's admittances (an estimate), no change that the technique
+       leaves open (unequal inner and outer banks, a fixed MIM on one group, detuning from 1.00 to 1.12,
+       off drains at 1.2 V, smaller switches; a 6-bit bank in the ideal-element model only) took the
+       worst composed figure below 14.2 degrees, against 14.4 degrees for the release. Every lossless
+       shunt network has a positive MIM coefficient, so a MIM corner shifts all elements the same way,
+       and those at small phase about four times as far as those near ±60°.
+     - analysis
+     - Both phase rows stand out of reach; the lock names three attempt records for each.
+     - The ``beam`` bench at every corner, printing the best figure; the three records "Phase rows out
+       of reach", attempts 1 to 3.
+     - covered
+   * - R31
+     - The core row's loss did not close. From 6.85 dB at ss_hot (core bench, extracted core), the
+       wiring and the inductor leads and substrate capacitance bring it to an estimated 7.2 to 7.3 dB;
+       the n-ring bias gives back only about 0.01 dB; and the plan's 6.5 dB target was set on the
+       full-chain loss, which reads 0.44 dB below the core row.
+     - serious
+     - The tally starts from the core row, with the levers in order: unequal banks, switch sizes set
+       with the wiring in, then a narrower bank range. The core row and the function rows hold and the
+       phase rows give. Budget 6.9 dB on the core row at ss_hot.
+     - ``core`` bench at every corner; one core run with the wiring doubled, recorded in Design
+       failures.
+     - covered
+   * - R32
+     - Holding the MSB's wiring to 10% of its switch (0.12 ohm) would take about 1,400 cuts at every via
+       level at the high-resistance values, where the 96-finger switch has room for about 950 Via1 cuts
+       a terminal, so it cannot be drawn; and a factor of two in the estimate costs 0.13 dB, not under
+       0.1 dB (estimates from the kit's values).
+     - serious
+     - Budget 20% of each switch at ss_hot (about 0.2 ohm for the MSB, a via stack on every finger),
+       0.3 dB with the crossovers; the layout script prints the cut count at every via level.
+     - The layout script's print of each path's resistance and cut count; the ``core`` bench with the
+       resistors in.
+     - covered
+   * - R33
+     - A narrow-scan preset of eight states over ±20° spaced adjacent states 17.6° apart in psi, which
+       leaves them 0.52 dB apart even in an ideal array (1 dB needs 24.3°); its ±14.1° states ask 66°
+       of an element, past the bank's ±56° (ideal-array arithmetic).
+     - serious
+     - The preset is dropped; the datasheet gives the reach and spacing limits for users' own tables.
+     - None needed; the datasheet states both limits.
+     - not built yet
+   * - R34
+     - Table flops clocked on every 100 MHz cycle draw power with no data change: 0.5 to 1.4 mW for 192
+       to 384 flops, estimated from the internal and clock-pin energy of sg13g2_dfrbp_1 in the kit's
+       Liberty, which breaks the 1 mW logic row.
+     - serious
+     - Each word's registers are clocked through the kit's clock gate (sg13g2_lgcp_1) only when
+       written.
+     - ``logic_power`` from the flow's report.
+     - not built yet
+   * - R35
+     - A table change took eight frames, and a ``start`` between two of them ran a burst on a mix of
+       old and new words. A frame whose ``cs_n`` rose 10 ns before ``start`` reached the port after
+       ``busy`` rose and was lost without notice.
+     - serious
+     - Frames write a shadow table; a load command copies it into the working table on the first edge
+       with ``busy`` low; a read frame returns a load-pending bit.
+     - ``sequencer`` bench with a ``start`` in the middle of an eight-frame load and 1, 2 and 3 cycles
+       after ``cs_n`` rises; a planted logic fault in the port.
+     - not built yet
+   * - R36
+     - The wiring estimate ignored temperature (the kit's coefficient of 3.53e-3 per kelvin makes the
+       wiring 1.275 times as resistive at 105 °C) and took Metal1 at Metal2's sheet resistance (110
+       against 88 mohm per square).
+     - moderate
+     - Both in the estimate.
+     - ``tests/test_wiring.py``, the unit test of the wiring-resistance estimate.
+     - covered
+   * - R37
+     - The isolbox rings need vdd, but phase_shifter and shifter_array had no vdd pin to carry it to
+       the leaves; and the drawn LNA kept its old ports although its three inductors leave the cell.
+     - moderate
+     - vdd up the hierarchy to the core's pins; the LNA split into a drawn cell with both ends of each
+       inductor as pins and a SPICE level above it holding the lumped inductors.
+     - LVS of the core (``make lvs-core``) and of the LNA.
+     - vdd: covered; LNA: not built yet
+   * - R38
+     - If ``miso`` changes on the synchronised falling edge of ``sclk``, a bit moves 20 to 40 ns after
+       the pin's edge, which leaves 10 to 30 ns of the 50 ns half period at 10 MHz (cycle count).
+     - moderate
+     - Each bit is presented on the clock edge after the synchronised rising edge of ``sclk``, which
+       leaves 60 to 80 ns.
+     - ``sequencer`` bench reading back at 10 MHz with the master sampling on the rising edge.
+     - not built yet
