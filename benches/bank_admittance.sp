@@ -4,6 +4,8 @@ Capacitor bank admittance at 12 GHz over all 32 codes
 .param vdd=1.2
 .param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0
 
+Vvdd vdd 0 {vdd}
+
 * CODE LINES
 * Each instance has its own 200 ohm per line, about the output resistance of a kit buffer.
 Vcode0 line0 0 {vdd*bit0}
@@ -33,19 +35,19 @@ Rn4 line4 code4_n 200
 Vsf src_f n_f dc 0 ac 1
 Rsf src_f p_f 50
 Ldc n_f 0 1u
-Xf p_f n_f code0_f code1_f code2_f code3_f code4_f 0 capacitor_bank
+Xf p_f n_f code0_f code1_f code2_f code3_f code4_f vdd 0 capacitor_bank
 
 * P DRIVEN, N HELD
 Vsp src_p 0 dc 0 ac 1
 Rsp src_p p_p 50
 Vnp n_p 0 0
-Xp p_p n_p code0_p code1_p code2_p code3_p code4_p 0 capacitor_bank
+Xp p_p n_p code0_p code1_p code2_p code3_p code4_p vdd 0 capacitor_bank
 
 * N DRIVEN, P HELD
 Vsn src_n 0 dc 0 ac 1
 Rsn src_n n_n 50
 Vpn p_n 0 0
-Xn p_n n_n code0_n code1_n code2_n code3_n code4_n 0 capacitor_bank
+Xn p_n n_n code0_n code1_n code2_n code3_n code4_n vdd 0 capacitor_bank
 
 .control
 set num_threads=1

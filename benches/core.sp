@@ -16,7 +16,7 @@ Xcore a1p a1n a2p a2n a3p a3n a4p a4n top A B C bottom
 + flip1 flip2 flip3 flip4 flip_b1 flip_b2 flip_b3 flip_b4
 + code1_0 code1_1 code1_2 code1_3 code1_4 code2_0 code2_1 code2_2 code2_3 code2_4
 + code3_0 code3_1 code3_2 code3_3 code3_4 code4_0 code4_1 code4_2 code4_3 code4_4
-+ 0 shifter_array
++ vdd 0 shifter_array
 Xsum top A B C bottom pin_top pin_bottom summing_network
 
 * BALUN INTO 50 OHM

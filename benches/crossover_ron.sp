@@ -3,7 +3,7 @@ Crossover switch on-resistance and off-pair capacitance
 
 .param vdd=1.2
 
-* CONTROL LINES
+* SUPPLY AND CONTROL LINES
 * Each control input sees 200 ohm, about the output resistance of a kit buffer.
 Vhigh high 0 {vdd}
 Rr0f flip_r0 0 200
@@ -22,9 +22,9 @@ Rg1b flipb_g1 0 200
 * ON-RESISTANCE AT DC
 * 1 mA flows in at inp and out at inn, with both stack-side ports at vss.
 Ir0 inn_r0 inp_r0 dc 1m
-Xr0 inp_r0 inn_r0 0 0 flip_r0 flipb_r0 0 crossover_switch
+Xr0 inp_r0 inn_r0 0 0 flip_r0 flipb_r0 high 0 crossover_switch
 Ir1 inn_r1 inp_r1 dc 1m
-Xr1 inp_r1 inn_r1 0 0 flip_r1 flipb_r1 0 crossover_switch
+Xr1 inp_r1 inn_r1 0 0 flip_r1 flipb_r1 high 0 crossover_switch
 
 * OFF PAIR AT 12 GHZ
 * inp is driven and the other ports are held at ground by ammeters.
@@ -34,13 +34,13 @@ Rsc0 src_c0 inp_c0 50
 Vnc0 inn_c0 0 0
 Vpc0 outp_c0 0 0
 Voc0 outn_c0 0 0
-Xc0 inp_c0 inn_c0 outp_c0 outn_c0 flip_c0 flipb_c0 0 crossover_switch
+Xc0 inp_c0 inn_c0 outp_c0 outn_c0 flip_c0 flipb_c0 high 0 crossover_switch
 Vsc1 src_c1 0 dc 0 ac 1
 Rsc1 src_c1 inp_c1 50
 Vnc1 inn_c1 0 0
 Vpc1 outp_c1 0 0
 Voc1 outn_c1 0 0
-Xc1 inp_c1 inn_c1 outp_c1 outn_c1 flip_c1 flipb_c1 0 crossover_switch
+Xc1 inp_c1 inn_c1 outp_c1 outn_c1 flip_c1 flipb_c1 high 0 crossover_switch
 
 * CAPACITANCE TO GROUND AT 12 GHZ
 * All four ports move together, and each port's ammeter gives its own share.
@@ -50,14 +50,14 @@ Va0 com_g0 inp_g0 0
 Vb0 com_g0 inn_g0 0
 Vc0 com_g0 outp_g0 0
 Vd0 com_g0 outn_g0 0
-Xg0 inp_g0 inn_g0 outp_g0 outn_g0 flip_g0 flipb_g0 0 crossover_switch
+Xg0 inp_g0 inn_g0 outp_g0 outn_g0 flip_g0 flipb_g0 high 0 crossover_switch
 Vsg1 src_g1 0 dc 0 ac 1
 Rsg1 src_g1 com_g1 50
 Va1 com_g1 inp_g1 0
 Vb1 com_g1 inn_g1 0
 Vc1 com_g1 outp_g1 0
 Vd1 com_g1 outn_g1 0
-Xg1 inp_g1 inn_g1 outp_g1 outn_g1 flip_g1 flipb_g1 0 crossover_switch
+Xg1 inp_g1 inn_g1 outp_g1 outn_g1 flip_g1 flipb_g1 high 0 crossover_switch
 
 .control
 set num_threads=1

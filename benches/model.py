@@ -125,7 +125,7 @@ def core_admittances(settings, header, netlist, frequencies, folder):
         body += [f"Xbuf_code{element}_{b} code{element}_{b} code{b}_in vdd 0 sg13g2_buf_4" for b in range(BITS)]
     controls = [f"flip{e}" for e in range(1, 5)] + [f"flip_b{e}" for e in range(1, 5)]
     controls += [f"code{e}_{b}" for e in range(1, 5) for b in range(BITS)]
-    body += port_copies("p", len(CORE_PORTS), lambda j, nodes: f"Xcore{j} {' '.join(nodes + controls)} 0 shifter_array")
+    body += port_copies("p", len(CORE_PORTS), lambda j, nodes: f"Xcore{j} {' '.join(nodes + controls)} vdd 0 shifter_array")
     level = float(os.environ["SIGNOFF_VDD"])
     # Only the port currents are kept, since every vector lookup of the echo lines searches the whole plot.
     control = [".control", "set num_threads=1",

@@ -85,6 +85,54 @@ def schematic_facts(text, cell):
     return header, switch_sides, sizes
 
 
+def labelled(body, label):
+    """Flattened nets named by a label, keyed by the path of the cell that holds it."""
+    nets = {word for line in body for word in line.split()[1:5] if re.search(rf"[./]{label}$", word)}
+    return {net[:-len(label) - 1]: net for net in nets}
+
+
+def element(body, well):
+    """Element number of a crossover well, from the antenna nets of the devices in it (ap and an: 1)."""
+    numbers = set()
+    for line in body:
+        words = line.split()
+        if len(words) >= 6 and words[5] in MOS_MODELS and words[4] == well:
+            numbers |= {int(match[1] or 1) for word in (words[1], words[3]) if (match := re.fullmatch(r"a(\d?)[pn]", word))}
+    if len(numbers) != 1:
+        raise ValueError(f"the devices in {well} reach antennas {sorted(numbers)}, not one")
+    return numbers.pop()
+
+
+def slice_path(cell_path):
+    return cell_path.rpartition("/")[0]
+
+
+def isolbox_lines(body, switch_sides, sizes):
+    """One isolbox per crossover well and one per bank, each with its NWell terminal on its own ring.
+
+    A ring tied to a labelled net of the slice takes that net's name, so its label is missing and the
+    script fails."""
+    wells, crossover_rings, bank_rings = labelled(body, "well"), labelled(body, "xring"), labelled(body, "bring")
+    count = len(switch_sides)
+    if len(wells) != count:
+        raise ValueError(f"expected {count} crossover wells, found {sorted(wells.values())}")
+    if sorted(crossover_rings) != sorted(wells):
+        raise ValueError(f"expected a crossover ring beside each well, found {sorted(crossover_rings.values())}")
+    if sorted(map(slice_path, bank_rings)) != sorted(map(slice_path, wells)):
+        raise ValueError(f"expected a bank ring in each slice, found {sorted(bank_rings.values())}")
+    lines = []
+    slices = {}
+    for index, (path, well) in enumerate(sorted(wells.items())):
+        lines.append(f"XDW{index} {well} {crossover_rings[path]} vss isolbox {sizes['crossover']}")
+        slices[element(body, well)] = slice_path(path)
+    if sorted(slices) != list(range(1, count + 1)):
+        raise ValueError(f"the crossover wells belong to elements {sorted(slices)}")
+    ring_of = {slice_path(path): ring for path, ring in bank_rings.items()}
+    for index, side in enumerate(switch_sides):
+        lines.append(f"XDN{index} {side} {ring_of[slices[index + 1]]} vss isolbox {sizes['bank']}")
+    return lines
+
+
 def main():
     parser = argparse.ArgumentParser(description="Turn Magic's extraction of the core into the netlist that is simulated")
     parser.add_argument("cell", choices=["shifter_array", "phase_shifter"])
@@ -115,12 +163,8 @@ def main():
         raise ValueError(f"a floating piece holds {max(pieces.values()) * 1e15:.3g} fF, more than a resistor body")
     devices = [line for line in devices if line not in floating]
 
-    # Magic extracts no isolbox: one per crossover well, as labelled, and one per bank on its switch side
-    wells = sorted({word for line in body for word in line.split()[1:5] if re.search(r"[./]well$", word)})
-    if len(wells) != len(switch_sides):
-        raise ValueError(f"expected {len(switch_sides)} crossover wells, found {wells}")
-    isolboxes = [f"XDW{i} {net} {net} vss isolbox {sizes['crossover']}" for i, net in enumerate(wells)]
-    isolboxes += [f"XDN{i} {net} {net} vss isolbox {sizes['bank']}" for i, net in enumerate(switch_sides)]
+    # Magic extracts no isolbox: one per crossover well and one per bank, each on its slice's ring
+    isolboxes = isolbox_lines(body, switch_sides, sizes)
 
     text = [f"* {arguments.cell} extracted by Magic from its drawn layout, capacitance only, fingers joined and isolboxes"
             f" added; written by {Path(sys.argv[0]).name}", *header, *devices, *isolboxes, ".ends"]

@@ -44,7 +44,7 @@ Xcore a1p a1n a2p a2n a3p a3n a4p a4n top A B C bottom
 + flip1_d flip2_d flip3_d flip4_d flip_b1_d flip_b2_d flip_b3_d flip_b4_d
 + code1_0_d code1_1_d code1_2_d code1_3_d code1_4_d code2_0_d code2_1_d code2_2_d code2_3_d code2_4_d
 + code3_0_d code3_1_d code3_2_d code3_3_d code3_4_d code4_0_d code4_1_d code4_2_d code4_3_d code4_4_d
-+ vss shifter_array
++ vdd vss shifter_array
 
 * SUMMING WIRES AND SHUNT INDUCTORS
 Xsum top A B C bottom pin_top pin_bottom summing_network

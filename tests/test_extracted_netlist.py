@@ -40,13 +40,15 @@ def test_garbled_parameter_fails():
         extracted_netlist.merge_fingers(["X0 x g n n sg13_lv_nmos ad=1.52q pd=8.38u as=1.52p ps=8.38u w=8u l=0.13u"])
 
 
-SOURCE = """.subckt crossover_switch inp inn outp outn flip flip_b vss
-XD1 well well vss isolbox l=36.1u w=35.1u
+SOURCE = """.subckt crossover_switch inp inn outp outn flip flip_b vdd vss
+XD1 well ring vss isolbox l=36.1u w=35.1u
+XR6 ring vdd vss rhigh w=0.5e-6 l=17e-6 m=1 b=0
 .ends
-.subckt capacitor_bank p n code0 code1 code2 code3 code4 vss
-XD1 n n vss isolbox l=60.7u w=30.4u
+.subckt capacitor_bank p n code0 code1 code2 code3 code4 vdd vss
+XD1 n ring vss isolbox l=60.7u w=30.4u
+XRW ring vdd vss rhigh w=0.5e-6 l=17e-6 m=1 b=0
 .ends
-.subckt phase_shifter ap an sp sn flip flip_b code0 code1 code2 code3 code4 vss
+.subckt phase_shifter ap an sp sn flip flip_b code0 code1 code2 code3 code4 vdd vss
 .ends phase_shifter
 """
 
@@ -56,17 +58,32 @@ X0 sp g ap slice/crossover_well_0.well sg13_lv_nmos ad=1p pd=2u as=3p ps=4u w=6u
 X1 x gb sn sn sg13_lv_nmos ad=1p pd=2u as=3p ps=4u w=8u l=0.13u
 X2 sp x cap_cmim l=6.8u w=6.8u
 X3 body1 code0 vss rppd l=2u w=0.5u
+X4 slice/crossover_well_0.xring vdd vss rhigh l=17u w=0.5u
+X5 slice/bank_well_0.bring vdd vss rhigh l=17u w=0.5u
 C0 sp vss 60f **FLOATING
 C1 piece code0 1.5f
 C2 piece sn 0.5f
 .ends
 """
 
+# The core's four slices, which Magic names in the opposite order to their elements
+CORE_SOURCE = SOURCE.replace("phase_shifter ap an sp sn", "shifter_array a1p a1n a2p a2n a3p a3n a4p a4n top A B C bottom") + """
+Xslice1 a1p a1n A top f1 fb1 c0 c1 c2 c3 c4 vdd vss phase_shifter
+Xslice2 a2p a2n A B f2 fb2 c0 c1 c2 c3 c4 vdd vss phase_shifter
+Xslice3 a3p a3n C B f3 fb3 c0 c1 c2 c3 c4 vdd vss phase_shifter
+Xslice4 a4p a4n C bottom f4 fb4 c0 c1 c2 c3 c4 vdd vss phase_shifter
+"""
 
-def run_script(tmp_path, magic_text):
+CORE_MAGIC = "* extracted\n.subckt shifter_array_flat\n" + "".join(
+    f"X{k} A g{k} a{4 - k}n s_{k}/crossover_well_0.well sg13_lv_nmos ad=1p pd=2u as=3p ps=4u w=6u l=0.13u\n"
+    f"XW{k} s_{k}/crossover_well_0.xring vdd vss rhigh l=17u w=0.5u\n"
+    f"XB{k} s_{k}/bank_well_0.bring vdd vss rhigh l=17u w=0.5u\n" for k in range(4)) + ".ends\n"
+
+
+def run_script(tmp_path, magic_text, source=SOURCE, cell="phase_shifter"):
     (tmp_path / "magic.spice").write_text(magic_text)
-    (tmp_path / "source.spice").write_text(SOURCE)
-    return subprocess.run([sys.executable, str(ROOT / "layout/extracted_netlist.py"), "phase_shifter",
+    (tmp_path / "source.spice").write_text(source)
+    return subprocess.run([sys.executable, str(ROOT / "layout/extracted_netlist.py"), cell,
                            str(tmp_path / "magic.spice"), str(tmp_path / "source.spice"), str(tmp_path / "out.spice")],
                           capture_output=True, text=True)
 
@@ -75,9 +92,9 @@ def test_slice_gets_its_isolboxes_and_loses_the_floating_piece(tmp_path):
     done = run_script(tmp_path, MAGIC)
     assert done.returncode == 0, done.stderr
     text = (tmp_path / "out.spice").read_text()
-    assert ".subckt phase_shifter ap an sp sn flip flip_b code0 code1 code2 code3 code4 vss" in text
-    assert "XDW0 slice/crossover_well_0.well slice/crossover_well_0.well vss isolbox l=36.1u w=35.1u" in text
-    assert "XDN0 sn sn vss isolbox l=60.7u w=30.4u" in text
+    assert ".subckt phase_shifter ap an sp sn flip flip_b code0 code1 code2 code3 code4 vdd vss" in text
+    assert "XDW0 slice/crossover_well_0.well slice/crossover_well_0.xring vss isolbox l=36.1u w=35.1u" in text
+    assert "XDN0 sn slice/bank_well_0.bring vss isolbox l=60.7u w=30.4u" in text
     assert "C0 sp vss 60f" in text and "FLOATING" not in text
     assert "piece" not in text
 
@@ -92,9 +109,39 @@ def test_missing_crossover_well_fails(tmp_path):
     assert done.returncode != 0 and "crossover wells" in done.stderr
 
 
+def test_core_banks_take_the_rings_of_their_own_slices(tmp_path):
+    done = run_script(tmp_path, CORE_MAGIC, CORE_SOURCE, "shifter_array")
+    assert done.returncode == 0, done.stderr
+    text = (tmp_path / "out.spice").read_text()
+    for k in range(4):
+        assert f"XDW{k} s_{k}/crossover_well_0.well s_{k}/crossover_well_0.xring vss isolbox l=36.1u" in text
+    # s_3 holds element 1, whose bank's switch side is top
+    assert "XDN0 top s_3/bank_well_0.bring vss isolbox l=60.7u w=30.4u" in text
+    assert "XDN1 B s_2/bank_well_0.bring vss isolbox" in text
+    assert "XDN2 B s_1/bank_well_0.bring vss isolbox" in text
+    assert "XDN3 bottom s_0/bank_well_0.bring vss isolbox" in text
+
+
+def test_ring_tied_to_the_well_fails(tmp_path):
+    # tied together, the two labels name one net, and Magic keeps one of them
+    done = run_script(tmp_path, MAGIC.replace("slice/crossover_well_0.xring", "slice/crossover_well_0.well"))
+    assert done.returncode != 0 and "crossover ring" in done.stderr
+
+
+def test_missing_bank_ring_fails(tmp_path):
+    done = run_script(tmp_path, MAGIC.replace("slice/bank_well_0.bring", "vdd"))
+    assert done.returncode != 0 and "bank ring" in done.stderr
+
+
+def test_two_wells_of_one_element_fail(tmp_path):
+    magic = CORE_MAGIC.replace("A g3 a1n s_3/", "A g3 a2n s_3/")
+    done = run_script(tmp_path, magic, CORE_SOURCE, "shifter_array")
+    assert done.returncode != 0 and "elements" in done.stderr
+
+
 def test_source_without_isolbox_size_fails(tmp_path):
     (tmp_path / "magic.spice").write_text(MAGIC)
-    (tmp_path / "source.spice").write_text(SOURCE.replace("XD1 n n vss isolbox l=60.7u w=30.4u\n", ""))
+    (tmp_path / "source.spice").write_text(SOURCE.replace("XD1 n ring vss isolbox l=60.7u w=30.4u\n", ""))
     done = subprocess.run([sys.executable, str(ROOT / "layout/extracted_netlist.py"), "phase_shifter",
                            str(tmp_path / "magic.spice"), str(tmp_path / "source.spice"), str(tmp_path / "out.spice")],
                           capture_output=True, text=True)

@@ -93,7 +93,7 @@ def slice_admittances(folder, caps=("typ",)):
                 *(f"Vcode{b} code{b}_in 0 dc 0\nXbuf_code{b} code{b} code{b}_in vdd 0 sg13g2_buf_4" for b in range(BITS))]
         for j in range(4):
             nodes = [f"p{j}_{i}" for i in range(4)]
-            body.append(f"Xslice{j} {' '.join(nodes)} flip flip_b {' '.join(f'code{b}' for b in range(BITS))} 0 phase_shifter")
+            body.append(f"Xslice{j} {' '.join(nodes)} flip flip_b {' '.join(f'code{b}' for b in range(BITS))} vdd 0 phase_shifter")
             body.append(_port_sources(f"p{j}", nodes, j))
         control = [".control", "set num_threads=1"]
         for flip in (0, 1):

@@ -11,7 +11,8 @@ C {ipin.sym} -400 -80 0 0 {name=p4 lab=code1}
 C {ipin.sym} -400 -40 0 0 {name=p5 lab=code2}
 C {ipin.sym} -400 0 0 0 {name=p6 lab=code3}
 C {ipin.sym} -400 40 0 0 {name=p7 lab=code4}
-C {iopin.sym} -400 80 0 0 {name=p8 lab=vss}
+C {iopin.sym} -400 80 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -400 120 0 0 {name=p8 lab=vss}
 T {PORTS} -420 -280 0 0 0.25 0.25 {}
 T {UNITS} -200 -640 0 0 0.25 0.25 {}
 T {C 6.8 x 6.8 um, about 70 fF: LSB 4.0 mS, so 15 steps reach 60 mS at tt} -200 -610 0 0 0.25 0.25 {}
@@ -673,11 +674,21 @@ l=60.7u
 w=30.4u
 spiceprefix=X}
 C {lab_pin.sym} -100 2050 0 1 {name=l478 sig_type=std_logic lab=n}
-C {lab_pin.sym} -100 2110 0 1 {name=l479 sig_type=std_logic lab=n}
+C {lab_pin.sym} -100 2110 0 1 {name=l479 sig_type=std_logic lab=ring}
 C {lab_pin.sym} -100 2170 0 1 {name=l480 sig_type=std_logic lab=vss}
-T {The switches share one 60.7 x 30.4 um isolbox (as drawn, two rows), with both wells on n. Sources and} -40 2040 0 0 0.25 0.25 {}
-T {bodies then carry no junction, and the switch side reaches ground only through} -40 2060 0 0 0.25 0.25 {}
-T {the n-well junction. n is held at 0 V by the shunt inductor and the balun.} -40 2080 0 0 0.25 0.25 {}
+T {The switches share one 60.7 x 30.4 um isolbox (as drawn, two rows), with the p-well on n. Sources and} -40 2040 0 0 0.25 0.25 {}
+T {bodies then carry no junction. n is held at 0 V by the shunt inductor and the balun.} -40 2060 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 100 2250 0 0 {name=RW
+w=0.5e-6
+l=17e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 100 2220 0 1 {name=l481 sig_type=std_logic lab=ring}
+C {lab_pin.sym} 100 2280 0 1 {name=l482 sig_type=std_logic lab=vdd}
+T {50 k: the ring sits at vdd, so both junctions of the isolbox are reverse biased} 120 2200 0 0 0.25 0.25 {}
 T {WIRE LOADS} -200 2360 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} -160 2460 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} -160 2430 0 1 {name=l486 sig_type=std_logic lab=p}

@@ -10,7 +10,8 @@ C {iopin.sym} -400 -620 0 0 {name=p3 lab=outp}
 C {iopin.sym} -400 -580 0 0 {name=p4 lab=outn}
 C {ipin.sym} -400 -540 0 0 {name=p5 lab=flip}
 C {ipin.sym} -400 -500 0 0 {name=p6 lab=flip_b}
-C {iopin.sym} -400 -460 0 0 {name=p7 lab=vss}
+C {iopin.sym} -400 -460 0 0 {name=p8 lab=vdd}
+C {iopin.sym} -400 -420 0 0 {name=p7 lab=vss}
 T {PORTS} -420 -780 0 0 0.25 0.25 {}
 T {STRAIGHT PAIR} -120 -780 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -640 0 0 {name=M1
@@ -117,7 +118,7 @@ l=36.1u
 w=35.1u
 spiceprefix=X}
 C {lab_pin.sym} 500 -680 0 1 {name=l49 sig_type=std_logic lab=well}
-C {lab_pin.sym} 500 -620 0 1 {name=l50 sig_type=std_logic lab=well}
+C {lab_pin.sym} 500 -620 0 1 {name=l50 sig_type=std_logic lab=ring}
 C {lab_pin.sym} 500 -560 0 1 {name=l51 sig_type=std_logic lab=vss}
 T {36.1 x 35.1 um, as drawn around the four devices in rows} 560 -700 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 700 -640 0 0 {name=R5
@@ -131,10 +132,19 @@ m=1}
 C {lab_pin.sym} 700 -670 0 1 {name=l54 sig_type=std_logic lab=well}
 C {lab_pin.sym} 700 -610 0 1 {name=l55 sig_type=std_logic lab=vss}
 T {50 k: the wells follow the channels at 12 GHz} 720 -700 0 0 0.25 0.25 {}
-T {The p-well and the deep n-well are joined, so the only way to ground is the} 400 -500 0 0 0.25 0.25 {}
-T {n-well junction in series with the source and drain junctions. Kept apart,} 400 -480 0 0 0.25 0.25 {}
-T {the two wells can lead ngspice to a false operating point near their} 400 -460 0 0 0.25 0.25 {}
-T {breakdown, with the p-well near -5 V.} 400 -440 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 700 -480 0 0 {name=R6
+w=0.5e-6
+l=17e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 700 -510 0 1 {name=l56 sig_type=std_logic lab=ring}
+C {lab_pin.sym} 700 -450 0 1 {name=l57 sig_type=std_logic lab=vdd}
+T {50 k: the ring sits at vdd, so both junctions of the isolbox are reverse biased} 720 -540 0 0 0.25 0.25 {}
+T {The ring must not be tied to the p-well: at 0 V the deep n-well's junctions} 400 -420 0 0 0.25 0.25 {}
+T {have their largest capacitance, and A and C carry it.} 400 -400 0 0 0.25 0.25 {}
 T {WIRE LOADS} 400 -180 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 420 -100 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 420 -130 0 1 {name=l63 sig_type=std_logic lab=inp}

@@ -13,7 +13,8 @@ B 5 117.5 -2.5 122.5 2.5 {name=outp dir=inout}
 B 5 117.5 17.5 122.5 22.5 {name=outn dir=inout}
 B 5 -42.5 77.5 -37.5 82.5 {name=flip dir=in}
 B 5 -2.5 77.5 2.5 82.5 {name=flip_b dir=in}
-B 5 37.5 77.5 42.5 82.5 {name=vss dir=inout}
+B 5 37.5 77.5 42.5 82.5 {name=vdd dir=inout}
+B 5 77.5 77.5 82.5 82.5 {name=vss dir=inout}
 L 4 -100 -20 100 -20 {}
 L 4 -100 60 100 60 {}
 L 4 -100 -20 -100 60 {}
@@ -31,6 +32,8 @@ T {flip} -50 44 0 0 0.2 0.2 {}
 L 4 0 60 0 80 {}
 T {flip_b} -10 44 0 0 0.2 0.2 {}
 L 4 40 60 40 80 {}
-T {vss} 30 44 0 0 0.2 0.2 {}
+T {vdd} 30 44 0 0 0.2 0.2 {}
+L 4 80 60 80 80 {}
+T {vss} 70 44 0 0 0.2 0.2 {}
 T {@symname} -95 64 0 0 0.25 0.25 {}
 T {@name} -100 -40 0 0 0.25 0.25 {}

@@ -1,7 +1,7 @@
 * Ideal stand-in for capacitor_bank with known values: bit k is 2^k x 40 fF behind a
 * switch of 20/2^k ohm, 500 fF with 5 ohm sits across p and n, and p and n have 25 fF
 * and 200 fF to ground. Each switch is a conductance set by its code line.
-.subckt capacitor_bank p n code0 code1 code2 code3 code4 vss
+.subckt capacitor_bank p n code0 code1 code2 code3 code4 vdd vss
 C0 p x0 40f
 B0 x0 n i=v(x0,n)*(v(code0,vss) > 0.6 ? 1/20 : 1e-15)
 C1 p x1 80f
