@@ -27,13 +27,14 @@ build/netlist/shifter_array.spice: build/netlist/crossover_switch.spice build/ne
 	  cat $^ | grep -v -i -e 'cparasitic' -e '^\.include'; } > $@
 
 # DRAWN CORE
-# The script writes the core and the slice alone as GDS, and the committed picture doc/shifter_array_layout.png.
+# The script writes the core and the slice alone as GDS, the wiring resistance of every RF path, and the
+# committed picture doc/shifter_array_layout.png.
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 GDS := build/gds/shifter_array.gds
 
 layout: $(GDS)
 
-$(GDS) build/gds/phase_shifter.gds &: layout/shifter_array.py
+$(GDS) build/gds/phase_shifter.gds build/gds/shifter_array_wiring.txt &: layout/shifter_array.py layout/wiring.py
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/shifter_array.py
 
 # OWN EXTRACTION FOR PEX
@@ -48,8 +49,9 @@ build/pex/%_magic.spice: build/gds/%.gds layout/extract.tcl
 	  -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $(CURDIR)/layout/extract.tcl > magic.log 2>&1
 	mv build/pex/$*/$*_magic.spice $@
 
-build/pex/%.spice: build/pex/%_magic.spice build/netlist/shifter_array.spice layout/extracted_netlist.py
-	$(PYTHON) layout/extracted_netlist.py $* $< build/netlist/shifter_array.spice $@
+build/pex/%.spice: build/pex/%_magic.spice build/netlist/shifter_array.spice layout/extracted_netlist.py \
+  build/gds/shifter_array_wiring.txt layout/wiring.py
+	$(PYTHON) layout/extracted_netlist.py $* $< build/netlist/shifter_array.spice build/gds/shifter_array_wiring.txt $@
 
 # STAND-IN LVS WITH THE KIT'S KLAYOUT DECK
 # The deck reads kit devices by their SPICE letter, so the source's X lines for them are renamed. It

@@ -4,6 +4,8 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+from wiring import spice_value
+
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
@@ -85,11 +87,109 @@ def schematic_facts(text, cell):
     return header, switch_sides, sizes
 
 
+def read_wiring(path):
+    """The layout script's wiring paths: {(kind, first, second, side): (typical, high, low) ohm}."""
+    wiring = {}
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split()
+        if words[0] == "cross" and len(words) == 7:
+            key = ("cross", words[1], words[2], words[3])
+        elif words[0] == "bank" and len(words) == 6:
+            key = ("bank", int(words[1]), words[2], None)
+        else:
+            raise ValueError(f"not a wiring path: {line!r}")
+        values = tuple(float(word) for word in words[-3:])
+        if key in wiring or min(values) <= 0:
+            raise ValueError(f"repeated or non-positive wiring path: {line!r}")
+        wiring[key] = values
+    expected = {("cross", drain, source, side) for drain in ("sp", "sn") for source in ("ap", "an")
+                for side in ("antenna", "bar")}
+    expected |= {("bank", bit, side, None) for bit in range(5) for side in ("plate", "drain", "source")}
+    if set(wiring) != expected:
+        raise ValueError(f"wiring paths missing: {sorted(expected - set(wiring))[:4]}, "
+                         f"unexpected: {sorted(set(wiring) - expected)[:4]}")
+    return wiring
+
+
+def slice_ports(text, cell):
+    """Each slice's nets: {slice: {"ap": net, "an": net, "sp": net, "sn": net, "codes": [net of bit 0..4]}}."""
+    if cell == "phase_shifter":
+        return {0: {"ap": "ap", "an": "an", "sp": "sp", "sn": "sn", "codes": [f"code{bit}" for bit in range(5)]}}
+    ports = {}
+    for line in text.splitlines():
+        words = line.split()
+        if re.match(r"(?i)^xslice\d$", words[0] if words else ""):
+            ap, an, sp, sn = words[1:5]
+            ports[int(words[0][-1])] = {"ap": ap, "an": an, "sp": sp, "sn": sn, "codes": words[7:12]}
+    return ports
+
+
+def insert_wiring(devices, ports, wiring):
+    """Put each path's resistor between its device terminal, or its capacitors' top plates, and the net."""
+    code_of = {net: (number, bit) for number, nets in ports.items() for bit, net in enumerate(nets["codes"])}
+    feeds = {}
+    for line in devices:
+        words = line.split()
+        if len(words) >= 5 and words[4] == "rppd":
+            for near, far in ((words[1], words[2]), (words[2], words[1])):
+                if far in code_of:
+                    feeds[near] = code_of[far]
+
+    out, resistors, plates = [], [], {}
+    for line in devices:
+        words = line.split()
+        if not (len(words) >= 6 and words[5] == "sg13_lv_nmos"):
+            out.append(line)
+            continue
+        drain, gate, source, body = words[1:5]
+        cross = [(number, nets) for number, nets in ports.items() if {drain, source} & {nets["ap"], nets["an"]}]
+        if cross:
+            (number, nets), = cross
+            names = {nets[name]: name for name in ("ap", "an", "sp", "sn")}
+            antenna, bar = (drain, source) if names[drain] in ("ap", "an") else (source, drain)
+            sides = {antenna: ("antenna", wiring[("cross", names[bar], names[antenna], "antenna")]),
+                     bar: ("bar", wiring[("cross", names[bar], names[antenna], "bar")])}
+        elif gate in feeds:
+            number, bit = feeds[gate]
+            if body not in (drain, source):
+                raise ValueError(f"bank switch with its body apart from its source: {line}")
+            plate = drain if source == body else source
+            sides = {plate: ("drain", wiring[("bank", bit, "drain", None)]),
+                     body: ("source", wiring[("bank", bit, "source", None)])}
+            plates[plate] = (ports[number]["sp"], wiring[("bank", bit, "plate", None)])
+        else:
+            raise ValueError(f"a transistor that is neither a crossover device nor a bank switch: {line}")
+        for position in (1, 3):
+            net = words[position]
+            inner = f"{words[0]}_{sides[net][0]}"
+            resistors.append(f"RW{len(resistors)} {inner} {net} {spice_value(sides[net][1])}")
+            words[position] = inner
+        out.append(" ".join(words))
+
+    # top plates of each bit's capacitors meet the sp strips through the plate path
+    result = []
+    for line in out:
+        words = line.split()
+        if len(words) >= 4 and words[3] == "cap_cmim" and words[2] in plates:
+            sp, ohms = plates[words[2]]
+            if words[1] != sp:
+                raise ValueError(f"a bank capacitor off the slice's sp net: {line}")
+            words[1] = f"{words[2]}_plates"
+            line = " ".join(words)
+        result.append(line)
+    for net, (sp, ohms) in plates.items():
+        resistors.append(f"RW{len(resistors)} {net}_plates {sp} {spice_value(ohms)}")
+    return result + resistors
+
+
 def main():
     parser = argparse.ArgumentParser(description="Turn Magic's extraction of the core into the netlist that is simulated")
     parser.add_argument("cell", choices=["shifter_array", "phase_shifter"])
     parser.add_argument("magic", type=Path)
     parser.add_argument("schematic", type=Path)
+    parser.add_argument("wiring", type=Path, help="the layout script's wiring paths")
     parser.add_argument("output", type=Path)
     arguments = parser.parse_args()
 
@@ -114,6 +214,8 @@ def main():
     if pieces and max(pieces.values()) > 10e-15:
         raise ValueError(f"a floating piece holds {max(pieces.values()) * 1e15:.3g} fF, more than a resistor body")
     devices = [line for line in devices if line not in floating]
+    source_text = arguments.schematic.read_text()
+    devices = insert_wiring(devices, slice_ports(source_text, arguments.cell), read_wiring(arguments.wiring))
 
     # Magic extracts no isolbox: one per crossover well, as labelled, and one per bank on its switch side
     wells = sorted({word for line in body for word in line.split()[1:5] if re.search(r"[./]well$", word)})
@@ -122,8 +224,9 @@ def main():
     isolboxes = [f"XDW{i} {net} {net} vss isolbox {sizes['crossover']}" for i, net in enumerate(wells)]
     isolboxes += [f"XDN{i} {net} {net} vss isolbox {sizes['bank']}" for i, net in enumerate(switch_sides)]
 
-    text = [f"* {arguments.cell} extracted by Magic from its drawn layout, capacitance only, fingers joined and isolboxes"
-            f" added; written by {Path(sys.argv[0]).name}", *header, *devices, *isolboxes, ".ends"]
+    text = [f"* {arguments.cell} extracted by Magic from its drawn layout, capacitance only, fingers joined, isolboxes"
+            f" added and the RF paths' wiring resistance estimated from the drawn shapes; written by"
+            f" {Path(sys.argv[0]).name}", *header, *devices, *isolboxes, ".ends"]
     arguments.output.write_text("\n".join(text) + "\n")
 
 

@@ -1,5 +1,10 @@
 import os
+import sys
+
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from wiring import Network, Path  # noqa: E402
 
 # BANK SIZES
 UNIT_SIDE = 6.8                       # cap_cmim unit, um
@@ -69,15 +74,19 @@ def vias(cell, name, x1, y1, x2, y2):
             x = round((left + column * (size + space)) / 0.005) * 0.005
             y = round((bottom + row * (size + space)) / 0.005) * 0.005
             box(cell, name, x, y, x + size, y + size)
+    return columns * rows
 
 
 def stack(cell, bottom, top, x1, y1, x2, y2):
     """Metal from bottom to top over one rectangle, with every via between."""
     first, last = METALS.index(bottom), METALS.index(top)
+    path = Path(f'{bottom} to {top}')
     for index in range(first, last + 1):
         box(cell, METALS[index], x1, y1, x2, y2)
         if index < last:
-            vias(cell, VIA_BETWEEN[(METALS[index], METALS[index + 1])], x1, y1, x2, y2)
+            via = VIA_BETWEEN[(METALS[index], METALS[index + 1])]
+            path.cuts(via, vias(cell, via, x1, y1, x2, y2))
+    return path
 
 
 def pcell(parent, name, x, y, rotation=0, **parameters):
@@ -113,17 +122,19 @@ def via1_at(cell, x, y):
 def switch(cell, x0, y0, finger, fingers, gate_side):
     """One multi-finger sg13_lv_nmos with its source bus below its drain bus on Metal2.
 
-    Returns the spans of the source and drain buses and the end of the gate bar."""
+    Returns the spans of the source and drain buses, the end of the gate bar and the Via1 cuts of the
+    source and drain strips."""
     pcell(cell, 'nmos', x0, y0, w=f'{finger * fingers:g}u', l='0.13u', ng=str(fingers))
     width = fingers * 0.51 + 0.30
     half = finger / 2
     source = (y0 + 0.1, y0 + half - 0.15)
     drain = (y0 + half + 0.15, y0 + finger - 0.1)
+    cuts = [0, 0]
     for strip in range(fingers + 1):
         centre = x0 + 0.15 + 0.51 * strip
         low, high = source if strip % 2 == 0 else drain
         box(cell, 'Metal1', centre - 0.145, low + 0.15, centre + 0.145, high - 0.15)
-        vias(cell, 'Via1', centre - 0.145, low + 0.15, centre + 0.145, high - 0.15)
+        cuts[strip % 2] += vias(cell, 'Via1', centre - 0.145, low + 0.15, centre + 0.145, high - 0.15)
     box(cell, 'Metal2', x0, source[0], x0 + width, source[1])
     box(cell, 'Metal2', x0, drain[0], x0 + width, drain[1])
 
@@ -141,7 +152,7 @@ def switch(cell, x0, y0, finger, fingers, gate_side):
         end = last + 0.8
         box(cell, 'Metal1', first - 0.15, bar[0], end + 0.15, bar[1])
     via1_at(cell, end, (bar[0] + bar[1]) / 2)
-    return source, drain, (end, bar)
+    return source, drain, (end, bar), cuts
 
 
 # CROSSOVER IN ITS ISOLBOX
@@ -158,17 +169,27 @@ def crossover(slice_cell, origin_x, origin_y, bar_low, bar_high):
     cell = layout.create_cell('crossover_well')
     pcell(cell, 'isolbox', 0, 0, l=f'{cross_inner[0] + 2.1:g}u', w=f'{cross_inner[1] + 2.1:g}u', cont_ring='O')
     assert [drain for drain, _ in CROSS_ROWS] == ['outp', 'outp', 'outn', 'outn']
-    gates = []
+    gates, rows = [], []
     for row, (_, source_net) in enumerate(CROSS_ROWS):
         y0 = 1.2 + 8.0 * row
-        source, drain, (end, bar) = switch(cell, cross_x0, y0, CROSS_FINGER, CROSS_FINGERS, 'left')
+        source, drain, (end, bar), cuts = switch(cell, cross_x0, y0, CROSS_FINGER, CROSS_FINGERS, 'left')
         strap = in_strap[source_net]
         box(cell, 'Metal2', strap[0], source[0], cross_x0, source[1])
-        vias(cell, 'Via2', strap[0], source[0], strap[1], source[1])
+        in_cuts = vias(cell, 'Via2', strap[0], source[0], strap[1], source[1])
         box(cell, 'Metal2', cross_x0, drain[0], out_strap[1], drain[1])
-        vias(cell, 'Via2', out_strap[0], drain[0], out_strap[1], drain[1])
+        out_cuts = vias(cell, 'Via2', out_strap[0], drain[0], out_strap[1], drain[1])
         box(cell, 'Metal2', -2.6, bar[0], end + 0.15, bar[1])
         gates.append((bar[0] + bar[1]) / 2)
+
+        # antenna side from the in strap, bar side to the out strap; the Metal2 buses collect their strips
+        # evenly along the device, which counts a third of their length
+        antenna = Path('antenna side').cuts('Via2', in_cuts)
+        antenna.metal('Metal2', cross_x0 - strap[1], source[1] - source[0])
+        antenna.metal('Metal2', cross_width / 3, source[1] - source[0]).cuts('Via1', cuts[0])
+        bar_side = Path('bar side').cuts('Via1', cuts[1])
+        bar_side.metal('Metal2', cross_width / 3, drain[1] - drain[0]).metal('Metal2', 1.3, drain[1] - drain[0])
+        bar_side.cuts('Via2', out_cuts)
+        rows.append({'source': source, 'drain': drain, 'antenna': antenna, 'bar': bar_side})
     for low, high in in_strap.values():
         box(cell, 'Metal3', low, 1.2, high, 1.2 + 24.0 + 6.0)
 
@@ -183,7 +204,7 @@ def crossover(slice_cell, origin_x, origin_y, bar_low, bar_high):
         box(cell, 'Metal1', cross_x0 + cross_width + 3.36, y0 + 0.1, cross_inner[0] + 0.5, y0 + 0.9)
     cell.shapes(layout.layer(*TEXT_LAYERS['Metal1'])).insert(pya.DText('well', cross_inner[0] + 0.54, 1.7))
     slice_cell.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(origin_x, origin_y))))
-    return gates
+    return gates, rows
 
 
 # CAPACITOR BANK
@@ -223,6 +244,7 @@ def bank(slice_cell, array_x, array_y, bar_low, bar_high):
     # The other dummies stay on p, because a strip or the bit tracks cross them.
     unit_cell = layout.create_cell('cmim', 'SG13_dev', {'w': f'{UNIT_SIDE:g}u', 'l': f'{UNIT_SIDE:g}u'})
     strip_columns = {i for i, _ in plan}
+    plate_cuts, strip_cuts, track_cuts = {}, {}, {}
     for i in range(COLUMNS):
         for j in range(ROWS):
             x, y = array_x + PITCH * i + 0.6, array_y + PITCH * j + 0.6
@@ -230,7 +252,7 @@ def bank(slice_cell, array_x, array_y, bar_low, bar_high):
             if bit >= 0:
                 slice_cell.insert(pya.DCellInstArray(unit_cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
                 track = x + 0.6 + 1.2 * bit
-                vias(slice_cell, 'Via4', track, y + 1.0, track + 0.6, y + 5.8)
+                plate_cuts[(i, j)] = vias(slice_cell, 'Via4', track, y + 1.0, track + 0.6, y + 5.8)
                 continue
             box(slice_cell, 'Metal5', x - 0.6, y - 0.6, x + UNIT_SIDE + 0.6, y + UNIT_SIDE + 0.6)
             if i in strip_columns:
@@ -243,7 +265,7 @@ def bank(slice_cell, array_x, array_y, bar_low, bar_high):
         if i in strip_columns:
             x = array_x + PITCH * i + 0.6
             box(slice_cell, 'TopMetal1', x + 0.25, bar_low, x + 6.55, array_y + PITCH * (ROWS - 1) + 0.6 + 6.55)
-            vias(slice_cell, 'TopVia2', x + 0.25, bar_low + 0.9, x + 6.55, bar_low + BUS_WIDTH - 0.5)
+            strip_cuts[i] = vias(slice_cell, 'TopVia2', x + 0.25, bar_low + 0.9, x + 6.55, bar_low + BUS_WIDTH - 0.5)
 
     # bit buses above the array
     bus_y = [array_y + PITCH * ROWS + 1.0 + 1.4 * bit for bit in range(5)]
@@ -258,7 +280,7 @@ def bank(slice_cell, array_x, array_y, bar_low, bar_high):
                                   for (i, _), bit in plan.items()}.items()):
         track = array_x + PITCH * i + 1.2 + 1.2 * bit
         box(slice_cell, 'Metal4', track, array_y + PITCH * min(rows) + 1.6, track + 0.6, bus_y[bit] + 0.8)
-        vias(slice_cell, 'Via3', track, bus_y[bit], track + 0.6, bus_y[bit] + 0.8)
+        track_cuts[(i, bit)] = vias(slice_cell, 'Via3', track, bus_y[bit], track + 0.6, bus_y[bit] + 0.8)
 
     # switches in their isolbox, drains down to the bit buses, sources up to the sn bar
     cell = layout.create_cell('bank_well')
@@ -275,17 +297,18 @@ def bank(slice_cell, array_x, array_y, bar_low, bar_high):
         placed.append((bit, x, bank_rows['A']))
         x += UNITS_PER_BIT[bit] * SWITCH_FINGERS_PER_UNIT * 0.51 + 0.30 + 2.0
     placed.append((4, 2.5, bank_rows['B']))
-    stubs, sources = {}, {}
+    stubs, sources, drains = {}, {}, {}
     for bit, x0, y0 in placed:
         fingers = UNITS_PER_BIT[bit] * SWITCH_FINGERS_PER_UNIT
         width = fingers * 0.51 + 0.30
-        source, drain, (end, bar) = switch(cell, x0, y0, SWITCH_FINGER, fingers, 'right')
+        source, drain, (end, bar), cuts = switch(cell, x0, y0, SWITCH_FINGER, fingers, 'right')
         stub = min(gaps, key=lambda gap: abs(gap - (x0 + width / 2)))
         stubs[bit] = stub
         box(cell, 'Metal2', min(x0, stub - 0.5), drain[0], max(x0 + width, stub + 0.5), drain[1])
-        stack(cell, 'Metal2', 'Metal4', stub - 0.5, drain[0], stub + 0.5, drain[1])
+        stub_stack = stack(cell, 'Metal2', 'Metal4', stub - 0.5, drain[0], stub + 0.5, drain[1])
         box(cell, 'Metal4', stub - 0.5, bus_y[bit] - bank_y, stub + 0.5, drain[1])
-        vias(cell, 'Via3', stub - 0.5, bus_y[bit] - bank_y, stub + 0.5, bus_y[bit] - bank_y + 0.8)
+        stub_cuts = vias(cell, 'Via3', stub - 0.5, bus_y[bit] - bank_y, stub + 0.5, bus_y[bit] - bank_y + 0.8)
+        drains[bit] = (x0, width, drain, stub, stub_stack, stub_cuts, cuts)
         line = bank_gate_line[bit]
         box(cell, 'Metal2', end - 0.15, bar[0], end + 0.15, line + 0.2)
         box(cell, 'Metal2', end - 0.15, line - 0.2, feed_x - bank_x - 0.1, line + 0.2)
@@ -301,9 +324,10 @@ def bank(slice_cell, array_x, array_y, bar_low, bar_high):
         if min(abs(centre - stub) for stub in stubs.values()) < 2.0:
             centre = max(x0 + 0.6, centre - 3.0)
         box(cell, 'Metal3', centre - 0.6, source[0], centre + 0.6, bar_high - bank_y - 1.0)
-        vias(cell, 'Via2', centre - 0.6, source[0], centre + 0.6, source[1])
-        stack(cell, 'Metal3', 'TopMetal2', centre - 1.3, bar_high - bank_y - BUS_WIDTH + 1.0,
-              centre + 1.3, bar_high - bank_y - 1.0)
+        strap_cuts = vias(cell, 'Via2', centre - 0.6, source[0], centre + 0.6, source[1])
+        top_stack = stack(cell, 'Metal3', 'TopMetal2', centre - 1.3, bar_high - bank_y - BUS_WIDTH + 1.0,
+                          centre + 1.3, bar_high - bank_y - 1.0)
+        sources[bit] = (x0, width, source, centre, strap_cuts, top_stack)
     slice_cell.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(bank_x, bank_y))))
 
     # drain bias resistors, switch drain to n, outside the isolbox
@@ -321,6 +345,64 @@ def bank(slice_cell, array_x, array_y, bar_low, bar_high):
     box(slice_cell, 'Metal1', bank_x + bank_inner[0] + 0.4, top_contacts[0] - 0.15,
         drain_bias_x + 1.6 * (unit - 1) + 0.48, top_contacts[0] + 0.15)
 
+    # WIRING OF EACH BIT
+    paths = {}
+    for bit in range(5):
+        units = [position for position, value in plan.items() if value == bit]
+        total = len(units)
+
+        # top plates up their strips to the sp bar
+        plate = Network(f'bit {bit} plates', total)
+        for i in sorted({i for i, _ in units}):
+            rows = sorted(j for column, j in units if column == i)
+            plate.piece(Path('strip vias').cuts('TopVia2', strip_cuts[i]), len(rows))
+            previous = BUS_WIDTH / 2
+            for index, j in enumerate(rows):
+                y = array_y + PITCH * j + 0.6 + UNIT_SIDE / 2
+                plate.piece(Path('strip').metal('TopMetal1', y - previous, 6.3), len(rows) - index)
+                previous = y
+
+        # bottom plates down the tracks, along the bus and down the stub to the drains
+        x0, width, drain, stub, stub_stack, stub_cuts, cuts = drains[bit]
+        bottom = Network(f'bit {bit} drains', total)
+        for i in sorted({i for i, _ in units}):
+            rows = sorted(j for column, j in units if column == i)
+            previous = None
+            for index, j in enumerate(rows):
+                bottom.piece(Path('plate vias').cuts('Via4', plate_cuts[(i, j)]), 1)
+                y = array_y + PITCH * j + 0.6 + 3.4
+                if previous is not None:
+                    bottom.piece(Path('track').metal('Metal4', y - previous, 0.6), index)
+                previous = y
+            bottom.piece(Path('track').metal('Metal4', bus_y[bit] - previous, 0.6), len(rows))
+            bottom.piece(Path('bus vias').cuts('Via3', track_cuts[(i, bit)]), len(rows))
+        stub_x = bank_x + stub
+        entries = sorted((array_x + PITCH * i + 1.5 + 1.2 * bit, sum(1 for column, _ in units if column == i))
+                         for i in {i for i, _ in units})
+        for side in (-1, 1):
+            along = sorted((x, count) for x, count in entries if (x - stub_x) * side > 0)
+            along.sort(key=lambda entry: abs(entry[0] - stub_x))
+            for index, (x, _) in enumerate(along):
+                carried = sum(count for _, count in along[index:])
+                inner = along[index - 1][0] if index else stub_x
+                bottom.piece(Path('bus').metal('Metal3', abs(x - inner), 0.8), carried)
+        bottom.piece(Path('stub').cuts('Via3', stub_cuts).metal('Metal4', drain[0] - (bus_y[bit] - bank_y), 1.0)
+                     .add(stub_stack), total)
+        near, far = sorted((abs(stub - x0), abs(x0 + width - stub)))
+        if x0 <= stub <= x0 + width:
+            spread = (near ** 3 + far ** 3) / (3 * (near + far) ** 2)
+        else:
+            spread = near + width / 3
+        bottom.piece(Path('drain bus').metal('Metal2', spread, drain[1] - drain[0]).cuts('Via1', cuts[1]), total)
+
+        # sources along their bus to the strap and up to the sn bar
+        x0, width, source, centre, strap_cuts, top_stack = sources[bit]
+        near, far = centre - x0, x0 + width - centre
+        spread = (near ** 3 + far ** 3) / (3 * (near + far) ** 2)
+        up = Path(f'bit {bit} sources').cuts('Via1', cuts[0]).metal('Metal2', spread, source[1] - source[0])
+        up.cuts('Via2', strap_cuts).metal('Metal3', bar_high - bank_y - BUS_WIDTH / 2 - source[1], 1.2).add(top_stack)
+        paths[bit] = {'plate': plate.path(), 'drain': bottom.path(), 'source': up}
+
     # gate feeds, out to the code pins at the right edge
     pins = {}
     right_edge = feed_x + max(GATE_FEED_LENGTH) + 2.0
@@ -332,7 +414,7 @@ def bank(slice_cell, array_x, array_y, bar_low, bar_high):
         via1_at(slice_cell, right_x, y)
         box(slice_cell, 'Metal2', right_x - 0.15, y - 0.2, right_edge, y + 0.2)
         pins[f'code{bit}'] = ('Metal2', right_edge - 1.0, y - 0.2, right_edge, y + 0.2)
-    return pins
+    return pins, paths
 
 
 # ONE SLICE
@@ -345,17 +427,20 @@ def draw_slice():
     array_y = 0.0                   # bar-side dummies under the sp bar, so the strips need no lead-in
     pins = {}
 
-    gates = crossover(cell, cross_x, cross_y, 0.0, SLICE_HEIGHT)
-    pins.update(bank(cell, array_x, array_y, 0.0, SLICE_HEIGHT))
+    gates, cross_rows = crossover(cell, cross_x, cross_y, 0.0, SLICE_HEIGHT)
+    bank_pins, bank_paths = bank(cell, array_x, array_y, 0.0, SLICE_HEIGHT)
+    pins.update(bank_pins)
 
     # summing bars
     bar_left, bar_right = cross_x - 1.05, array_x + PITCH * COLUMNS
     box(cell, 'TopMetal2', bar_left, 0.0, bar_right, BUS_WIDTH)
     box(cell, 'TopMetal2', bar_left, SLICE_HEIGHT - BUS_WIDTH, bar_right, SLICE_HEIGHT)
     centre = cross_x + (out_strap[0] + out_strap[1]) / 2
-    stack(cell, 'Metal3', 'TopMetal2', centre - 1.3, 1.0, centre + 1.3, BUS_WIDTH - 1.0)
-    stack(cell, 'Metal3', 'TopMetal2', centre - 1.3, SLICE_HEIGHT - BUS_WIDTH + 1.0, centre + 1.3,
-          SLICE_HEIGHT - 1.0)
+    bar_stacks = {
+        'outp': stack(cell, 'Metal3', 'TopMetal2', centre - 1.3, 1.0, centre + 1.3, BUS_WIDTH - 1.0),
+        'outn': stack(cell, 'Metal3', 'TopMetal2', centre - 1.3, SLICE_HEIGHT - BUS_WIDTH + 1.0, centre + 1.3,
+                      SLICE_HEIGHT - 1.0)}
+    bar_pin_x = bar_left + 2.0
 
     # crossover gate feeds and the flip lines
     feed_right = cross_x - 2.3
@@ -375,11 +460,26 @@ def draw_slice():
         pins[net] = ('Metal3', low, cross_y + gates[0] - 1.0, high, cross_y + gates[0])
 
     # antenna feeds on Metal4 to the left edge
+    feeds = {}
     for net, port, (y1, y2) in [('inp', 'ap', (18.0, 20.0)), ('inn', 'an', (12.0, 14.0))]:
         low, high = in_strap[net]
         box(cell, 'Metal4', 0.0, cross_y + y1, cross_x + high, cross_y + y2)
-        vias(cell, 'Via3', cross_x + low, cross_y + y1, cross_x + high, cross_y + y2)
+        feed_cuts = vias(cell, 'Via3', cross_x + low, cross_y + y1, cross_x + high, cross_y + y2)
         pins[port] = ('Metal4', 0.0, cross_y + y1, 2.0, cross_y + y2)
+        feeds[net] = (Path('feed').metal('Metal4', cross_x + high, y2 - y1).cuts('Via3', feed_cuts),
+                      (y1 + y2) / 2, high - low)
+
+    # crossover paths: antenna pin to the device, device to the bar's pin
+    cross_paths = {}
+    for (drain_net, source_net), row in zip(CROSS_ROWS, cross_rows):
+        feed, feed_y, strap_width = feeds[source_net]
+        antenna = Path('antenna').add(feed).metal('Metal3', abs(feed_y - sum(row['source']) / 2), strap_width)
+        antenna.add(row['antenna'])
+        bar_y = BUS_WIDTH / 2 if drain_net == 'outp' else SLICE_HEIGHT - BUS_WIDTH / 2
+        bar_side = Path('bar').add(row['bar']).metal('Metal3', abs(cross_y + sum(row['drain']) / 2 - bar_y),
+                                                        out_strap[1] - out_strap[0])
+        bar_side.add(bar_stacks[drain_net]).metal('TopMetal2', centre - bar_pin_x, BUS_WIDTH)
+        cross_paths[(drain_net, source_net)] = (antenna, bar_side)
 
     # well tie of the crossover and the substrate tie on the vss strip
     tie_y = cross_y - 3.0
@@ -392,11 +492,11 @@ def draw_slice():
     vias(cell, 'Via1', vss[0] + 0.58, tie_y - 0.42, vss[0] + 1.42, tie_y + 0.42)
     box(cell, 'Metal2', vss[0], 0.0, vss[1], SLICE_HEIGHT)
     pins['vss'] = ('Metal2', vss[0], tie_y - 1.0, vss[1], tie_y + 1.0)
-    return cell, pins, (bar_left, bar_right)
+    return cell, pins, (bar_left, bar_right), cross_paths, bank_paths
 
 
 # CORE: FOUR SLICES MIRRORED ABOUT B
-slice_cell, slice_pins, (bar_left, bar_right) = draw_slice()
+slice_cell, slice_pins, (bar_left, bar_right), cross_paths, bank_paths = draw_slice()
 top = layout.create_cell('shifter_array')
 # slice k: (bottom of its place, mirrored); slices 2 and 4 have sp at the top
 PLACES = {1: (3, False), 2: (2, True), 3: (1, False), 4: (0, True)}
@@ -439,6 +539,37 @@ for pin, (metal, x1, y1, x2, y2) in [*slice_pins.items(),
 options = pya.SaveLayoutOptions()
 options.select_cell(alone.cell_index())
 layout.write(SLICE_GDS, options)
+
+# WIRING OF THE RF PATHS
+# An estimate from the drawn shapes at the kit's sheet and via resistances. The extraction step puts each
+# path in series with the device terminal or capacitor plates that it feeds.
+RON_WIDTH = 880.0       # ohm um of sg13_lv_nmos at ss_hot: crossover_ron reads 6.665 ohm for two 264 um in series
+WIRING = os.path.join(ROOT, 'build', 'gds', 'shifter_array_wiring.txt')
+SLICE_NETS = {'outp': 'sp', 'outn': 'sn', 'inp': 'ap', 'inn': 'an'}
+
+
+def budget_line(name, paths, on_resistance):
+    hot = sum(path.at(1, 105) for path in paths)
+    state = 'within' if hot <= 0.2 * on_resistance else 'OVER'
+    print(f'{name}: {hot * 1000:.0f} mOhm at the high corner and 105 C, {100 * hot / on_resistance:.1f}% of the '
+          f'switch\'s {on_resistance:.2f} ohm at ss_hot, {state} the 20% budget')
+    for path in paths:
+        print(f'  {path.describe()}')
+
+
+records = ['# path terminal: ohm at 27 C, typical high low; written by layout/shifter_array.py (make layout)']
+for (drain, source), (antenna, bar) in cross_paths.items():
+    budget_line(f'crossover {SLICE_NETS[drain]}-{SLICE_NETS[source]}', [antenna, bar],
+                RON_WIDTH / (CROSS_FINGER * CROSS_FINGERS))
+    for side, path in (('antenna', antenna), ('bar', bar)):
+        records.append(f'cross {SLICE_NETS[drain]} {SLICE_NETS[source]} {side} ' + ' '.join(f'{value:.6g}' for value in path.ohms))
+for bit, sides in bank_paths.items():
+    budget_line(f'bank bit {bit}', list(sides.values()),
+                RON_WIDTH / (SWITCH_FINGER * SWITCH_FINGERS_PER_UNIT * UNITS_PER_BIT[bit]))
+    for side, path in sides.items():
+        records.append(f'bank {bit} {side} ' + ' '.join(f'{value:.6g}' for value in path.ohms))
+with open(WIRING, 'w') as handle:
+    handle.write('\n'.join(records) + '\n')
 
 # SUMMING WIRE LENGTHS
 # The inductors and the balun land on each bar at its label; the crossover and the bank hang on the bar

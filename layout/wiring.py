@@ -59,9 +59,7 @@ class Path:
         return self.ohms[CORNER_INDEX[wire_corner]] * (1 + TEMPCO * (temp - 27))
 
     def spice_value(self):
-        """Value and temperature coefficient of an ngspice resistor that follows the deck's wire_corner."""
-        typical, high, low = (f'{value:.5g}' for value in self.ohms)
-        return f'{{wire_corner > 0 ? {high} : (wire_corner < 0 ? {low} : {typical})}} tc1={TEMPCO}'
+        return spice_value(self.ohms)
 
     def cut_counts(self):
         """Cuts at each via level, added over the path's pieces."""
@@ -97,6 +95,13 @@ class Network:
 
     def path(self):
         return self.total
+
+
+def spice_value(ohms):
+    """Typical value, temperature coefficient and a scale that follows the deck's wire_corner, for ngspice."""
+    typical, high, low = ohms
+    return (f'{typical:.5g} tc1={TEMPCO} '
+            f'scale={{wire_corner>0?{high / typical:.5g}:(wire_corner<0?{low / typical:.5g}:1)}}')
 
 
 def via_count(size, space, margin, x1, y1, x2, y2):

@@ -153,3 +153,9 @@ The table is searched at tt only (tt models, typical MIM) in every attempt, and 
 - **Attempt 2 failed:** the same dummies were bridged on Metal5 and tied to the sn bar by a TopMetal1 strap from the far corner. The row was met with 22 fF to spare at ss_hot, but the ring's capacitance moved onto B (50 fF) and onto each stack end (22 fF). With the committed inductors the core testbench lost 6.96 dB at ss_hot against 6.86 dB, and 22 fF added to each stack end of the earlier core raised it by 0.10 dB by itself. The tracks under the bus-side row also added to the off-state capacitance, so the slice's bank range (antenna ports held at 0 V) fell from 120.3 to 117.6 mS. It was not kept.
 - **Attempt 3:** only the ring's two side columns, which have neither units nor tracks, are tied to the substrate by a tap under each plate. The bus-side row, the bar-side row and the core corners stay on p, because strips or tracks cross them. The array starts under the sp bar, so the bar-side dummies shield the bar and the strips have no lead-in over the substrate, and the slice is 8 µm shorter (116 µm). Each strip starts at the slice edge and joins its mirror image, because one that started 0.9 µm in left 0.37 µm of TopMetal1 around the TopVia1 of the bar-side dummies (TV1.d). DRC is clean and `make lvs-core` matches. The stack ends and B gained about 1 fF, the bank range moved by 0.1%, and the core testbench lost 6.88 dB at ss_hot with the committed inductors, which the smaller load on A and C detunes.
 - **State:** attempt 3 is the layout. The inductors were tuned again on its slice (104.3 and 89.2 pH) and the table searched again, which changed states 3 and 4. In the `make signoff` run of that revision A and C read 237 to 263 fF (worst at ss_hot), so the rows are met with 1 fF to spare, and the burst's selectivity at ss_cold fell from 1.25 to 1.02 dB. The largest parts left on A and C are the crossover isolboxes and the drain bias resistors, which only the leaf schematics can change.
+
+## Released core with its wiring resistance
+
+- **Failed:** with the wiring resistance of its RF paths in the extracted netlist, the released core lost 10.33, 11.27, 13.42 and 8.29 dB at tt, ss_cold, ss_hot and ff_cold (core bench, `signoff sim` of the core configuration on the released layout, against the 7 dB row and 6.85 dB without the wiring).
+- **Cause:** the bank's bits and the crossovers were wired as signal lines. The layout script's estimate at the high corner and 105 °C put each bank bit at 25 to 48 Ω (1.15 Ω of switch for the MSB), mostly its 0.6 µm Metal4 tracks and 0.8 µm Metal3 bus, and each crossover path at 14 to 15 Ω against 3.3 Ω of device, mostly the 2 µm Metal4 antenna feeds, the Metal3 straps and a two-cut TopVia2 at each bar.
+- **Fix:** the bank and the crossover were drawn again for RF current (below).
