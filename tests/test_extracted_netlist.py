@@ -55,7 +55,7 @@ XRW ring vdd vss rhigh w=0.5e-6 l=17e-6 m=1 b=0
 MAGIC = """* extracted
 .subckt phase_shifter_flat
 X0 sp g ap slice/crossover_well_0.well sg13_lv_nmos ad=1p pd=2u as=3p ps=4u w=6u l=0.13u
-X1 x gb sn sn sg13_lv_nmos ad=1p pd=2u as=3p ps=4u w=8u l=0.13u
+X1 x body1 sn sn sg13_lv_nmos ad=1p pd=2u as=3p ps=4u w=8u l=0.13u
 X2 sp x cap_cmim l=6.8u w=6.8u
 X3 body1 code0 vss rppd l=2u w=0.5u
 X4 slice/crossover_well_0.xring vdd vss rhigh l=17u w=0.5u
@@ -75,16 +75,22 @@ Xslice4 a4p a4n C bottom f4 fb4 c0 c1 c2 c3 c4 vdd vss phase_shifter
 """
 
 CORE_MAGIC = "* extracted\n.subckt shifter_array_flat\n" + "".join(
-    f"X{k} A g{k} a{4 - k}n s_{k}/crossover_well_0.well sg13_lv_nmos ad=1p pd=2u as=3p ps=4u w=6u l=0.13u\n"
+    f"X{k} {'A' if k > 1 else 'C'} g{k} a{4 - k}n s_{k}/crossover_well_0.well sg13_lv_nmos ad=1p pd=2u as=3p ps=4u w=6u l=0.13u\n"
     f"XW{k} s_{k}/crossover_well_0.xring vdd vss rhigh l=17u w=0.5u\n"
     f"XB{k} s_{k}/bank_well_0.bring vdd vss rhigh l=17u w=0.5u\n" for k in range(4)) + ".ends\n"
+
+
+WIRING = "".join(f"cross {drain} {source} {side} 0.3 0.4 0.2\n" for drain in ("sp", "sn") for source in ("ap", "an")
+                 for side in ("antenna", "bar"))
+WIRING += "".join(f"bank {bit} {side} 0.1 0.12 0.08\n" for bit in range(5) for side in ("plate", "drain", "source"))
 
 
 def run_script(tmp_path, magic_text, source=SOURCE, cell="phase_shifter"):
     (tmp_path / "magic.spice").write_text(magic_text)
     (tmp_path / "source.spice").write_text(source)
-    return subprocess.run([sys.executable, str(ROOT / "layout/extracted_netlist.py"), cell,
-                           str(tmp_path / "magic.spice"), str(tmp_path / "source.spice"), str(tmp_path / "out.spice")],
+    (tmp_path / "wiring.txt").write_text(WIRING)
+    return subprocess.run([sys.executable, str(ROOT / "layout/extracted_netlist.py"), cell, str(tmp_path / "magic.spice"),
+                           str(tmp_path / "source.spice"), str(tmp_path / "wiring.txt"), str(tmp_path / "out.spice")],
                           capture_output=True, text=True)
 
 
@@ -140,9 +146,5 @@ def test_two_wells_of_one_element_fail(tmp_path):
 
 
 def test_source_without_isolbox_size_fails(tmp_path):
-    (tmp_path / "magic.spice").write_text(MAGIC)
-    (tmp_path / "source.spice").write_text(SOURCE.replace("XD1 n ring vss isolbox l=60.7u w=30.4u\n", ""))
-    done = subprocess.run([sys.executable, str(ROOT / "layout/extracted_netlist.py"), "phase_shifter",
-                           str(tmp_path / "magic.spice"), str(tmp_path / "source.spice"), str(tmp_path / "out.spice")],
-                          capture_output=True, text=True)
+    done = run_script(tmp_path, MAGIC, SOURCE.replace("XD1 n ring vss isolbox l=60.7u w=30.4u\n", ""))
     assert done.returncode != 0 and "isolbox size" in done.stderr
