@@ -55,7 +55,9 @@ build/pex/%.spice: build/pex/%_magic.spice build/netlist/shifter_array.spice lay
 
 # STAND-IN LVS WITH THE KIT'S KLAYOUT DECK
 # The deck reads kit devices by their SPICE letter, so the source's X lines for them are renamed. It
-# ties the isolbox's n-ring (terminal I) to nothing but its nBuLay, so each ring gets a net of its own.
+# ties the isolbox's n-ring terminal (I) to nothing but its nBuLay, so that terminal gets a net of its own
+# in the source too. The ring's tie stays on the ring's net, so the deck still checks that the ring's
+# metal reaches vdd through its rhigh and nothing else.
 LVS_DECK := $(KLAYOUT_TECH)/tech/lvs/run_lvs.py
 
 build/lvs/shifter_array.cdl: build/netlist/shifter_array.spice

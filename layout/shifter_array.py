@@ -25,6 +25,9 @@ PITCH = 10.0                          # unit pitch of the cap array
 COLUMNS, ROWS = 9, 7                  # ring of dummies included
 SLICE_HEIGHT = 116.0
 BUS_WIDTH = 6.0                       # summing bars, half of each bar per slice
+CROSS_X = 20.0                        # inner corner of the crossover's isolbox
+ARRAY_X = 61.0                        # left edge of the cap array
+VDD_Y = 112.0                         # vdd line along the slice's switch-side edge, under the sn bar
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(ROOT, 'build', 'gds', 'shifter_array.gds')
@@ -158,53 +161,187 @@ def switch(cell, x0, y0, finger, fingers, gate_side):
 # CROSSOVER IN ITS ISOLBOX
 # Origin at the inner corner of the isolbox. Rows from the stack-side bar: outp rows first.
 CROSS_ROWS = [('outp', 'inp'), ('outp', 'inn'), ('outn', 'inp'), ('outn', 'inn')]
-cross_x0 = 6.0
-cross_width = CROSS_FINGERS * 0.51 + 0.30
-cross_inner = (34.0, 33.0)
-in_strap = {'inn': (0.8, 2.3), 'inp': (2.8, 4.3)}
-out_strap = (cross_x0 + cross_width + 0.8, cross_x0 + cross_width + 2.8)
+CROSS_LENGTH = CROSS_FINGERS * 0.51 + 0.30   # a device on its side, along y
+SIDE_PLATE = {'inp': 8.0, 'inn': 14.0}        # source plates left and right of the isolbox
+MIDDLE_PLATE = 8.0                            # drain plate between the columns
+ROW_GAP = 4.0                                 # between the rows, for two gate lines and a tap
+BAND = 12.0                                   # TopMetal2 of the an feed between the rows
+RING_TIE_LENGTH = 17.0                        # rhigh
+cross_left = 0.8                              # source edge of the left column's active
+cross_right = cross_left + 2 * 6.25 + MIDDLE_PLATE
+cross_bottom = 2.0
+cross_top_row = cross_bottom + CROSS_LENGTH + ROW_GAP
+cross_inner = (cross_right + 0.8, cross_top_row + CROSS_LENGTH + 3.0)
+cross_top_metal = (cross_left - 0.25 + 1.65, cross_right + 0.25 - 1.65)   # TopMetal1 of the drain plates
+cross_strap = (-1.05, cross_top_metal[1] - 0.4)                            # TopMetal2 to the bars
+cross_band = (cross_bottom + CROSS_LENGTH + ROW_GAP / 2 - BAND / 2, cross_bottom + CROSS_LENGTH + ROW_GAP / 2 + BAND / 2)
 
 
-def crossover(slice_cell, origin_x, origin_y, bar_low, bar_high):
+def strip_vias(cell, name, x, y1, y2):
+    """One column of cuts on a 0.29 um strip at the single-column space; returns the count."""
+    size, space, margin = 0.19, 0.22, 0.05
+    count = int((y2 - y1 - 2 * margin + space) // (size + space) + 1e-9)
+    bottom = (y1 + y2) / 2 - (count * size + (count - 1) * space) / 2
+    for index in range(count):
+        y = round((bottom + index * (size + space)) / 0.005) * 0.005
+        box(cell, name, x - 0.095, y, x + 0.095, y + size)
+    return count
+
+
+def cross_device():
+    """One crossover device along x, sources leaving below and drains above on Metal2 and Metal3.
+
+    Every finger carries Via1 and Via2 over its whole length. Returns the cell and, per terminal, the
+    number of strips, the cuts of one strip at each level and the strip length beyond the active area."""
+    cell = layout.create_cell('crossover_device')
+    pcell(cell, 'nmos', 0, 0, w=f'{CROSS_FINGER * CROSS_FINGERS:g}u', l='0.13u', ng=str(CROSS_FINGERS))
+    strips = {'source': [], 'drain': []}
+    for strip in range(CROSS_FINGERS + 1):
+        centre = 0.15 + 0.51 * strip
+        terminal = 'source' if strip % 2 == 0 else 'drain'
+        low, high = (-0.3, CROSS_FINGER) if terminal == 'source' else (0.0, CROSS_FINGER + 1.0)
+        box(cell, 'Metal1', centre - 0.145, 0.0, centre + 0.145, CROSS_FINGER)
+        box(cell, 'Metal2', centre - 0.145, low, centre + 0.145, high)
+        box(cell, 'Metal3', centre - 0.145, low, centre + 0.145, high)
+        cuts = {'Via1': strip_vias(cell, 'Via1', centre, 0.0, CROSS_FINGER),
+                'Via2': strip_vias(cell, 'Via2', centre, 0.0, CROSS_FINGER)}
+        strips[terminal].append((cuts, -low if terminal == 'source' else high - CROSS_FINGER))
+
+    # gates tied by a poly bar on the drain side, fed from its end
+    first, last = 0.34, 0.34 + 0.51 * (CROSS_FINGERS - 1) + 0.13
+    box(cell, 'GatPoly', first - 0.15, CROSS_FINGER + 0.18, last + 0.15, CROSS_FINGER + 0.56)
+    for gate in range(CROSS_FINGERS):
+        centre = 0.405 + 0.51 * gate
+        box(cell, 'Cont', centre - 0.08, CROSS_FINGER + 0.29, centre + 0.08, CROSS_FINGER + 0.45)
+    box(cell, 'Metal1', -0.95, CROSS_FINGER + 0.22, last + 0.15, CROSS_FINGER + 0.52)
+    via1_at(cell, -0.8, CROSS_FINGER + 0.37)
+    box(cell, 'Metal2', -1.05, CROSS_FINGER + 0.22, -0.55, CROSS_FINGER + 0.52)
+    return cell, strips
+
+
+def strip_path(name, strips):
+    """Fingers of one terminal in parallel: Via1 to the Metal2 and Metal3 strips, which carry the current
+    out of the active area. The current enters along the finger, which counts a third of its length. Metal2
+    and Metal3 have the same sheet, so the pair counts as one strip of twice the width."""
+    (cuts, beyond), = {(tuple(sorted(cuts.items())), beyond) for cuts, beyond in strips}
+    cuts = dict(cuts)
+    one = Path(name).cuts('Via1', cuts['Via1']).metal('Metal2', CROSS_FINGER / 3 + beyond, 2 * 0.29)
+    return one.parallel(len(strips))
+
+
+def plate(cell, name, layers, x1, y1, x2, y2):
+    """Metal over one rectangle on each layer named, with every via between neighbours; returns the path up."""
+    path = Path(name)
+    for index, metal in enumerate(layers):
+        box(cell, metal, x1, y1, x2, y2)
+        if index:
+            via = VIA_BETWEEN[(layers[index - 1], metal)]
+            path.cuts(via, vias(cell, via, x1, y1, x2, y2))
+    return path
+
+
+def crossover(slice_cell, origin_x, origin_y, bar_low, bar_high, vdd_y):
+    """The crossover in its isolbox, its plates and straps, the well and ring ties.
+
+    Returns the gate line of each row; for each row the path from its source plate's top and the path from
+    its drain plate to the bar, both with its fingers, and the centre of its source plate; and the free end
+    of the well tie, for the vss strip."""
     cell = layout.create_cell('crossover_well')
     pcell(cell, 'isolbox', 0, 0, l=f'{cross_inner[0] + 2.1:g}u', w=f'{cross_inner[1] + 2.1:g}u', cont_ring='O')
+    device, strips = cross_device()
     assert [drain for drain, _ in CROSS_ROWS] == ['outp', 'outp', 'outn', 'outn']
-    gates, rows = [], []
-    for row, (_, source_net) in enumerate(CROSS_ROWS):
-        y0 = 1.2 + 8.0 * row
-        source, drain, (end, bar), cuts = switch(cell, cross_x0, y0, CROSS_FINGER, CROSS_FINGERS, 'left')
-        strap = in_strap[source_net]
-        box(cell, 'Metal2', strap[0], source[0], cross_x0, source[1])
-        in_cuts = vias(cell, 'Via2', strap[0], source[0], strap[1], source[1])
-        box(cell, 'Metal2', cross_x0, drain[0], out_strap[1], drain[1])
-        out_cuts = vias(cell, 'Via2', out_strap[0], drain[0], out_strap[1], drain[1])
-        box(cell, 'Metal2', -2.6, bar[0], end + 0.15, bar[1])
-        gates.append((bar[0] + bar[1]) / 2)
 
-        # antenna side from the in strap, bar side to the out strap; the Metal2 buses collect their strips
-        # evenly along the device, which counts a third of their length
-        antenna = Path('antenna side').cuts('Via2', in_cuts)
-        antenna.metal('Metal2', cross_x0 - strap[1], source[1] - source[0])
-        antenna.metal('Metal2', cross_width / 3, source[1] - source[0]).cuts('Via1', cuts[0])
-        bar_side = Path('bar side').cuts('Via1', cuts[1])
-        bar_side.metal('Metal2', cross_width / 3, drain[1] - drain[0]).metal('Metal2', 1.3, drain[1] - drain[0])
-        bar_side.cuts('Via2', out_cuts)
-        rows.append({'source': source, 'drain': drain, 'antenna': antenna, 'bar': bar_side})
-    for low, high in in_strap.values():
-        box(cell, 'Metal3', low, 1.2, high, 1.2 + 24.0 + 6.0)
+    # inp devices in the left column and inn devices in the right one, drains facing the middle plate
+    places = {}
+    for row, (drain_net, source_net) in enumerate(CROSS_ROWS):
+        bottom = cross_bottom if drain_net == 'outp' else cross_top_row
+        if source_net == 'inp':
+            trans = pya.DTrans(3, False, pya.DVector(cross_left, bottom + CROSS_LENGTH))
+            gate = (cross_left + CROSS_FINGER + 0.37, bottom + CROSS_LENGTH + 0.8)
+        else:
+            trans = pya.DTrans(1, False, pya.DVector(cross_right, bottom))
+            gate = (cross_right - CROSS_FINGER - 0.37, bottom - 0.8)
+        cell.insert(pya.DCellInstArray(device.cell_index(), trans))
+        box(cell, 'Metal2', -2.6, gate[1] - 0.15, gate[0] + 0.25, gate[1] + 0.15)
+        places[row] = (bottom, gate[1])
 
-    # out straps down to the sp bar and up to the sn bar
-    box(cell, 'Metal3', out_strap[0], bar_low - origin_y, out_strap[1], 1.2 + 8.0 + 5.9)
-    box(cell, 'Metal3', out_strap[0], 1.2 + 16.0 + 3.15, out_strap[1], bar_high - origin_y)
+    # drain plates: Metal2 and Metal3 between the columns, Metal4 up over the whole row
+    wide = (cross_left - 0.25 + 0.6, cross_right + 0.25 - 0.6)   # M4.f and M5.f from the source plates
+    top_metal = cross_top_metal
+    drains = {}
+    for net in ('outp', 'outn'):
+        low = cross_bottom if net == 'outp' else cross_top_row
+        high = low + CROSS_LENGTH
+        middle = (cross_left + CROSS_FINGER + 0.25, cross_right - CROSS_FINGER - 0.25)
+        path = plate(cell, net, ['Metal2', 'Metal3', 'Metal4'], middle[0], low, middle[1], high)
+        path.add(plate(cell, net, ['Metal4', 'Metal5'], wide[0], low, wide[1], high))
+        path.add(plate(cell, net, ['Metal5', 'TopMetal1'], top_metal[0], low, top_metal[1], high))
+        if net == 'outp':
+            via_span = (low, cross_band[0] - 2.0)
+            strap = (bar_low - origin_y + 1.0, cross_band[0] - 2.0)
+        else:
+            via_span = (cross_band[1] + 2.0, high)
+            strap = (cross_band[1] + 2.0, bar_high - origin_y - 1.0)
+        box(cell, 'TopMetal2', top_metal[0], strap[0], cross_strap[1], strap[1])
+        outside = (strap[0], 0.0) if net == 'outp' else (cross_inner[1], strap[1])
+        box(cell, 'TopMetal2', cross_strap[0], outside[0], cross_strap[1], outside[1])
+        path.cuts('TopVia2', vias(cell, 'TopVia2', top_metal[0], via_span[0], cross_strap[1], via_span[1]))
+        lateral = Path(net).metal('Metal2', (middle[1] - middle[0]) / 3, CROSS_LENGTH)
+        bar_y = (bar_low + BUS_WIDTH / 2 if net == 'outp' else bar_high - BUS_WIDTH / 2) - origin_y
+        run = Path(net).metal('TopMetal2', abs(sum(via_span) / 2 - bar_y), cross_strap[1] - top_metal[0])
+        drains[net] = lateral.add(path).add(run)
 
-    # p-well ties inside, to the ring
-    for row in range(len(CROSS_ROWS)):
-        y0 = 1.2 + 8.0 * row + 1.0
-        tap(cell, cross_x0 + cross_width + 3.3, y0)
-        box(cell, 'Metal1', cross_x0 + cross_width + 3.36, y0 + 0.1, cross_inner[0] + 0.5, y0 + 0.9)
-    cell.shapes(layout.layer(*TEXT_LAYERS['Metal1'])).insert(pya.DText('well', cross_inner[0] + 0.54, 1.7))
+    # source plates outside the ring: inp to the antenna block on TopMetal1, inn up to TopMetal2
+    sources = {}
+    for net, side in (('inp', -1), ('inn', 1)):
+        edge = cross_left - 0.25 if net == 'inp' else cross_right + 0.25
+        x1, x2 = sorted((edge, edge + side * SIDE_PLATE[net]))
+        layers = ['Metal2', 'Metal3', 'Metal4', 'Metal5', 'TopMetal1'] + (['TopMetal2'] if net == 'inn' else [])
+        for low in (cross_bottom, cross_top_row):
+            path = plate(cell, net, layers, x1, low, x2, low + CROSS_LENGTH)
+            path.add(Path(net).metal('Metal2', SIDE_PLATE[net] / 3, CROSS_LENGTH))
+            sources[(net, low)] = (path, (x1 + x2) / 2, low + CROSS_LENGTH / 2)
+        if net == 'inn':
+            box(cell, 'TopMetal2', x1, cross_bottom, x2, cross_top_row + CROSS_LENGTH)
+
+    # p-well taps down the middle, out through the top of the ring to the well tie
+    tap_x = (cross_left + cross_right) / 2
+    tap_rows = [0.6, cross_bottom + CROSS_LENGTH + ROW_GAP / 2 - 0.5, cross_inner[1] - 1.7]
+    for y in tap_rows:
+        tap(cell, tap_x - 0.5, y)
+    box(cell, 'Metal1', tap_x - 0.3, tap_rows[0] + 0.1, tap_x + 0.3, tap_rows[-1] + 0.9)
+    cell.shapes(layout.layer(*TEXT_LAYERS['Metal1'])).insert(pya.DText('well', tap_x, tap_rows[1] + 0.5))
+    exit_y = cross_inner[1] + 3.0
+    via1_at(cell, tap_x, tap_rows[-1] + 0.5)
+    box(cell, 'Metal2', tap_x - 0.25, tap_rows[-1] + 0.2, tap_x + 0.25, exit_y + 0.2)
+
+    # well tie: rhigh from the taps to vss, drawn left along the top of the ring
+    tie_x = tap_x - 0.28 - WELL_TIE_LENGTH
+    (well_left, _), (well_right, _) = resistor_across(cell, 'rhigh', tie_x - 0.28, exit_y, WELL_TIE_LENGTH)
+    via1_at(cell, well_right, exit_y)
+    box(cell, 'Metal1', well_right - 0.2, exit_y - 0.2, well_right + 0.2, exit_y + 0.2)
+    box(cell, 'Metal2', well_right - 0.2, exit_y - 0.2, tap_x + 0.25, exit_y + 0.2)
+    vss_end = (well_left, exit_y)
+
+    # ring tie: rhigh from the ring's top edge to the vdd line, right of the taps
+    ring_x = tap_x + 2.0
+    (ring_left, _), (ring_right, _) = resistor_across(cell, 'rhigh', ring_x + 0.28, exit_y, RING_TIE_LENGTH)
+    box(cell, 'Metal1', ring_left - 0.2, cross_inner[1] + 0.4, ring_left + 0.2, exit_y + 0.2)
+    via1_at(cell, ring_right, exit_y)
+    box(cell, 'Metal1', ring_right - 0.2, exit_y - 0.2, ring_right + 0.2, exit_y + 0.2)
+    box(cell, 'Metal2', ring_right - 0.2, exit_y - 0.2, ring_right + 0.2, vdd_y - origin_y)
+    cell.shapes(layout.layer(*TEXT_LAYERS['Metal1'])).insert(pya.DText('xring', cross_inner[0] + 0.54, cross_inner[1] / 2))
+
     slice_cell.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(origin_x, origin_y))))
-    return gates, rows
+    gates, paths = [], {}
+    for row, (drain_net, source_net) in enumerate(CROSS_ROWS):
+        bottom, gate_y = places[row]
+        gates.append(gate_y)
+        source_path, plate_x, plate_y = sources[(source_net, bottom)]
+        antenna = Path('source plate').add(source_path).add(strip_path('sources', strips['source']))
+        bar = Path('drain plate').add(strip_path('drains', strips['drain'])).add(drains[drain_net])
+        paths[(drain_net, source_net)] = (antenna, bar, (origin_x + plate_x, origin_y + plate_y))
+    return gates, paths, (origin_x + vss_end[0], origin_y + vss_end[1])
 
 
 # CAPACITOR BANK
@@ -421,13 +558,12 @@ def bank(slice_cell, array_x, array_y, bar_low, bar_high):
 # The switch side (sn) is at the top, the cap side (sp) at the bottom.
 def draw_slice():
     cell = layout.create_cell('shifter_slice')
-    cross_x = 21.0
+    cross_x, array_x = CROSS_X, ARRAY_X
     cross_y = (SLICE_HEIGHT - cross_inner[1]) / 2
-    array_x = cross_x + cross_inner[0] + 1.05 + 4.95
     array_y = 0.0                   # bar-side dummies under the sp bar, so the strips need no lead-in
     pins = {}
 
-    gates, cross_rows = crossover(cell, cross_x, cross_y, 0.0, SLICE_HEIGHT)
+    gates, cross_rows, vss_end = crossover(cell, cross_x, cross_y, 0.0, SLICE_HEIGHT, VDD_Y)
     bank_pins, bank_paths = bank(cell, array_x, array_y, 0.0, SLICE_HEIGHT)
     pins.update(bank_pins)
 
@@ -435,11 +571,6 @@ def draw_slice():
     bar_left, bar_right = cross_x - 1.05, array_x + PITCH * COLUMNS
     box(cell, 'TopMetal2', bar_left, 0.0, bar_right, BUS_WIDTH)
     box(cell, 'TopMetal2', bar_left, SLICE_HEIGHT - BUS_WIDTH, bar_right, SLICE_HEIGHT)
-    centre = cross_x + (out_strap[0] + out_strap[1]) / 2
-    bar_stacks = {
-        'outp': stack(cell, 'Metal3', 'TopMetal2', centre - 1.3, 1.0, centre + 1.3, BUS_WIDTH - 1.0),
-        'outn': stack(cell, 'Metal3', 'TopMetal2', centre - 1.3, SLICE_HEIGHT - BUS_WIDTH + 1.0, centre + 1.3,
-                      SLICE_HEIGHT - 1.0)}
     bar_pin_x = bar_left + 2.0
 
     # crossover gate feeds and the flip lines
@@ -456,39 +587,43 @@ def draw_slice():
         box(cell, 'Metal2', lines[net][0], y - 0.2, left_x + 0.15, y + 0.2)
         vias(cell, 'Via2', lines[net][0], y - 0.2, lines[net][1], y + 0.2)
     for net, (low, high) in lines.items():
-        box(cell, 'Metal3', low, cross_y + gates[0] - 1.0, high, cross_y + gates[-1] + 1.0)
-        pins[net] = ('Metal3', low, cross_y + gates[0] - 1.0, high, cross_y + gates[0])
+        box(cell, 'Metal3', low, cross_y + min(gates) - 1.0, high, cross_y + max(gates) + 1.0)
+        pins[net] = ('Metal3', low, cross_y + min(gates) - 1.0, high, cross_y + min(gates))
 
-    # antenna feeds on Metal4 to the left edge
-    feeds = {}
-    for net, port, (y1, y2) in [('inp', 'ap', (18.0, 20.0)), ('inn', 'an', (12.0, 14.0))]:
-        low, high = in_strap[net]
-        box(cell, 'Metal4', 0.0, cross_y + y1, cross_x + high, cross_y + y2)
-        feed_cuts = vias(cell, 'Via3', cross_x + low, cross_y + y1, cross_x + high, cross_y + y2)
-        pins[port] = ('Metal4', 0.0, cross_y + y1, 2.0, cross_y + y2)
-        feeds[net] = (Path('feed').metal('Metal4', cross_x + high, y2 - y1).cuts('Via3', feed_cuts),
-                      (y1 + y2) / 2, high - low)
+    # antenna feeds: ap on a TopMetal1 block over the gate feeds, an on a TopMetal2 band between the rows
+    block_top = cross_y + cross_top_row + CROSS_LENGTH
+    box(cell, 'TopMetal1', 0.0, cross_y + cross_bottom, cross_x + cross_left - 0.25, block_top)
+    box(cell, 'TopMetal2', 0.0, cross_y + cross_band[0], cross_x + cross_right + 0.25 + SIDE_PLATE['inn'],
+        cross_y + cross_band[1])
+    ap_y = cross_y + cross_bottom + 6.0
+    an_y = cross_y + (cross_band[0] + cross_band[1]) / 2
+    pins['ap'] = ('TopMetal1', 0.0, ap_y - 1.0, 2.0, ap_y + 1.0)
+    pins['an'] = ('TopMetal2', 0.0, an_y - 1.0, 2.0, an_y + 1.0)
 
     # crossover paths: antenna pin to the device, device to the bar's pin
     cross_paths = {}
-    for (drain_net, source_net), row in zip(CROSS_ROWS, cross_rows):
-        feed, feed_y, strap_width = feeds[source_net]
-        antenna = Path('antenna').add(feed).metal('Metal3', abs(feed_y - sum(row['source']) / 2), strap_width)
-        antenna.add(row['antenna'])
-        bar_y = BUS_WIDTH / 2 if drain_net == 'outp' else SLICE_HEIGHT - BUS_WIDTH / 2
-        bar_side = Path('bar').add(row['bar']).metal('Metal3', abs(cross_y + sum(row['drain']) / 2 - bar_y),
-                                                        out_strap[1] - out_strap[0])
-        bar_side.add(bar_stacks[drain_net]).metal('TopMetal2', centre - bar_pin_x, BUS_WIDTH)
-        cross_paths[(drain_net, source_net)] = (antenna, bar_side)
+    strap_x = cross_x + sum(cross_strap) / 2
+    for (drain_net, source_net), (antenna, bar, (plate_x, plate_y)) in cross_rows.items():
+        feed = Path('feed')
+        if source_net == 'inp':
+            feed.metal('TopMetal1', plate_x - 1.0, CROSS_LENGTH)
+            feed.metal('TopMetal1', abs(plate_y - ap_y), cross_x + cross_left - 0.25)
+        else:
+            feed.metal('TopMetal2', plate_x - 1.0, BAND).metal('TopMetal2', abs(plate_y - an_y), SIDE_PLATE['inn'])
+        along = Path('bar').metal('TopMetal2', strap_x - bar_pin_x, cross_strap[1] - cross_strap[0])
+        cross_paths[(drain_net, source_net)] = (Path('antenna').add(feed).add(antenna), Path('bar').add(bar).add(along))
 
-    # well tie of the crossover and the substrate tie on the vss strip
-    tie_y = cross_y - 3.0
-    tie_x = cross_x + 1.0 - 0.28 - WELL_TIE_LENGTH
-    (left_x, _), (right_x, _) = resistor_across(cell, 'rhigh', tie_x, tie_y, WELL_TIE_LENGTH)
-    box(cell, 'Metal1', right_x - 0.2, tie_y - 0.2, right_x + 0.2, cross_y - 0.45)
+    # vdd line along the top edge and down the right edge, where the bank's ring reaches it too
+    vdd_right = pins['code0'][3] + 1.0
+    box(cell, 'Metal2', cross_x - 15.0, VDD_Y - 0.5, vdd_right + 1.5, VDD_Y + 0.5)
+    box(cell, 'Metal2', vdd_right, 0.0, vdd_right + 1.5, SLICE_HEIGHT)
+    pins['vdd'] = ('Metal2', vdd_right, VDD_Y - 1.0, vdd_right + 1.5, VDD_Y + 1.0)
+
+    # substrate tie on the vss strip, and the crossover's well tie to it
     vss = (cross_x - 19.0, cross_x - 17.0)
+    tie_x, tie_y = vss_end
     tap(cell, vss[0] + 0.5, tie_y - 0.5)
-    box(cell, 'Metal1', vss[0] + 0.58, tie_y - 0.2, left_x + 0.15, tie_y + 0.2)
+    box(cell, 'Metal1', vss[0] + 0.58, tie_y - 0.2, tie_x + 0.15, tie_y + 0.2)
     vias(cell, 'Via1', vss[0] + 0.58, tie_y - 0.42, vss[0] + 1.42, tie_y + 0.42)
     box(cell, 'Metal2', vss[0], 0.0, vss[1], SLICE_HEIGHT)
     pins['vss'] = ('Metal2', vss[0], tie_y - 1.0, vss[1], tie_y + 1.0)
@@ -507,9 +642,9 @@ for number, (place, mirrored) in PLACES.items():
         trans = pya.DTrans(pya.DVector(0, SLICE_HEIGHT * place))
     top.insert(pya.DCellInstArray(slice_cell.cell_index(), trans))
     for pin, (metal, x1, y1, x2, y2) in slice_pins.items():
-        name = {'ap': f'a{number}p', 'an': f'a{number}n', 'flip': f'flip{number}',
-                'flip_b': f'flip_b{number}', 'vss': 'vss'}.get(pin, pin.replace('code', f'code{number}_'))
-        if name == 'vss' and number != 4:
+        name = {'ap': f'a{number}p', 'an': f'a{number}n', 'flip': f'flip{number}', 'flip_b': f'flip_b{number}',
+                'vss': 'vss', 'vdd': 'vdd'}.get(pin, pin.replace('code', f'code{number}_'))
+        if name in ('vss', 'vdd') and number != 4:
             continue
         shape = trans * pya.DBox(x1, y1, x2, y2)
         top.shapes(layer(metal)).insert(shape)
@@ -575,8 +710,8 @@ with open(WIRING, 'w') as handle:
 # The inductors and the balun land on each bar at its label; the crossover and the bank hang on the bar
 # further along. Their mean distance at 0.7 nH/mm on the top metals is the top's lumped estimate.
 pin_x = bar_left + 2.0
-crossover_x = 21.0 + (out_strap[0] + out_strap[1]) / 2
-array_centre_x = 21.0 + cross_inner[0] + 1.05 + 4.95 + PITCH * COLUMNS / 2
+crossover_x = CROSS_X + sum(cross_strap) / 2
+array_centre_x = ARRAY_X + PITCH * COLUMNS / 2
 mean = ((crossover_x - pin_x) + (array_centre_x - pin_x)) / 2
 print(f'summing bars: TopMetal2, {2 * BUS_WIDTH:.0f} um wide ({BUS_WIDTH:.0f} um at the stack ends), '
       f'{bar_right - bar_left:.1f} um long; pin to crossover {crossover_x - pin_x:.1f} um, to array centre '

@@ -114,13 +114,13 @@ T {Each gate has its own feed, so it follows its own channel at 12 GHz} 80 -380 
 T {ISOLATED P-WELL} 400 -780 0 0 0.25 0.25 {}
 C {sg13g2_pr/isolbox.sym} 500 -620 0 0 {name=D1
 model=isolbox
-l=36.1u
-w=35.1u
+l=24.2u
+w=56.58u
 spiceprefix=X}
 C {lab_pin.sym} 500 -680 0 1 {name=l49 sig_type=std_logic lab=well}
 C {lab_pin.sym} 500 -620 0 1 {name=l50 sig_type=std_logic lab=ring}
 C {lab_pin.sym} 500 -560 0 1 {name=l51 sig_type=std_logic lab=vss}
-T {36.1 x 35.1 um, as drawn around the four devices in rows} 560 -700 0 0 0.25 0.25 {}
+T {24.2 x 56.58 um, as drawn around the four devices in two columns} 560 -700 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 700 -640 0 0 {name=R5
 w=0.5e-6
 l=17e-6

@@ -152,7 +152,7 @@ errors, is printed for information as `beam.slope_rms_deg`.
 
 | Block | File | Kind |
 | --- | --- | --- |
-| crossover_switch | `xschem/crossover_switch.sch` | leaf, four 264 µm sg13_lv_nmos in an isolbox, 3.3 kΩ rppd gate feeds |
+| crossover_switch | `xschem/crossover_switch.sch` | leaf, four 264 µm sg13_lv_nmos in an isolbox whose ring reaches vdd through an rhigh, 3.3 kΩ rppd gate feeds |
 | capacitor_bank | `xschem/capacitor_bank.sch` | leaf, 31 cap_cmim units of 6.8 µm (about 70 fF), one switch per bit, in an isolbox |
 | lna | `xschem/lna.sch` | leaf, cascode npn13G2 with emitter degeneration, tuned load, 50 Ω match |
 | lna_bias | `xschem/lna_bias.sch` | leaf, resistor-referenced mirror; an sg13_hv_nmos from 1.2 V logic drives an sg13_hv_pmos that cuts the reference in sleep; cascode base near 2.07 V |
@@ -290,6 +290,17 @@ and core corners are dummies, and the five bit switches in a second isolbox. Eve
 symmetric about the array's centre, so its centroid is the centre. The summing nodes are TopMetal2 bars
 where the slices meet, and each slice carries the stack current 116 µm from one bar centre to the next.
 
+The crossover's devices lie on their sides in two columns, the inp pair on the left and the inn pair on
+the right, with the outp pair in the row nearer the sp bar. Every finger carries Via1 and Via2 over its
+whole length. The drains run out on Metal2 and Metal3 into a plate between the columns, which climbs to
+TopMetal2 and runs straight to its bar. The sources run out through the ring into plates beside the
+isolbox: inp reaches its pin on a TopMetal1 block over the gate feeds, and inn on a TopMetal2 band between
+the rows. The layout script estimates each crossover path, antenna pin to device and device to the bar's
+pin, at 570 to 640 mΩ at the high corner and 105 °C, under 20% of the device's 3.33 Ω at ss_hot. The
+isolbox's ring reaches vdd through an rhigh, and its p-well taps reach the vss strip through another. The
+vdd line runs on Metal2 along the slice's switch-side edge under the sn bar (y = 112 µm in the slice) and
+down the slice's right edge, where the four slices join it into one line labelled vdd in the core.
+
 | Check | How | State |
 | --- | --- | --- |
 | DRC, kit deck with the extra rules | `signoff run signoff/shifter_array.toml --only drawn` | zero errors |
@@ -300,6 +311,7 @@ where the slices meet, and each slice carries the stack current 116 µm from one
 The dummy units have Metal5 and TopMetal1 plates but no MIM layer, because the kit's LVS deck keeps a
 shorted cap_cmim as a device. Those under a top-plate strip are tied to p. The ring's two side columns,
 which no strip or bit track crosses, are tied to the substrate by a tap under each plate, which takes
-about 34 fF off A and C. The array starts under the sp bar, so the strips need no lead-in. That deck connects an isolbox's n-ring only to its nBuLay, so the
-stand-in compares each ring as a net of its own, and the ring's tie to the well is not checked by any LVS.
-The isolbox sizes in the two leaf schematics are the drawn ones (36.1 x 35.1 µm and 60.7 x 30.4 µm).
+about 34 fF off A and C. The array starts under the sp bar, so the strips need no lead-in. That deck connects an isolbox's n-ring terminal only to its nBuLay,
+so the stand-in gives that terminal a net of its own in the source too, and compares the ring's metal with
+its rhigh to vdd. A ring left on the well fails it (`tests/test_lvs_core.py`).
+The isolbox sizes in the two leaf schematics are the drawn ones (24.2 x 56.58 µm and 60.7 x 30.4 µm).

@@ -159,3 +159,8 @@ The table is searched at tt only (tt models, typical MIM) in every attempt, and 
 - **Failed:** with the wiring resistance of its RF paths in the extracted netlist, the released core lost 10.33, 11.27, 13.42 and 8.29 dB at tt, ss_cold, ss_hot and ff_cold (core bench, `signoff sim` of the core configuration on the released layout, against the 7 dB row and 6.85 dB without the wiring).
 - **Cause:** the bank's bits and the crossovers were wired as signal lines. The layout script's estimate at the high corner and 105 °C put each bank bit at 25 to 48 Ω (1.15 Ω of switch for the MSB), mostly its 0.6 µm Metal4 tracks and 0.8 µm Metal3 bus, and each crossover path at 14 to 15 Ω against 3.3 Ω of device, mostly the 2 µm Metal4 antenna feeds, the Metal3 straps and a two-cut TopVia2 at each bar.
 - **Fix:** the bank and the crossover were drawn again for RF current (below).
+
+## Crossover drawn for RF current
+
+- **Failed (DRC):** the first draw put the p-well taps 0.3 µm from the isolbox's inner edge (nmosi.b and nmosi.c, which keep active in the isolated p-well 1.24 µm inside the nBuLay and 0.39 µm from the NWell) and left the drain plates' Metal4 and Metal5 0.25 µm from the source plates (M4.f and M5.f, 0.6 µm beside lines wider than 5 µm). The taps now sit 0.6 µm or more from the inner edge, and the wide drain plates keep 0.6 µm from the source plates.
+- **Failed (budget):** with a 12 µm inn plate both an paths came to 677 mΩ at the high corner and 105 °C, 20.3% of the device. The an feed crosses the crossover on a 12 µm TopMetal2 band and reaches its plate through 66 TopVia2 cuts, and each bar path ran 10 µm along the 6 µm bar to its pin. The inn plate was widened to 14 µm (77 cuts) and the drain strap carried on to the bar's pin, which gives 637 mΩ (19.1%).
