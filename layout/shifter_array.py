@@ -4,13 +4,13 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from wiring import Network, Path  # noqa: E402
+from wiring import VIA_RULES, Network, Path, via_grid  # noqa: E402
 
 # BANK SIZES
 UNIT_SIDE = 6.8                       # cap_cmim unit, um
 UNITS_PER_BIT = [1, 2, 4, 8, 16]
-SWITCH_FINGER = 8.0                   # um
-SWITCH_FINGERS_PER_UNIT = 6
+SWITCH_FINGER = 6.0                   # um, one unit's switch under its capacitor
+SWITCH_FINGERS_PER_UNIT = 8
 GATE_FEED_LENGTH = [34.5, 17.2, 8.5, 4.2, 2.0]   # rppd, 0.5 um wide
 DRAIN_BIAS_LENGTH = 13.0              # rhigh, 0.5 um wide, one per unit
 
@@ -21,9 +21,11 @@ CROSS_FEED_LENGTH = 6.2               # rppd
 WELL_TIE_LENGTH = 17.0                # rhigh
 
 # ARRAY AND SLICE PLAN
-PITCH = 10.0                          # unit pitch of the cap array
+PITCH_X, PITCH_Y = 13.5, 11.0         # unit pitch: a lane for sn beside each unit, gate lines between rows
+RISER_GAP = 14.0                      # before the last column, for the gate and tie risers
 COLUMNS, ROWS = 9, 7                  # ring of dummies included
 SLICE_HEIGHT = 116.0
+SP_BAR_HEIGHT = 9.5                   # TopMetal1 under the 6 um TopMetal2 sp bar, short of the lanes' straps
 BUS_WIDTH = 6.0                       # summing bars, half of each bar per slice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -46,10 +48,6 @@ METALS = ['Metal1', 'Metal2', 'Metal3', 'Metal4', 'Metal5', 'TopMetal1', 'TopMet
 VIA_BETWEEN = {('Metal1', 'Metal2'): 'Via1', ('Metal2', 'Metal3'): 'Via2', ('Metal3', 'Metal4'): 'Via3',
                ('Metal4', 'Metal5'): 'Via4', ('Metal5', 'TopMetal1'): 'TopVia1',
                ('TopMetal1', 'TopMetal2'): 'TopVia2'}
-# size, space and the enclosure kept on every side, um
-VIA_RULES = {'Cont': (0.16, 0.18, 0.07), 'Via1': (0.19, 0.29, 0.05), 'Via2': (0.19, 0.29, 0.05),
-             'Via3': (0.19, 0.29, 0.05), 'Via4': (0.19, 0.29, 0.05), 'TopVia1': (0.42, 0.42, 0.42),
-             'TopVia2': (0.9, 1.06, 0.5)}
 
 
 def layer(name):
@@ -61,18 +59,17 @@ def box(cell, name, x1, y1, x2, y2):
 
 
 def vias(cell, name, x1, y1, x2, y2):
-    """Fill a rectangle with a centred array of cuts."""
-    size, space, margin = VIA_RULES[name]
+    """Fill a rectangle with a centred array of cuts; returns their number."""
+    size = VIA_RULES[name][0]
     x1, x2 = sorted((x1, x2))
     y1, y2 = sorted((y1, y2))
-    columns = max(1, int((x2 - x1 - 2 * margin + space) // (size + space) + 1e-9))
-    rows = max(1, int((y2 - y1 - 2 * margin + space) // (size + space) + 1e-9))
-    left = (x1 + x2) / 2 - (columns * size + (columns - 1) * space) / 2
-    bottom = (y1 + y2) / 2 - (rows * size + (rows - 1) * space) / 2
+    columns, rows, pitch_x, pitch_y = via_grid(name, x1, y1, x2, y2)
+    left = (x1 + x2) / 2 - (columns * pitch_x - (pitch_x - size)) / 2
+    bottom = (y1 + y2) / 2 - (rows * pitch_y - (pitch_y - size)) / 2
     for column in range(columns):
         for row in range(rows):
-            x = round((left + column * (size + space)) / 0.005) * 0.005
-            y = round((bottom + row * (size + space)) / 0.005) * 0.005
+            x = round((left + column * pitch_x) / 0.005) * 0.005
+            y = round((bottom + row * pitch_y) / 0.005) * 0.005
             box(cell, name, x, y, x + size, y + size)
     return columns * rows
 
@@ -224,9 +221,76 @@ def centroid_plan():
     return {(i + 1, j + 1): bit for (i, j), bit in plan.items()}
 
 
-bank_inner = (58.6, 28.3)
-bank_rows = {'A': 1.5, 'B': 17.1}
-bank_gate_line = {0: 11.0, 1: 12.6, 2: 14.2, 3: 15.8, 4: 26.6}
+# Each unit's switch lies under its own capacitor, fingers along x, so its drains climb straight to the
+# bottom plate and its sources run out into the lane on its right. The lanes carry sn up to a TopMetal2
+# sheet that joins the sn bar; the top plates reach the sp bar on TopMetal1 strips.
+LANE = {'island': (7.2, PITCH_X - 0.2), 'strap': (7.61, PITCH_X - 0.81), 'top': (8.19, PITCH_X - 1.39)}
+SEGMENT = (0.9, 0.2)                  # lower left corner of a unit's switch, from its capacitor's origin
+TIE_Y = [4.8 + 0.5 * bit for bit in range(5)]       # bottom-plate ties, Metal1, 0.3 um wide
+GATE_Y = [-1.2 - 0.55 * bit for bit in range(5)]    # gate lines, Metal2, 0.3 um wide
+RISER_PITCH = 0.9
+
+
+def unit_origin(array_x, array_y, i, j):
+    extra = RISER_GAP if i == COLUMNS - 1 else 0.0
+    return array_x + PITCH_X * i + extra + 0.6, array_y + PITCH_Y * j + 0.6
+
+
+def unit_switch(cell, x, y, bit):
+    """One unit's switch under the capacitor at (x, y); returns the drain and source paths of the unit."""
+    left, bottom = x + SEGMENT[0], y + SEGMENT[1]
+    right = left + SWITCH_FINGER
+    pcell(cell, 'nmos', right, bottom, 1, w=f'{SWITCH_FINGER * SWITCH_FINGERS_PER_UNIT:g}u', l='0.13u',
+          ng=str(SWITCH_FINGERS_PER_UNIT))
+    drain = Path('unit drain')
+    source_cuts, strips = 0, 0
+    drain_counts = {via: 0 for via in ('Via1', 'Via2', 'Via3', 'Via4')}
+    for strip in range(SWITCH_FINGERS_PER_UNIT + 1):
+        centre = bottom + 0.15 + 0.51 * strip
+        low, high = centre - 0.145, centre + 0.145
+        if strip % 2:
+            for metal, via in (('Metal1', 'Via1'), ('Metal2', 'Via2'), ('Metal3', 'Via3'), ('Metal4', 'Via4')):
+                box(cell, metal, left + 0.1, low, right - 0.1, high)
+                drain_counts[via] += vias(cell, via, left + 0.1, low, right - 0.1, high)
+        else:
+            box(cell, 'Metal1', left + 0.1, low, x + LANE['island'][0] + 0.3, high)
+            strips += 1
+    for via, count in drain_counts.items():
+        drain.cuts(via, count)
+
+    # sources: Metal1 strips out to the lane, collected evenly along the finger
+    source = Path('unit source').metal('Metal1', x + LANE['island'][0] - left - SWITCH_FINGER * 2 / 3, 0.29 * strips)
+
+    # gates tied by a poly bar at the left end, down to the bit's gate line on Metal3
+    first, last = bottom + 0.34, bottom + 0.34 + 0.51 * (SWITCH_FINGERS_PER_UNIT - 1) + 0.13
+    box(cell, 'GatPoly', left - 0.56, first - 0.15, left - 0.18, last + 0.15)
+    for gate in range(SWITCH_FINGERS_PER_UNIT):
+        centre = bottom + 0.405 + 0.51 * gate
+        box(cell, 'Cont', left - 0.45, centre - 0.08, left - 0.29, centre + 0.08)
+    box(cell, 'Metal1', left - 0.52, first - 0.1, left - 0.22, last + 0.1)
+    stub = (left - 0.62, left - 0.22)
+    stack(cell, 'Metal1', 'Metal3', stub[0], first, stub[1], first + 0.4)
+    box(cell, 'Metal3', stub[0], y + GATE_Y[bit] - 0.15, stub[1], first + 0.4)
+    box(cell, 'Metal2', stub[0], y + GATE_Y[bit] - 0.15, stub[1], y + GATE_Y[bit] + 0.15)
+    vias(cell, 'Via2', stub[0], y + GATE_Y[bit] - 0.15, stub[1], y + GATE_Y[bit] + 0.15)
+
+    # bottom plate down to the bit's tie line
+    tie = (x + 3.0, x + 3.6)
+    stack(cell, 'Metal1', 'Metal4', tie[0], y + TIE_Y[bit], tie[1], y + TIE_Y[bit] + 0.3)
+    vias(cell, 'Via4', tie[0], y + TIE_Y[bit], tie[1], y + TIE_Y[bit] + 0.3)
+    return drain, source
+
+
+def lane(cell, x, y):
+    """sn beside one unit: Metal1 and Metal2 islands over the unit's sources and a p-well tie."""
+    island = (x + LANE['island'][0], x + LANE['island'][1])
+    low, high = y + SEGMENT[1] - 0.1, y + SEGMENT[1] + 0.51 * SWITCH_FINGERS_PER_UNIT + 0.3
+    tap(cell, x + 9.4, y + 1.8)
+    box(cell, 'Metal1', island[0], low, island[1], high)
+    box(cell, 'Metal2', island[0], low, island[1], high)
+    path = Path('lane').cuts('Via1', vias(cell, 'Via1', island[0], low, island[1], high))
+    strap = (x + LANE['strap'][0], x + LANE['strap'][1])
+    return path.cuts('Via2', vias(cell, 'Via2', strap[0], low, strap[1], high))
 
 
 def bank(slice_cell, array_x, array_y, bar_low, bar_high):
@@ -236,203 +300,212 @@ def bank(slice_cell, array_x, array_y, bar_low, bar_high):
         assert len(units) == UNITS_PER_BIT[bit]
         assert sum(i for i, _ in units) * 2 == (COLUMNS - 1) * len(units)
         assert sum(j for _, j in units) * 2 == (ROWS - 1) * len(units)
+    core_columns = sorted({i for i, _ in plan})
+    core_rows = sorted({j for _, j in plan})
 
-    # units, and dummies of plates only
-    # A dummy has no MIM layer, because the kit's LVS deck keeps a shorted cap_cmim as a device. Dummies
-    # under a top-plate strip are tied to p. The two side columns of the ring have no strip and are tied to
-    # the substrate by a tap under each plate: on p with their strips they added about 24 fF to A and to C.
-    # The other dummies stay on p, because a strip or the bit tracks cross them.
+    # UNITS, SWITCHES AND DUMMIES
+    # A dummy has no MIM layer, because the kit's LVS deck keeps a shorted cap_cmim as a device. Dummies in
+    # a strip column are tied to p; the two side columns are tied to the substrate by a tap under each plate.
     unit_cell = layout.create_cell('cmim', 'SG13_dev', {'w': f'{UNIT_SIDE:g}u', 'l': f'{UNIT_SIDE:g}u'})
-    strip_columns = {i for i, _ in plan}
-    plate_cuts, strip_cuts, track_cuts = {}, {}, {}
+    unit_paths = {}
     for i in range(COLUMNS):
         for j in range(ROWS):
-            x, y = array_x + PITCH * i + 0.6, array_y + PITCH * j + 0.6
+            x, y = unit_origin(array_x, array_y, i, j)
             bit = plan.get((i, j), -1)
             if bit >= 0:
                 slice_cell.insert(pya.DCellInstArray(unit_cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
-                track = x + 0.6 + 1.2 * bit
-                plate_cuts[(i, j)] = vias(slice_cell, 'Via4', track, y + 1.0, track + 0.6, y + 5.8)
+                drain, source = unit_switch(slice_cell, x, y, bit)
+                unit_paths[(i, j)] = (drain, source.add(lane(slice_cell, x, y)))
                 continue
             box(slice_cell, 'Metal5', x - 0.6, y - 0.6, x + UNIT_SIDE + 0.6, y + UNIT_SIDE + 0.6)
-            if i in strip_columns:
+            if i in core_columns:
                 vias(slice_cell, 'TopVia1', x + 0.25, y + 0.25, x + UNIT_SIDE - 0.25, y + UNIT_SIDE - 0.25)
             else:
                 tap(slice_cell, x + 2.9, y + 2.9)
                 stack(slice_cell, 'Metal1', 'Metal5', x + 2.98, y + 2.93, x + 3.82, y + 3.87)
 
-        # top plates to the sp bar, each strip joining its mirror image at the bar's centre line
-        if i in strip_columns:
-            x = array_x + PITCH * i + 0.6
-            box(slice_cell, 'TopMetal1', x + 0.25, bar_low, x + 6.55, array_y + PITCH * (ROWS - 1) + 0.6 + 6.55)
-            strip_cuts[i] = vias(slice_cell, 'TopVia2', x + 0.25, bar_low + 0.9, x + 6.55, bar_low + BUS_WIDTH - 0.5)
+    # TOP PLATES TO THE SP BAR
+    # The strips join a TopMetal1 bar under the TopMetal2 one, and the two bars carry the plates' current to
+    # the pin together.
+    top_y = unit_origin(array_x, array_y, 0, ROWS - 1)[1] + 6.55
+    for i in core_columns:
+        x = unit_origin(array_x, array_y, i, 0)[0]
+        box(slice_cell, 'TopMetal1', x + 0.25, bar_low, x + 6.55, top_y)
+    sp_right = unit_origin(array_x, array_y, core_columns[-1], 0)[0] + 6.55
+    box(slice_cell, 'TopMetal1', PIN_X, bar_low, sp_right, bar_low + SP_BAR_HEIGHT)
+    sp_cuts = vias(slice_cell, 'TopVia2', PIN_X, bar_low, sp_right, bar_low + BUS_WIDTH)
 
-    # bit buses above the array
-    bus_y = [array_y + PITCH * ROWS + 1.0 + 1.4 * bit for bit in range(5)]
-    bank_x, bank_y = array_x + 2.0, array_y + PITCH * ROWS + 9.0
-    drain_bias_x = bank_x + bank_inner[0] + 1.05 + 2.0
-    feed_x = drain_bias_x + 1.6 * sum(UNITS_PER_BIT) + 2.0
-    for bit, y in enumerate(bus_y):
-        box(slice_cell, 'Metal3', array_x + 5.0, y, feed_x - 2.0, y + 0.8)
-    # A track runs only where its bit has a unit, from the lowest one up: every extra length adds to the
-    # bit's off-state capacitance and couples it to the other bits.
-    for (i, bit), rows in sorted({(i, bit): [row for (column, row), value in plan.items() if column == i and value == bit]
-                                  for (i, _), bit in plan.items()}.items()):
-        track = array_x + PITCH * i + 1.2 + 1.2 * bit
-        box(slice_cell, 'Metal4', track, array_y + PITCH * min(rows) + 1.6, track + 0.6, bus_y[bit] + 0.8)
-        track_cuts[(i, bit)] = vias(slice_cell, 'Via3', track, bus_y[bit], track + 0.6, bus_y[bit] + 0.8)
+    # LANES TO THE SN SHEET
+    # Metal3 to TopMetal1 run the length of each lane; TopMetal2 covers the array up to the sn bar.
+    lane_low = unit_origin(array_x, array_y, 0, core_rows[0])[1] + SEGMENT[1] - 0.1
+    lane_high = unit_origin(array_x, array_y, 0, core_rows[-1])[1] + UNIT_SIDE + 0.5
+    lane_stacks = {}
+    for i in core_columns:
+        x = unit_origin(array_x, array_y, i, 0)[0]
+        strap = (x + LANE['strap'][0], x + LANE['strap'][1])
+        path = Path('lane stack')
+        for metal in ('Metal3', 'Metal4', 'Metal5'):
+            box(slice_cell, metal, strap[0], lane_low, strap[1], lane_high)
+        path.cuts('Via3', vias(slice_cell, 'Via3', strap[0], lane_low, strap[1], lane_high))
+        path.cuts('Via4', vias(slice_cell, 'Via4', strap[0], lane_low, strap[1], lane_high))
+        top = (x + LANE['top'][0], x + LANE['top'][1])
+        box(slice_cell, 'TopMetal1', top[0], lane_low, top[1], lane_high)
+        path.cuts('TopVia1', vias(slice_cell, 'TopVia1', top[0], lane_low, top[1], lane_high))
+        path.cuts('TopVia2', vias(slice_cell, 'TopVia2', top[0], lane_low, top[1], lane_high))
+        lane_stacks[i] = path.parallel(1)
+    sheet_left = PIN_X - 1.0
+    sheet_right = unit_origin(array_x, array_y, core_columns[-1], 0)[0] + LANE['strap'][1]
+    box(slice_cell, 'TopMetal2', sheet_left, bar_low + BUS_WIDTH + 2.0, sheet_right, bar_high)
 
-    # switches in their isolbox, drains down to the bit buses, sources up to the sn bar
-    cell = layout.create_cell('bank_well')
-    pcell(cell, 'isolbox', 0, 0, l=f'{bank_inner[0] + 2.1:g}u', w=f'{bank_inner[1] + 2.1:g}u', cont_ring='O')
-    for y0 in bank_rows.values():
-        tap(cell, 0.8, y0 + 3.5)
-        box(cell, 'Metal1', -0.5, y0 + 3.6, 1.2, y0 + 4.4)
-        tap(cell, bank_inner[0] - 2.0, y0 + 3.5)
-        box(cell, 'Metal1', bank_inner[0] - 1.95, y0 + 3.6, bank_inner[0] + 0.5, y0 + 4.4)
-    gaps = [PITCH * i + 6.9 for i in range(COLUMNS)]     # between the track groups, in bank coordinates
-    placed = []
-    x = 2.5
-    for bit in [3, 2, 1, 0]:
-        placed.append((bit, x, bank_rows['A']))
-        x += UNITS_PER_BIT[bit] * SWITCH_FINGERS_PER_UNIT * 0.51 + 0.30 + 2.0
-    placed.append((4, 2.5, bank_rows['B']))
-    stubs, sources, drains = {}, {}, {}
-    for bit, x0, y0 in placed:
-        fingers = UNITS_PER_BIT[bit] * SWITCH_FINGERS_PER_UNIT
-        width = fingers * 0.51 + 0.30
-        source, drain, (end, bar), cuts = switch(cell, x0, y0, SWITCH_FINGER, fingers, 'right')
-        stub = min(gaps, key=lambda gap: abs(gap - (x0 + width / 2)))
-        stubs[bit] = stub
-        box(cell, 'Metal2', min(x0, stub - 0.5), drain[0], max(x0 + width, stub + 0.5), drain[1])
-        stub_stack = stack(cell, 'Metal2', 'Metal4', stub - 0.5, drain[0], stub + 0.5, drain[1])
-        box(cell, 'Metal4', stub - 0.5, bus_y[bit] - bank_y, stub + 0.5, drain[1])
-        stub_cuts = vias(cell, 'Via3', stub - 0.5, bus_y[bit] - bank_y, stub + 0.5, bus_y[bit] - bank_y + 0.8)
-        drains[bit] = (x0, width, drain, stub, stub_stack, stub_cuts, cuts)
-        line = bank_gate_line[bit]
-        box(cell, 'Metal2', end - 0.15, bar[0], end + 0.15, line + 0.2)
-        box(cell, 'Metal2', end - 0.15, line - 0.2, feed_x - bank_x - 0.1, line + 0.2)
-        sources[bit] = (x0, width, source)
+    # The sheet is wider than TopMetal2 may run without slits, and none may lie over a MIM. Rows of slits
+    # between the unit rows and above the array, clear of the lanes' cuts, leave the current its way along
+    # the rows to the pin.
+    slit_rows = [unit_origin(array_x, array_y, 0, j)[1] + UNIT_SIDE + 2.1 for j in (2, 4)]
+    slit_rows += [slit_rows[-1] + 22.0, slit_rows[-1] + 44.0, bar_high - BUS_WIDTH - 1.5]
+    for y in slit_rows:
+        for i in core_columns:
+            x = unit_origin(array_x, array_y, i, 0)[0]
+            left = x - PITCH_X + LANE['top'][1] - 0.5 + 1.0 if i != core_columns[0] else x - 1.0
+            slice_cell.shapes(layout.layer(134, 24)).insert(
+                pya.DBox(left, y - 1.4, x + LANE['top'][0] + 0.5 - 1.0, y + 1.4))
 
-    # first source bus onto the ring, then every source up to the sn bar
-    x0, _, source = sources[placed[0][0]]
-    box(cell, 'Metal2', -0.75, source[0], x0, source[1])
-    via1_at(cell, -0.54, (source[0] + source[1]) / 2)
+    # GATE LINES AND TIES TO THE RISERS
+    # Gate risers (Metal3) stand left of the tie risers (Metal4), so the tie lines above the array never cross
+    # a gate riser.
+    riser_x = unit_origin(array_x, array_y, core_columns[-1], 0)[0] + PITCH_X + 0.3
+    gate_riser = {bit: riser_x + RISER_PITCH * bit for bit in range(5)}
+    tie_riser = {bit: riser_x + RISER_PITCH * (5 + bit) for bit in range(5)}
+    line_left = unit_origin(array_x, array_y, core_columns[0], 0)[0] + SEGMENT[0] - 0.6
+    riser_low = unit_origin(array_x, array_y, 0, core_rows[0])[1] + GATE_Y[4] - 0.3
+    array_top = unit_origin(array_x, array_y, 0, ROWS - 1)[1] + UNIT_SIDE + 0.6
+    tie_line_y = {bit: array_top + 1.5 + 0.55 * bit for bit in range(5)}
+    feed_y = {bit: array_top + 6.0 + 1.6 * (4 - bit) for bit in range(5)}
+    bias_y = array_top + 14.0
+    for j in core_rows:
+        y = unit_origin(array_x, array_y, 0, j)[1]
+        for bit in sorted({plan[(i, row)] for i, row in plan if row == j}):
+            box(slice_cell, 'Metal2', line_left, y + GATE_Y[bit] - 0.15, gate_riser[bit] + 0.4, y + GATE_Y[bit] + 0.15)
+            vias(slice_cell, 'Via2', gate_riser[bit], y + GATE_Y[bit] - 0.15, gate_riser[bit] + 0.4,
+                 y + GATE_Y[bit] + 0.15)
+            box(slice_cell, 'Metal1', line_left, y + TIE_Y[bit], tie_riser[bit] + 0.4, y + TIE_Y[bit] + 0.3)
+            stack(slice_cell, 'Metal1', 'Metal4', tie_riser[bit] - 0.1, y + TIE_Y[bit], tie_riser[bit] + 0.5,
+                  y + TIE_Y[bit] + 0.3)
     for bit in range(5):
-        x0, width, source = sources[bit]
-        centre = x0 + width / 2
-        if min(abs(centre - stub) for stub in stubs.values()) < 2.0:
-            centre = max(x0 + 0.6, centre - 3.0)
-        box(cell, 'Metal3', centre - 0.6, source[0], centre + 0.6, bar_high - bank_y - 1.0)
-        strap_cuts = vias(cell, 'Via2', centre - 0.6, source[0], centre + 0.6, source[1])
-        top_stack = stack(cell, 'Metal3', 'TopMetal2', centre - 1.3, bar_high - bank_y - BUS_WIDTH + 1.0,
-                          centre + 1.3, bar_high - bank_y - 1.0)
-        sources[bit] = (x0, width, source, centre, strap_cuts, top_stack)
-    slice_cell.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(bank_x, bank_y))))
+        box(slice_cell, 'Metal3', gate_riser[bit], riser_low, gate_riser[bit] + 0.4, feed_y[bit] + 0.2)
+        box(slice_cell, 'Metal4', tie_riser[bit], riser_low, tie_riser[bit] + 0.4, tie_line_y[bit] + 0.3)
+        vias(slice_cell, 'Via3', tie_riser[bit], tie_line_y[bit], tie_riser[bit] + 0.4, tie_line_y[bit] + 0.3)
 
-    # drain bias resistors, switch drain to n, outside the isolbox
+    # SWITCHES' ISOLBOX
+    # It holds every unit's switch, its lane tie and the risers; the gate lines of the first row pass under
+    # its ring on Metal2.
+    box_x = unit_origin(array_x, array_y, core_columns[0], 0)[0] + SEGMENT[0] - 2.2
+    box_y = unit_origin(array_x, array_y, 0, core_rows[0])[1] + SEGMENT[1] - 1.5
+    box_right = tie_riser[4] + 1.6
+    box_top = unit_origin(array_x, array_y, 0, core_rows[-1])[1] + TIE_Y[4] + 1.4
+    well = layout.create_cell('bank_well')
+    pcell(well, 'isolbox', 0, 0, l=f'{box_right - box_x + 2.1:.2f}u', w=f'{box_top - box_y + 2.1:.2f}u',
+          cont_ring='O')
+    well.shapes(layout.layer(*TEXT_LAYERS['Metal1'])).insert(pya.DText('bring', -0.5, 1.0))
+    slice_cell.insert(pya.DCellInstArray(well.cell_index(), pya.DTrans(pya.DVector(box_x, box_y))))
+
+    # ring to vdd through an rhigh in the channel left of the isolbox
+    ring_tie_x = box_x - 1.05 - 2.2
+    (vdd_x, vdd_y), (ring_x, ring_y) = resistor_up(slice_cell, 'rhigh', ring_tie_x, box_y + 2.0, WELL_TIE_LENGTH)
+    box(slice_cell, 'Metal1', ring_x - 0.2, ring_y - 0.2, box_x - 0.5, ring_y + 0.2)
+    via1_at(slice_cell, vdd_x, vdd_y)
+    box(slice_cell, 'Metal2', vdd_x - 0.3, vdd_y - 0.3, vdd_x + 0.3, vdd_y + 0.3)
+
+    # DRAIN BIAS ABOVE THE ARRAY, EACH BIT ON ITS TIE LINE
+    bias_x = tie_riser[4] + 2.0
     unit = 0
-    top_contacts = []
     for bit in range(5):
         for _ in range(UNITS_PER_BIT[bit]):
-            x = drain_bias_x + 1.6 * unit
-            (bottom_x, bottom_y), (_, top_y) = resistor_up(slice_cell, 'rhigh', x, bank_y + 1.0, DRAIN_BIAS_LENGTH)
+            x = bias_x + 1.6 * unit
+            (bottom_x, bottom_y), _ = resistor_up(slice_cell, 'rhigh', x, bias_y, DRAIN_BIAS_LENGTH)
             via1_at(slice_cell, bottom_x, bottom_y)
-            box(slice_cell, 'Metal2', bottom_x - 0.15, bus_y[bit], bottom_x + 0.15, bottom_y + 0.15)
-            vias(slice_cell, 'Via2', bottom_x - 0.15, bus_y[bit], bottom_x + 0.15, bus_y[bit] + 0.8)
-            top_contacts.append(top_y)
+            box(slice_cell, 'Metal2', bottom_x - 0.15, tie_line_y[bit], bottom_x + 0.15, bottom_y + 0.15)
+            vias(slice_cell, 'Via2', bottom_x - 0.15, tie_line_y[bit], bottom_x + 0.15, tie_line_y[bit] + 0.3)
             unit += 1
-    box(slice_cell, 'Metal1', bank_x + bank_inner[0] + 0.4, top_contacts[0] - 0.15,
-        drain_bias_x + 1.6 * (unit - 1) + 0.48, top_contacts[0] + 0.15)
+        box(slice_cell, 'Metal3', tie_riser[bit], tie_line_y[bit], bias_x + 1.6 * (unit - 1) + 0.6,
+            tie_line_y[bit] + 0.3)
+    bias_right = bias_x + 1.6 * (unit - 1) + 0.6
+    top_contact = bias_y + DRAIN_BIAS_LENGTH + 0.28
+    box(slice_cell, 'Metal1', bias_x - 0.2, top_contact - 0.15, bias_right + 2.0, top_contact + 0.15)
+    stack(slice_cell, 'Metal1', 'TopMetal2', bias_right - 1.0, top_contact - 0.15, bias_right + 2.0, bar_high - 1.0)
+
+    # GATE FEEDS RIGHT OF THE DRAIN BIAS, OUT TO THE CODE PINS ON METAL4
+    pins = {}
+    feed_x = bias_right + 4.0
+    right_edge = feed_x + max(GATE_FEED_LENGTH) + 3.0
+    for bit in range(5):
+        y = feed_y[bit]
+        (left_x, _), (right_x, _) = resistor_across(slice_cell, 'rppd', feed_x, y, GATE_FEED_LENGTH[bit])
+        vias(slice_cell, 'Via3', gate_riser[bit], y - 0.2, gate_riser[bit] + 0.4, y + 0.2)
+        box(slice_cell, 'Metal4', gate_riser[bit], y - 0.2, left_x + 0.2, y + 0.2)
+        stack(slice_cell, 'Metal1', 'Metal4', left_x - 0.2, y - 0.2, left_x + 0.2, y + 0.2)
+        stack(slice_cell, 'Metal1', 'Metal4', right_x - 0.2, y - 0.2, right_x + 0.2, y + 0.2)
+        box(slice_cell, 'Metal4', right_x - 0.2, y - 0.2, right_edge, y + 0.2)
+        pins[f'code{bit}'] = ('Metal4', right_edge - 1.0, y - 0.2, right_edge, y + 0.2)
 
     # WIRING OF EACH BIT
+    # Every unit of a bit sees the same drain and source wiring, and the units' lanes and strips carry their
+    # share of the bit's current. The ties between a bit's bottom plates carry none while the units are alike.
     paths = {}
     for bit in range(5):
         units = [position for position, value in plan.items() if value == bit]
         total = len(units)
-
-        # top plates up their strips to the sp bar
         plate = Network(f'bit {bit} plates', total)
         for i in sorted({i for i, _ in units}):
             rows = sorted(j for column, j in units if column == i)
-            plate.piece(Path('strip vias').cuts('TopVia2', strip_cuts[i]), len(rows))
             previous = BUS_WIDTH / 2
             for index, j in enumerate(rows):
-                y = array_y + PITCH * j + 0.6 + UNIT_SIDE / 2
+                y = unit_origin(array_x, array_y, i, j)[1] + UNIT_SIDE / 2
                 plate.piece(Path('strip').metal('TopMetal1', y - previous, 6.3), len(rows) - index)
                 previous = y
-
-        # bottom plates down the tracks, along the bus and down the stub to the drains
-        x0, width, drain, stub, stub_stack, stub_cuts, cuts = drains[bit]
-        bottom = Network(f'bit {bit} drains', total)
+        plate.piece(Path('bar vias').cuts('TopVia2', sp_cuts), total)
+        previous = PIN_X
         for i in sorted({i for i, _ in units}):
-            rows = sorted(j for column, j in units if column == i)
-            previous = None
-            for index, j in enumerate(rows):
-                bottom.piece(Path('plate vias').cuts('Via4', plate_cuts[(i, j)]), 1)
-                y = array_y + PITCH * j + 0.6 + 3.4
-                if previous is not None:
-                    bottom.piece(Path('track').metal('Metal4', y - previous, 0.6), index)
-                previous = y
-            bottom.piece(Path('track').metal('Metal4', bus_y[bit] - previous, 0.6), len(rows))
-            bottom.piece(Path('bus vias').cuts('Via3', track_cuts[(i, bit)]), len(rows))
-        stub_x = bank_x + stub
-        entries = sorted((array_x + PITCH * i + 1.5 + 1.2 * bit, sum(1 for column, _ in units if column == i))
-                         for i in {i for i, _ in units})
-        for side in (-1, 1):
-            along = sorted((x, count) for x, count in entries if (x - stub_x) * side > 0)
-            along.sort(key=lambda entry: abs(entry[0] - stub_x))
-            for index, (x, _) in enumerate(along):
-                carried = sum(count for _, count in along[index:])
-                inner = along[index - 1][0] if index else stub_x
-                bottom.piece(Path('bus').metal('Metal3', abs(x - inner), 0.8), carried)
-        bottom.piece(Path('stub').cuts('Via3', stub_cuts).metal('Metal4', drain[0] - (bus_y[bit] - bank_y), 1.0)
-                     .add(stub_stack), total)
-        near, far = sorted((abs(stub - x0), abs(x0 + width - stub)))
-        if x0 <= stub <= x0 + width:
-            spread = (near ** 3 + far ** 3) / (3 * (near + far) ** 2)
-        else:
-            spread = near + width / 3
-        bottom.piece(Path('drain bus').metal('Metal2', spread, drain[1] - drain[0]).cuts('Via1', cuts[1]), total)
+            x = unit_origin(array_x, array_y, i, 0)[0] + UNIT_SIDE / 2
+            carried = sum(1 for column, _ in units if column >= i)
+            plate.piece(Path('sp bar').metal(('TopMetal1', 'TopMetal2'), x - previous, BUS_WIDTH), carried)
+            previous = x
+        drains = Network(f'bit {bit} drains', total)
+        sources = Network(f'bit {bit} sources', total)
+        for position in units:
+            drain, source = unit_paths[position]
+            drains.piece(drain, 1)
+            sources.piece(source, 1)
+        for i in sorted({i for i, _ in units}):
+            carried = sum(1 for column, _ in units if column == i)
+            sources.piece(lane_stacks[i], carried)
+            x = unit_origin(array_x, array_y, i, 0)[0] + LANE['top'][0]
+            sources.piece(Path('sheet').metal('TopMetal2', x - PIN_X, bar_high - bar_low - BUS_WIDTH - 2.0), carried)
+        paths[bit] = {'plate': plate.path(), 'drain': drains.path(), 'source': sources.path()}
+    return pins, paths, right_edge
 
-        # sources along their bus to the strap and up to the sn bar
-        x0, width, source, centre, strap_cuts, top_stack = sources[bit]
-        near, far = centre - x0, x0 + width - centre
-        spread = (near ** 3 + far ** 3) / (3 * (near + far) ** 2)
-        up = Path(f'bit {bit} sources').cuts('Via1', cuts[0]).metal('Metal2', spread, source[1] - source[0])
-        up.cuts('Via2', strap_cuts).metal('Metal3', bar_high - bank_y - BUS_WIDTH / 2 - source[1], 1.2).add(top_stack)
-        paths[bit] = {'plate': plate.path(), 'drain': bottom.path(), 'source': up}
 
-    # gate feeds, out to the code pins at the right edge
-    pins = {}
-    right_edge = feed_x + max(GATE_FEED_LENGTH) + 2.0
-    for bit in range(5):
-        y = bank_y + bank_gate_line[bit]
-        (left_x, _), (right_x, _) = resistor_across(slice_cell, 'rppd', feed_x, y, GATE_FEED_LENGTH[bit])
-        box(slice_cell, 'Metal2', feed_x - 2.2, y - 0.2, left_x + 0.15, y + 0.2)
-        via1_at(slice_cell, left_x, y)
-        via1_at(slice_cell, right_x, y)
-        box(slice_cell, 'Metal2', right_x - 0.15, y - 0.2, right_edge, y + 0.2)
-        pins[f'code{bit}'] = ('Metal2', right_edge - 1.0, y - 0.2, right_edge, y + 0.2)
-    return pins, paths
+# SLICE PLAN
+CROSS_X = 21.0
+ARRAY_X = CROSS_X + cross_inner[0] + 1.05 + 4.95
+PIN_X = ARRAY_X - 3.0                 # where the shunt inductor, the balun and the next slice meet each bar
 
 
 # ONE SLICE
 # The switch side (sn) is at the top, the cap side (sp) at the bottom.
 def draw_slice():
     cell = layout.create_cell('shifter_slice')
-    cross_x = 21.0
+    cross_x = CROSS_X
     cross_y = (SLICE_HEIGHT - cross_inner[1]) / 2
-    array_x = cross_x + cross_inner[0] + 1.05 + 4.95
+    array_x = ARRAY_X
     array_y = 0.0                   # bar-side dummies under the sp bar, so the strips need no lead-in
     pins = {}
 
     gates, cross_rows = crossover(cell, cross_x, cross_y, 0.0, SLICE_HEIGHT)
-    bank_pins, bank_paths = bank(cell, array_x, array_y, 0.0, SLICE_HEIGHT)
+    bank_pins, bank_paths, bank_right = bank(cell, array_x, array_y, 0.0, SLICE_HEIGHT)
     pins.update(bank_pins)
 
     # summing bars
-    bar_left, bar_right = cross_x - 1.05, array_x + PITCH * COLUMNS
+    bar_left, bar_right = cross_x - 1.05, bank_right
     box(cell, 'TopMetal2', bar_left, 0.0, bar_right, BUS_WIDTH)
     box(cell, 'TopMetal2', bar_left, SLICE_HEIGHT - BUS_WIDTH, bar_right, SLICE_HEIGHT)
     centre = cross_x + (out_strap[0] + out_strap[1]) / 2
@@ -440,7 +513,7 @@ def draw_slice():
         'outp': stack(cell, 'Metal3', 'TopMetal2', centre - 1.3, 1.0, centre + 1.3, BUS_WIDTH - 1.0),
         'outn': stack(cell, 'Metal3', 'TopMetal2', centre - 1.3, SLICE_HEIGHT - BUS_WIDTH + 1.0, centre + 1.3,
                       SLICE_HEIGHT - 1.0)}
-    bar_pin_x = bar_left + 2.0
+    bar_pin_x = PIN_X
 
     # crossover gate feeds and the flip lines
     feed_right = cross_x - 2.3
@@ -478,7 +551,7 @@ def draw_slice():
         bar_y = BUS_WIDTH / 2 if drain_net == 'outp' else SLICE_HEIGHT - BUS_WIDTH / 2
         bar_side = Path('bar').add(row['bar']).metal('Metal3', abs(cross_y + sum(row['drain']) / 2 - bar_y),
                                                         out_strap[1] - out_strap[0])
-        bar_side.add(bar_stacks[drain_net]).metal('TopMetal2', centre - bar_pin_x, BUS_WIDTH)
+        bar_side.add(bar_stacks[drain_net]).metal('TopMetal2', abs(bar_pin_x - centre), BUS_WIDTH)
         cross_paths[(drain_net, source_net)] = (antenna, bar_side)
 
     # well tie of the crossover and the substrate tie on the vss strip
@@ -519,9 +592,9 @@ for number, (place, mirrored) in PLACES.items():
 for index, name in enumerate(['bottom', 'C', 'B', 'A', 'top']):
     y = SLICE_HEIGHT * index
     low, high = max(0.0, y - BUS_WIDTH), min(4 * SLICE_HEIGHT, y + BUS_WIDTH)
-    top.shapes(layer('TopMetal2')).insert(pya.DBox(bar_left, low, bar_left + 4.0, high))
+    top.shapes(layer('TopMetal2')).insert(pya.DBox(PIN_X - 2.0, low, PIN_X + 2.0, high))
     top.shapes(layout.layer(*TEXT_LAYERS['TopMetal2'])).insert(
-        pya.DText(name, bar_left + 2.0, (low + high) / 2))
+        pya.DText(name, PIN_X, (low + high) / 2))
 
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
 layout.write(GDS)
@@ -531,8 +604,9 @@ layout.write(GDS)
 alone = layout.create_cell('phase_shifter')
 alone.insert(pya.DCellInstArray(slice_cell.cell_index(), pya.DTrans()))
 for pin, (metal, x1, y1, x2, y2) in [*slice_pins.items(),
-                                     ('sp', ('TopMetal2', bar_left, 0.0, bar_left + 4.0, BUS_WIDTH)),
-                                     ('sn', ('TopMetal2', bar_left, SLICE_HEIGHT - BUS_WIDTH, bar_left + 4.0, SLICE_HEIGHT))]:
+                                     ('sp', ('TopMetal2', PIN_X - 2.0, 0.0, PIN_X + 2.0, BUS_WIDTH)),
+                                     ('sn', ('TopMetal2', PIN_X - 2.0, SLICE_HEIGHT - BUS_WIDTH, PIN_X + 2.0,
+                                             SLICE_HEIGHT))]:
     shape = pya.DBox(x1, y1, x2, y2)
     alone.shapes(layer(metal)).insert(shape)
     alone.shapes(layout.layer(*TEXT_LAYERS[metal])).insert(pya.DText(pin, shape.center().x, shape.center().y))
@@ -563,9 +637,11 @@ for (drain, source), (antenna, bar) in cross_paths.items():
                 RON_WIDTH / (CROSS_FINGER * CROSS_FINGERS))
     for side, path in (('antenna', antenna), ('bar', bar)):
         records.append(f'cross {SLICE_NETS[drain]} {SLICE_NETS[source]} {side} ' + ' '.join(f'{value:.6g}' for value in path.ohms))
+# A bit's budget covers its bottom plates, switch and sn; its top plates and the sp bar are listed with it.
 for bit, sides in bank_paths.items():
-    budget_line(f'bank bit {bit}', list(sides.values()),
+    budget_line(f'bank bit {bit}', [sides['drain'], sides['source']],
                 RON_WIDTH / (SWITCH_FINGER * SWITCH_FINGERS_PER_UNIT * UNITS_PER_BIT[bit]))
+    print(f'  {sides["plate"].describe()}')
     for side, path in sides.items():
         records.append(f'bank {bit} {side} ' + ' '.join(f'{value:.6g}' for value in path.ohms))
 with open(WIRING, 'w') as handle:
@@ -574,12 +650,12 @@ with open(WIRING, 'w') as handle:
 # SUMMING WIRE LENGTHS
 # The inductors and the balun land on each bar at its label; the crossover and the bank hang on the bar
 # further along. Their mean distance at 0.7 nH/mm on the top metals is the top's lumped estimate.
-pin_x = bar_left + 2.0
+pin_x = PIN_X
 crossover_x = 21.0 + (out_strap[0] + out_strap[1]) / 2
-array_centre_x = 21.0 + cross_inner[0] + 1.05 + 4.95 + PITCH * COLUMNS / 2
-mean = ((crossover_x - pin_x) + (array_centre_x - pin_x)) / 2
+array_centre_x = 21.0 + cross_inner[0] + 1.05 + 4.95 + (PITCH_X * COLUMNS + RISER_GAP) / 2
+mean = (abs(crossover_x - pin_x) + abs(array_centre_x - pin_x)) / 2
 print(f'summing bars: TopMetal2, {2 * BUS_WIDTH:.0f} um wide ({BUS_WIDTH:.0f} um at the stack ends), '
-      f'{bar_right - bar_left:.1f} um long; pin to crossover {crossover_x - pin_x:.1f} um, to array centre '
+      f'{bar_right - bar_left:.1f} um long; pin to crossover {abs(crossover_x - pin_x):.1f} um, to array centre '
       f'{array_centre_x - pin_x:.1f} um, mean {mean:.1f} um, about {0.7 * mean:.0f} pH at 0.7 nH/mm')
 
 # PICTURE

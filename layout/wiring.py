@@ -26,11 +26,13 @@ class Path:
         self.levels = []
 
     def metal(self, layer, length, width):
-        """A straight run of one metal, current along its length (um)."""
+        """A straight run of one metal, or of several stacked in parallel, current along its length (um)."""
         if length < 0 or width <= 0:
             raise ValueError(f'{self.name}: {layer} run of {length} by {width} um')
+        layers = (layer,) if isinstance(layer, str) else layer
         squares = length / width
-        self.ohms = tuple(total + squares * sheet / 1000 for total, sheet in zip(self.ohms, SHEET[layer]))
+        sheets = [1 / sum(1000 / SHEET[one][corner] for one in layers) for corner in range(3)]
+        self.ohms = tuple(total + squares * sheet for total, sheet in zip(self.ohms, sheets))
         return self
 
     def cuts(self, layer, count):
@@ -104,9 +106,24 @@ def spice_value(ohms):
             f'scale={{wire_corner>0?{high / typical:.5g}:(wire_corner<0?{low / typical:.5g}:1)}}')
 
 
-def via_count(size, space, margin, x1, y1, x2, y2):
-    """Cuts of a centred array that fills a rectangle with its margin kept on every side."""
+# size, space and the enclosure kept on every side, um; a line of cuts, or the rows of an array, may use the
+# narrow space, since the wider one is needed in one direction only
+VIA_RULES = {'Cont': (0.16, 0.18, 0.07), 'Via1': (0.19, 0.29, 0.05), 'Via2': (0.19, 0.29, 0.05),
+             'Via3': (0.19, 0.29, 0.05), 'Via4': (0.19, 0.29, 0.05), 'TopVia1': (0.42, 0.42, 0.42),
+             'TopVia2': (0.9, 1.06, 0.5)}
+LINE_SPACE = {'Via1': 0.22, 'Via2': 0.22, 'Via3': 0.22, 'Via4': 0.22}
+
+
+def via_grid(layer, x1, y1, x2, y2):
+    """Columns, rows and their pitches of the cut array that fills a rectangle."""
+    size, space, margin = VIA_RULES[layer]
     width, height = abs(x2 - x1), abs(y2 - y1)
-    columns = max(1, int((width - 2 * margin + space) // (size + space) + 1e-9))
-    rows = max(1, int((height - 2 * margin + space) // (size + space) + 1e-9))
-    return columns, rows
+    pitch_x = pitch_y = size + space
+    if layer in LINE_SPACE:
+        pitch_y = size + LINE_SPACE[layer]
+    columns = max(1, int((width - 2 * margin + pitch_x - size) // pitch_x + 1e-9))
+    rows = max(1, int((height - 2 * margin + pitch_y - size) // pitch_y + 1e-9))
+    if layer in LINE_SPACE and rows == 1:
+        pitch_x = pitch_y
+        columns = max(1, int((width - 2 * margin + pitch_x - size) // pitch_x + 1e-9))
+    return columns, rows, pitch_x, pitch_y

@@ -9,10 +9,10 @@ STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/s
 
 # The locked corners, as the sign-off configuration names them
 CORNERS = {
-    "tt": dict(process="tt", vdd=1.2, vcc=2.5, temp=25, res="typ", cap="typ", hbt="typ"),
-    "ss_cold": dict(process="ss", vdd=1.08, vcc=2.375, temp=-40, res="wcs", cap="wcs", hbt="wcs"),
-    "ss_hot": dict(process="ss", vdd=1.08, vcc=2.375, temp=105, res="wcs", cap="wcs", hbt="wcs"),
-    "ff_cold": dict(process="ff", vdd=1.32, vcc=2.625, temp=-40, res="bcs", cap="bcs", hbt="bcs"),
+    "tt": dict(process="tt", vdd=1.2, vcc=2.5, temp=25, res="typ", cap="typ", hbt="typ", wire_corner=0),
+    "ss_cold": dict(process="ss", vdd=1.08, vcc=2.375, temp=-40, res="wcs", cap="wcs", hbt="wcs", wire_corner=1),
+    "ss_hot": dict(process="ss", vdd=1.08, vcc=2.375, temp=105, res="wcs", cap="wcs", hbt="wcs", wire_corner=1),
+    "ff_cold": dict(process="ff", vdd=1.32, vcc=2.625, temp=-40, res="bcs", cap="bcs", hbt="bcs", wire_corner=-1),
 }
 
 
@@ -25,7 +25,8 @@ def header(corner, cap=None):
                 ("HBT", f"hbt_{values['hbt']}"),
                 ("DIO", f"dio_{values['process'] if values['process'] in ('ss', 'ff') else 'tt'}")]
     lines = [f".lib {folder}/corner{name}.lib {section}" for name, section in sections]
-    lines += [f".temp {values['temp']}", f".param vdd={values['vdd']} vcc={values['vcc']}"]
+    lines += [f".temp {values['temp']}",
+              f".param vdd={values['vdd']} vcc={values['vcc']} wire_corner={values['wire_corner']}"]
     return "\n".join(lines) + "\n"
 
 

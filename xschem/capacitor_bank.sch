@@ -15,11 +15,11 @@ C {iopin.sym} -400 80 0 0 {name=p8 lab=vss}
 T {PORTS} -420 -280 0 0 0.25 0.25 {}
 T {UNITS} -200 -640 0 0 0.25 0.25 {}
 T {C 6.8 x 6.8 um, about 70 fF: LSB 4.0 mS, so 15 steps reach 60 mS at tt} -200 -610 0 0 0.25 0.25 {}
-T {M 6 x 8 um for each unit it carries: unit on/off ratio 3.8 at ff_cold, on-state Q 9.6 at ss_hot} -200 -590 0 0 0.25 0.25 {}
+T {M 8 x 6 um for each unit it carries, drawn as one segment under each unit} -200 -590 0 0 0.25 0.25 {}
 T {RD 39 k per unit across each switch: DC path for its node, tau 2.6 ns, off-state Q near 100} -200 -570 0 0 0.25 0.25 {}
 T {One switch per bit, so that the whole-circuit transients stay within their CPU budget.} -200 -550 0 0 0.25 0.25 {}
 T {Bottom plates face the switches, so p sees only top plates and its wire.} -200 -530 0 0 0.25 0.25 {}
-T {M: 6 fingers of 8 um, drains (the capacitor side) on the inner diffusions} -200 -510 0 0 0.25 0.25 {}
+T {M: drains (the capacitor side) on the inner diffusions of each segment} -200 -510 0 0 0.25 0.25 {}
 T {BIT 0} -200 -60 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} -160 110 0 0 {name=R0
 w=0.5e-6
@@ -43,9 +43,9 @@ C {lab_pin.sym} 0 30 0 1 {name=l24 sig_type=std_logic lab=x0}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 110 0 0 {name=M0
 l=0.13u
 w=48u
-ng=6
+ng=8
 m=1
-as=11.52p ad=9.12p ps=66.88u pd=50.28u
+as=10.92p ad=9.12p ps=63.64u pd=51.04u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -89,9 +89,9 @@ C {lab_pin.sym} 0 430 0 1 {name=l43 sig_type=std_logic lab=x1}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 510 0 0 {name=M1
 l=0.13u
 w=96u
-ng=12
+ng=16
 m=1
-as=20.64p ad=18.24p ps=117.16u pd=100.56u
+as=21.84p ad=18.24p ps=127.28u pd=102.08u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -151,9 +151,9 @@ C {lab_pin.sym} 0 830 0 1 {name=l76 sig_type=std_logic lab=x2}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 910 0 0 {name=M2
 l=0.13u
 w=192u
-ng=24
+ng=32
 m=1
-as=38.88p ad=36.48p ps=217.72u pd=201.12u
+as=43.68p ad=36.48p ps=254.56u pd=204.16u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -245,9 +245,9 @@ C {lab_pin.sym} 0 1230 0 1 {name=l137 sig_type=std_logic lab=x3}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 1310 0 0 {name=M3
 l=0.13u
 w=384u
-ng=48
+ng=64
 m=1
-as=75.36p ad=72.96p ps=418.84u pd=402.24u
+as=87.36p ad=72.96p ps=509.12u pd=408.32u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -403,9 +403,9 @@ C {lab_pin.sym} 0 1630 0 1 {name=l254 sig_type=std_logic lab=x4}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 1710 0 0 {name=M4
 l=0.13u
 w=768u
-ng=96
+ng=128
 m=1
-as=148.32p ad=145.92p ps=821.08u pd=804.48u
+as=174.72p ad=145.92p ps=1018.24u pd=816.64u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
