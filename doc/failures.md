@@ -159,3 +159,10 @@ The table is searched at tt only (tt models, typical MIM) in every attempt, and 
 - **Failed:** with the wiring resistance of its RF paths in the extracted netlist, the released core lost 10.33, 11.27, 13.42 and 8.29 dB at tt, ss_cold, ss_hot and ff_cold (core bench, `signoff sim` of the core configuration on the released layout, against the 7 dB row and 6.85 dB without the wiring).
 - **Cause:** the bank's bits and the crossovers were wired as signal lines. The layout script's estimate at the high corner and 105 °C put each bank bit at 25 to 48 Ω (1.15 Ω of switch for the MSB), mostly its 0.6 µm Metal4 tracks and 0.8 µm Metal3 bus, and each crossover path at 14 to 15 Ω against 3.3 Ω of device, mostly the 2 µm Metal4 antenna feeds, the Metal3 straps and a two-cut TopVia2 at each bar.
 - **Fix:** the bank and the crossover were drawn again for RF current (below).
+
+## Bank wiring over its budget
+
+- **Failed:** each bit of the released bank reached its switch through a 0.6 µm Metal4 track, a 0.8 µm Metal3 bus and a Metal4 stub with two to four cuts at each via level, 25 to 48 Ω a bit at the high corner and 105 °C against 1.15 Ω of switch for the MSB.
+- **Cause:** with one switch per bit in a row above the array and the bits interleaved for a common centroid, every unit's current had to travel the array's height on signal wiring.
+- **Fix:** each unit has its own 8-finger switch segment of 6 µm fingers under its capacitor, with a via stack from every drain finger to the bottom plate and its source fingers run out on Metal1 into the lane beside it. The lanes stack Metal1 to TopMetal1 up to a TopMetal2 sheet joined to the sn bar, and the units of a bit share one bottom-plate net through a thin tie that carries no RF current while they are alike, so the netlist keeps one switch per bit. The layout script puts every bit at 14.4 to 15.6% of its switch's on-resistance (ss_hot, high corner, 105 °C).
+- **Also met:** the sheet needs slits (Slt.c.TM2, 30 µm at most without one), which may not lie over a MIM (Slt.e1), so they sit between the unit rows and above the array; and the drain-bias and gate-feed resistors moved above the array, because their lines had shorted the code pins to sn across the sheet's stack.
