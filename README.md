@@ -296,10 +296,11 @@ whole length. The drains run out on Metal2 and Metal3 into a plate between the c
 TopMetal2 and runs straight to its bar. The sources run out through the ring into plates beside the
 isolbox: inp reaches its pin on a TopMetal1 block over the gate feeds, and inn on a TopMetal2 band between
 the rows. The layout script estimates each crossover path, antenna pin to device and device to the bar's
-pin, at 570 to 640 mΩ at the high corner and 105 °C, under 20% of the device's 3.33 Ω at ss_hot. The
+pin, at 570 to 650 mΩ at the high corner and 105 °C, under 20% of the device's 3.33 Ω at ss_hot. The
 isolbox's ring reaches vdd through an rhigh, and its p-well taps reach the vss strip through another. The
-vdd line runs on Metal2 along the slice's switch-side edge under the sn bar (y = 112 µm in the slice) and
-down the slice's right edge, where the four slices join it into one line labelled vdd in the core.
+vdd line runs on Metal2 along the slice's switch-side edge under the sn bar (y = 112 µm in the slice, from
+x = 3.6 to 226.5 µm, short of the bank's stack to the sn bar) and down the slice's left edge on Metal4
+(x = 3.6 to 5.0 µm), where the four slices join it into one line labelled vdd in the core.
 
 | Check | How | State |
 | --- | --- | --- |

@@ -160,6 +160,13 @@ The table is searched at tt only (tt models, typical MIM) in every attempt, and 
 - **Cause:** the bank's bits and the crossovers were wired as signal lines. The layout script's estimate at the high corner and 105 °C put each bank bit at 25 to 48 Ω (1.15 Ω of switch for the MSB), mostly its 0.6 µm Metal4 tracks and 0.8 µm Metal3 bus, and each crossover path at 14 to 15 Ω against 3.3 Ω of device, mostly the 2 µm Metal4 antenna feeds, the Metal3 straps and a two-cut TopVia2 at each bar.
 - **Fix:** the bank and the crossover were drawn again for RF current (below).
 
+## Bank wiring over its budget
+
+- **Failed:** each bit of the released bank reached its switch through a 0.6 µm Metal4 track, a 0.8 µm Metal3 bus and a Metal4 stub with two to four cuts at each via level, 25 to 48 Ω a bit at the high corner and 105 °C against 1.15 Ω of switch for the MSB.
+- **Cause:** with one switch per bit in a row above the array and the bits interleaved for a common centroid, every unit's current had to travel the array's height on signal wiring.
+- **Fix:** each unit has its own 8-finger switch segment of 6 µm fingers under its capacitor, with a via stack from every drain finger to the bottom plate and its source fingers run out on Metal1 into the lane beside it. The lanes stack Metal1 to TopMetal1 up to a TopMetal2 sheet joined to the sn bar, and the units of a bit share one bottom-plate net through a thin tie that carries no RF current while they are alike, so the netlist keeps one switch per bit. The layout script puts every bit at 14.4 to 15.6% of its switch's on-resistance (ss_hot, high corner, 105 °C).
+- **Also met:** the sheet needs slits (Slt.c.TM2, 30 µm at most without one), which may not lie over a MIM (Slt.e1), so they sit between the unit rows and above the array; and the drain-bias and gate-feed resistors moved above the array, because their lines had shorted the code pins to sn across the sheet's stack.
+
 ## Crossover drawn for RF current
 
 - **Failed (DRC):** the first draw put the p-well taps 0.3 µm from the isolbox's inner edge (nmosi.b and nmosi.c, which keep active in the isolated p-well 1.24 µm inside the nBuLay and 0.39 µm from the NWell) and left the drain plates' Metal4 and Metal5 0.25 µm from the source plates (M4.f and M5.f, 0.6 µm beside lines wider than 5 µm). The taps now sit 0.6 µm or more from the inner edge, and the wide drain plates keep 0.6 µm from the source plates.
