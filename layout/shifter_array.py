@@ -276,10 +276,14 @@ def crossover(slice_cell, origin_x, origin_y, bar_low, bar_high, vdd_y):
         else:
             via_span = (cross_band[1] + 2.0, high)
             strap = (cross_band[1] + 2.0, bar_high - origin_y - 1.0)
-        box(cell, 'TopMetal2', top_metal[0], strap[0], cross_strap[1], strap[1])
-        # outside the isolbox the strap widens along the bar towards the pin, short of the bank's sn sheet
-        outside = (strap[0], 0.0) if net == 'outp' else (cross_inner[1], strap[1])
-        box(cell, 'TopMetal2', cross_strap[0], outside[0], STRAP_END - origin_x, outside[1])
+        inside, outside = ((0.0, strap[1]), (strap[0], 0.0)) if net == 'outp' else \
+            ((strap[0], cross_inner[1]), (cross_inner[1], strap[1]))
+        box(cell, 'TopMetal2', top_metal[0], inside[0], cross_strap[1], inside[1])
+
+        # Outside the isolbox the strap widens along the bar towards the pin, short of the bank's sn sheet.
+        # A slit keeps it under 30 um wide (Slt.c), since the neighbouring slice's strap meets the same bar.
+        box(cell, 'TopMetal2', cross_strap[0], outside[0], top_metal[0] + 2.2, outside[1])
+        box(cell, 'TopMetal2', top_metal[0] + 5.2, outside[0], STRAP_END - origin_x, outside[1])
         path.cuts('TopVia2', vias(cell, 'TopVia2', top_metal[0], via_span[0], cross_strap[1], via_span[1]))
         lateral = Path(net).metal('Metal2', (middle[1] - middle[0]) / 3, CROSS_LENGTH)
         bar_y = (bar_low + BUS_WIDTH / 2 if net == 'outp' else bar_high - BUS_WIDTH / 2) - origin_y

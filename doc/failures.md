@@ -171,3 +171,5 @@ The table is searched at tt only (tt models, typical MIM) in every attempt, and 
 
 - **Failed (DRC):** the first draw put the p-well taps 0.3 µm from the isolbox's inner edge (nmosi.b and nmosi.c, which keep active in the isolated p-well 1.24 µm inside the nBuLay and 0.39 µm from the NWell) and left the drain plates' Metal4 and Metal5 0.25 µm from the source plates (M4.f and M5.f, 0.6 µm beside lines wider than 5 µm). The taps now sit 0.6 µm or more from the inner edge, and the wide drain plates keep 0.6 µm from the source plates.
 - **Failed (budget):** with a 12 µm inn plate both an paths came to 677 mΩ at the high corner and 105 °C, 20.3% of the device. The an feed crosses the crossover on a 12 µm TopMetal2 band and reaches its plate through 66 TopVia2 cuts, and each bar path ran 10 µm along the 6 µm bar to its pin. The inn plate was widened to 14 µm (77 cuts) and the drain strap carried on to the bar's pin, which gives 637 mΩ (19.1%).
+- **Failed (with the bank drawn again):** the vdd line on Metal2 along the sn edge ran into the bank's Metal2 and its stack to the sn bar, which shorted vdd, A, B, C and both stack ends in LVS, and the crossover's strap along the sp bar met the bank's TopMetal2 sheet on sn. The line now stops short of that stack and turns down the slice's left edge on Metal4, and the straps end 2 µm from the sheet. The widened straps then broke Slt.c (TopMetal2 wider than 30 µm once the neighbouring slice's strap meets the same bar), so each has a 3 µm slit beside the crossover.
+
