@@ -553,6 +553,10 @@ def bank(slice_cell, array_x, array_y, bar_low, bar_high):
     box(slice_cell, 'Metal1', ring_x - 0.2, ring_y - 0.2, box_x - 0.5, ring_y + 0.2)
     via1_at(slice_cell, vdd_x, vdd_y)
     box(slice_cell, 'Metal2', vdd_x - 0.3, vdd_y - 0.3, vdd_x + 0.3, vdd_y + 0.3)
+    box(slice_cell, 'Metal3', vdd_x - 0.3, vdd_y - 0.3, vdd_x + 0.3, VDD_Y + 0.5)
+    vias(slice_cell, 'Via2', vdd_x - 0.3, vdd_y - 0.3, vdd_x + 0.3, vdd_y + 0.3)
+    vias(slice_cell, 'Via2', vdd_x - 0.3, VDD_Y - 0.5, vdd_x + 0.3, VDD_Y + 0.5)
+    print(f'bank isolbox: l={box_right - box_x + 2.1:.2f}u w={box_top - box_y + 2.1:.2f}u')
 
     # DRAIN BIAS ABOVE THE ARRAY, EACH BIT ON ITS TIE LINE
     bias_x = tie_riser[4] + 2.0
