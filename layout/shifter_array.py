@@ -259,15 +259,17 @@ def crossover(slice_cell, origin_x, origin_y, bar_low, bar_high, vdd_y):
         box(cell, 'Metal2', -2.6, gate[1] - 0.15, gate[0] + 0.25, gate[1] + 0.15)
         places[row] = (bottom, gate[1])
 
-    # drain plates between the columns, up to TopMetal1 there only: over the fingers they would face the
-    # source strips, and 175 fF from each antenna net to each bar net cost 0.4 dB at ss_hot
+    # drain plates: Metal2 and Metal3 between the columns, Metal4 up over the whole row
+    wide = (cross_left - 0.25 + 0.6, cross_right + 0.25 - 0.6)   # M4.f and M5.f from the source plates
+    top_metal = cross_top_metal
     drains = {}
     for net in ('outp', 'outn'):
         low = cross_bottom if net == 'outp' else cross_top_row
         high = low + CROSS_LENGTH
         middle = (cross_left + CROSS_FINGER + 0.25, cross_right - CROSS_FINGER - 0.25)
-        top_metal = middle
-        path = plate(cell, net, ['Metal2', 'Metal3', 'Metal4', 'Metal5', 'TopMetal1'], middle[0], low, middle[1], high)
+        path = plate(cell, net, ['Metal2', 'Metal3', 'Metal4'], middle[0], low, middle[1], high)
+        path.add(plate(cell, net, ['Metal4', 'Metal5'], wide[0], low, wide[1], high))
+        path.add(plate(cell, net, ['Metal5', 'TopMetal1'], top_metal[0], low, top_metal[1], high))
         if net == 'outp':
             via_span = (low, cross_band[0] - 2.0)
             strap = (bar_low - origin_y + 1.0, cross_band[0] - 2.0)
@@ -276,16 +278,16 @@ def crossover(slice_cell, origin_x, origin_y, bar_low, bar_high, vdd_y):
             strap = (cross_band[1] + 2.0, bar_high - origin_y - 1.0)
         inside, outside = ((0.0, strap[1]), (strap[0], 0.0)) if net == 'outp' else \
             ((strap[0], cross_inner[1]), (cross_inner[1], strap[1]))
-        box(cell, 'TopMetal2', top_metal[0], inside[0], top_metal[1], inside[1])
+        box(cell, 'TopMetal2', top_metal[0], inside[0], cross_strap[1], inside[1])
 
         # Outside the isolbox the strap widens along the bar towards the pin, short of the bank's sn sheet.
         # A slit keeps it under 30 um wide (Slt.c), since the neighbouring slice's strap meets the same bar.
         box(cell, 'TopMetal2', cross_strap[0], outside[0], top_metal[0] + 2.2, outside[1])
         box(cell, 'TopMetal2', top_metal[0] + 5.2, outside[0], STRAP_END - origin_x, outside[1])
-        path.cuts('TopVia2', vias(cell, 'TopVia2', top_metal[0], via_span[0], top_metal[1], via_span[1]))
+        path.cuts('TopVia2', vias(cell, 'TopVia2', top_metal[0], via_span[0], cross_strap[1], via_span[1]))
         lateral = Path(net).metal('Metal2', (middle[1] - middle[0]) / 3, CROSS_LENGTH)
         bar_y = (bar_low + BUS_WIDTH / 2 if net == 'outp' else bar_high - BUS_WIDTH / 2) - origin_y
-        run = Path(net).metal('TopMetal2', abs(sum(via_span) / 2 - bar_y), top_metal[1] - top_metal[0])
+        run = Path(net).metal('TopMetal2', abs(sum(via_span) / 2 - bar_y), cross_strap[1] - top_metal[0])
         drains[net] = lateral.add(path).add(run)
 
     # source plates outside the ring: inp to the antenna block on TopMetal1, inn up to TopMetal2
