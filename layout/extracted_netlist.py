@@ -136,9 +136,13 @@ def isolbox_lines(body, switch_sides, sizes):
 
 
 def read_wiring(path):
+    return read_wiring_text(path.read_text())
+
+
+def read_wiring_text(text):
     """The layout script's wiring paths: {(kind, first, second, side): (typical, high, low) ohm}."""
     wiring = {}
-    for line in path.read_text().splitlines():
+    for line in text.splitlines():
         if not line.strip() or line.startswith("#"):
             continue
         words = line.split()
@@ -148,7 +152,10 @@ def read_wiring(path):
             key = ("bank", int(words[1]), words[2], None)
         else:
             raise ValueError(f"not a wiring path: {line!r}")
-        values = tuple(float(word) for word in words[-3:])
+        try:
+            values = tuple(float(word) for word in words[-3:])
+        except ValueError:
+            raise ValueError(f"not a wiring path: {line!r}") from None
         if key in wiring or min(values) <= 0:
             raise ValueError(f"repeated or non-positive wiring path: {line!r}")
         wiring[key] = values

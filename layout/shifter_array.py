@@ -25,7 +25,7 @@ PITCH_X, PITCH_Y = 13.5, 11.0         # unit pitch: a lane for sn beside each un
 RISER_GAP = 14.0                      # before the last column, for the gate and tie risers
 COLUMNS, ROWS = 9, 7                  # ring of dummies included
 SLICE_HEIGHT = 116.0
-SP_BAR_HEIGHT = 9.5                   # TopMetal1 under the 6 um TopMetal2 sp bar, short of the lanes' straps
+SP_BAR_HEIGHT = 9.5                   # sp bar along the array, on both top metals, short of the lanes' straps
 BUS_WIDTH = 6.0                       # summing bars, half of each bar per slice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -363,10 +363,10 @@ def centroid_plan():
 # Each unit's switch lies under its own capacitor, fingers along x, so its drains climb straight to the
 # bottom plate and its sources run out into the lane on its right. The lanes carry sn up to a TopMetal2
 # sheet that joins the sn bar; the top plates reach the sp bar on TopMetal1 strips.
-LANE = {'island': (7.2, PITCH_X - 0.2), 'strap': (7.61, PITCH_X - 0.81), 'top': (8.19, PITCH_X - 1.39)}
+LANE = {'island': (7.2, PITCH_X - 0.2), 'strap': (8.4, PITCH_X - 1.6), 'top': (8.9, PITCH_X - 2.1)}
 SEGMENT = (0.9, 0.2)                  # lower left corner of a unit's switch, from its capacitor's origin
-TIE_Y = [4.8 + 0.5 * bit for bit in range(5)]       # bottom-plate ties, Metal1, 0.3 um wide
-GATE_Y = [-1.2 - 0.55 * bit for bit in range(5)]    # gate lines, Metal2, 0.3 um wide
+TIE_BAND = (4.8, 6.94)               # bottom-plate ties under the plates, Metal2, 0.3 um wide
+GATE_BAND = (-1.2, -2.9)             # gate lines between the rows, Metal2, 0.3 um wide
 RISER_PITCH = 0.9
 
 
@@ -375,7 +375,7 @@ def unit_origin(array_x, array_y, i, j):
     return array_x + PITCH_X * i + extra + 0.6, array_y + PITCH_Y * j + 0.6
 
 
-def unit_switch(cell, x, y, bit):
+def unit_switch(cell, x, y, tie_y, gate_y):
     """One unit's switch under the capacitor at (x, y); returns the drain and source paths of the unit."""
     left, bottom = x + SEGMENT[0], y + SEGMENT[1]
     right = left + SWITCH_FINGER
@@ -409,14 +409,14 @@ def unit_switch(cell, x, y, bit):
     box(cell, 'Metal1', left - 0.52, first - 0.1, left - 0.22, last + 0.1)
     stub = (left - 0.62, left - 0.22)
     stack(cell, 'Metal1', 'Metal3', stub[0], first, stub[1], first + 0.4)
-    box(cell, 'Metal3', stub[0], y + GATE_Y[bit] - 0.15, stub[1], first + 0.4)
-    box(cell, 'Metal2', stub[0], y + GATE_Y[bit] - 0.15, stub[1], y + GATE_Y[bit] + 0.15)
-    vias(cell, 'Via2', stub[0], y + GATE_Y[bit] - 0.15, stub[1], y + GATE_Y[bit] + 0.15)
+    box(cell, 'Metal3', stub[0], y + gate_y - 0.15, stub[1], first + 0.4)
+    box(cell, 'Metal2', stub[0], y + gate_y - 0.15, stub[1], y + gate_y + 0.15)
+    vias(cell, 'Via2', stub[0], y + gate_y - 0.15, stub[1], y + gate_y + 0.15)
 
     # bottom plate down to the bit's tie line
     tie = (x + 3.0, x + 3.6)
-    stack(cell, 'Metal1', 'Metal4', tie[0], y + TIE_Y[bit], tie[1], y + TIE_Y[bit] + 0.3)
-    vias(cell, 'Via4', tie[0], y + TIE_Y[bit], tie[1], y + TIE_Y[bit] + 0.3)
+    stack(cell, 'Metal2', 'Metal4', tie[0], y + tie_y, tie[1], y + tie_y + 0.3)
+    vias(cell, 'Via4', tie[0], y + tie_y, tie[1], y + tie_y + 0.3)
     return drain, source
 
 
@@ -442,6 +442,16 @@ def bank(slice_cell, array_x, array_y, bar_low, bar_high):
     core_columns = sorted({i for i, _ in plan})
     core_rows = sorted({j for _, j in plan})
 
+    # Each row carries a tie and a gate line for each bit it holds, spread over its band: lines of
+    # different bits side by side couple their bottom plates.
+    row_lines = {}
+    for j in core_rows:
+        bits = sorted({plan[(i, row)] for i, row in plan if row == j})
+        step = 1 / max(1, len(bits) - 1)
+        row_lines[j] = {bit: (TIE_BAND[0] + (TIE_BAND[1] - TIE_BAND[0]) * rank * step,
+                              GATE_BAND[0] + (GATE_BAND[1] - GATE_BAND[0]) * rank * step)
+                        for rank, bit in enumerate(bits)}
+
     # UNITS, SWITCHES AND DUMMIES
     # A dummy has no MIM layer, because the kit's LVS deck keeps a shorted cap_cmim as a device. Dummies in
     # a strip column are tied to p; the two side columns are tied to the substrate by a tap under each plate.
@@ -453,7 +463,7 @@ def bank(slice_cell, array_x, array_y, bar_low, bar_high):
             bit = plan.get((i, j), -1)
             if bit >= 0:
                 slice_cell.insert(pya.DCellInstArray(unit_cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
-                drain, source = unit_switch(slice_cell, x, y, bit)
+                drain, source = unit_switch(slice_cell, x, y, *row_lines[j][bit])
                 unit_paths[(i, j)] = (drain, source.add(lane(slice_cell, x, y)))
                 continue
             box(slice_cell, 'Metal5', x - 0.6, y - 0.6, x + UNIT_SIDE + 0.6, y + UNIT_SIDE + 0.6)
@@ -472,7 +482,8 @@ def bank(slice_cell, array_x, array_y, bar_low, bar_high):
         box(slice_cell, 'TopMetal1', x + 0.25, bar_low, x + 6.55, top_y)
     sp_right = unit_origin(array_x, array_y, core_columns[-1], 0)[0] + 6.55
     box(slice_cell, 'TopMetal1', PIN_X, bar_low, sp_right, bar_low + SP_BAR_HEIGHT)
-    sp_cuts = vias(slice_cell, 'TopVia2', PIN_X, bar_low, sp_right, bar_low + BUS_WIDTH)
+    box(slice_cell, 'TopMetal2', PIN_X, bar_low, sp_right, bar_low + SP_BAR_HEIGHT)
+    sp_cuts = vias(slice_cell, 'TopVia2', PIN_X, bar_low, sp_right, bar_low + SP_BAR_HEIGHT)
 
     # LANES TO THE SN SHEET
     # Metal3 to TopMetal1 run the length of each lane; TopMetal2 covers the array up to the sn bar.
@@ -492,21 +503,26 @@ def bank(slice_cell, array_x, array_y, bar_low, bar_high):
         path.cuts('TopVia1', vias(slice_cell, 'TopVia1', top[0], lane_low, top[1], lane_high))
         path.cuts('TopVia2', vias(slice_cell, 'TopVia2', top[0], lane_low, top[1], lane_high))
         lane_stacks[i] = path.parallel(1)
+    # TopMetal2 over each lane up to a sheet above the array, which joins the sn bar. Nothing on sn lies over
+    # the sp strips, which would add to the port's capacitance.
     sheet_left = PIN_X - 1.0
-    sheet_right = unit_origin(array_x, array_y, core_columns[-1], 0)[0] + LANE['strap'][1]
-    box(slice_cell, 'TopMetal2', sheet_left, bar_low + BUS_WIDTH + 2.0, sheet_right, bar_high)
+    sheet_right = unit_origin(array_x, array_y, core_columns[-1], 0)[0] + PITCH_X - 0.2
+    sheet_low = unit_origin(array_x, array_y, 0, ROWS - 1)[1] + UNIT_SIDE + 1.0
+    lane_straps = {}
+    for i in core_columns:
+        x = unit_origin(array_x, array_y, i, 0)[0]
+        lane_straps[i] = (x + 7.8, x + PITCH_X - 0.8)
+        box(slice_cell, 'TopMetal2', lane_straps[i][0], lane_low, lane_straps[i][1], sheet_low)
+    box(slice_cell, 'TopMetal2', sheet_left, sheet_low, sheet_right, bar_high)
 
-    # The sheet is wider than TopMetal2 may run without slits, and none may lie over a MIM. Rows of slits
-    # between the unit rows and above the array, clear of the lanes' cuts, leave the current its way along
-    # the rows to the pin.
-    slit_rows = [unit_origin(array_x, array_y, 0, j)[1] + UNIT_SIDE + 2.1 for j in (2, 4)]
-    slit_rows += [slit_rows[-1] + 22.0, slit_rows[-1] + 44.0, bar_high - BUS_WIDTH - 1.5]
-    for y in slit_rows:
-        for i in core_columns:
-            x = unit_origin(array_x, array_y, i, 0)[0]
-            left = x - PITCH_X + LANE['top'][1] - 0.5 + 1.0 if i != core_columns[0] else x - 1.0
-            slice_cell.shapes(layout.layer(134, 24)).insert(
-                pya.DBox(left, y - 1.4, x + LANE['top'][0] + 0.5 - 1.0, y + 1.4))
+    # The sheet is wider than TopMetal2 may run without slits, and none may lie over a MIM, so two rows of
+    # slits cross it above the array.
+    for y in (sheet_low + 16.0, bar_high - BUS_WIDTH - 1.5):
+        x = sheet_left + 3.0
+        while x + 10.0 < sheet_right - 3.0:
+            right = min(x + 18.0, sheet_right - 3.0)
+            slice_cell.shapes(layout.layer(134, 24)).insert(pya.DBox(x, y - 1.4, right, y + 1.4))
+            x = right + 3.0
 
     # GATE LINES AND TIES TO THE RISERS
     # Gate risers (Metal3) stand left of the tie risers (Metal4), so the tie lines above the array never cross
@@ -515,20 +531,20 @@ def bank(slice_cell, array_x, array_y, bar_low, bar_high):
     gate_riser = {bit: riser_x + RISER_PITCH * bit for bit in range(5)}
     tie_riser = {bit: riser_x + RISER_PITCH * (5 + bit) for bit in range(5)}
     line_left = unit_origin(array_x, array_y, core_columns[0], 0)[0] + SEGMENT[0] - 0.6
-    riser_low = unit_origin(array_x, array_y, 0, core_rows[0])[1] + GATE_Y[4] - 0.3
+    riser_low = unit_origin(array_x, array_y, 0, core_rows[0])[1] + GATE_BAND[1] - 0.3
     array_top = unit_origin(array_x, array_y, 0, ROWS - 1)[1] + UNIT_SIDE + 0.6
     tie_line_y = {bit: array_top + 1.5 + 0.55 * bit for bit in range(5)}
     feed_y = {bit: array_top + 6.0 + 1.6 * (4 - bit) for bit in range(5)}
     bias_y = array_top + 14.0
     for j in core_rows:
         y = unit_origin(array_x, array_y, 0, j)[1]
-        for bit in sorted({plan[(i, row)] for i, row in plan if row == j}):
-            box(slice_cell, 'Metal2', line_left, y + GATE_Y[bit] - 0.15, gate_riser[bit] + 0.4, y + GATE_Y[bit] + 0.15)
-            vias(slice_cell, 'Via2', gate_riser[bit], y + GATE_Y[bit] - 0.15, gate_riser[bit] + 0.4,
-                 y + GATE_Y[bit] + 0.15)
-            box(slice_cell, 'Metal1', line_left, y + TIE_Y[bit], tie_riser[bit] + 0.4, y + TIE_Y[bit] + 0.3)
-            stack(slice_cell, 'Metal1', 'Metal4', tie_riser[bit] - 0.1, y + TIE_Y[bit], tie_riser[bit] + 0.5,
-                  y + TIE_Y[bit] + 0.3)
+        for bit, (tie_y, gate_y) in row_lines[j].items():
+            first = min(unit_origin(array_x, array_y, i, j)[0] for i, row in plan if row == j and plan[(i, row)] == bit)
+            box(slice_cell, 'Metal2', first + SEGMENT[0] - 0.6, y + gate_y - 0.15, gate_riser[bit] + 0.4,
+                y + gate_y + 0.15)
+            vias(slice_cell, 'Via2', gate_riser[bit], y + gate_y - 0.15, gate_riser[bit] + 0.4, y + gate_y + 0.15)
+            box(slice_cell, 'Metal2', first + 3.0, y + tie_y, tie_riser[bit] + 0.4, y + tie_y + 0.3)
+            stack(slice_cell, 'Metal2', 'Metal4', tie_riser[bit] - 0.1, y + tie_y, tie_riser[bit] + 0.5, y + tie_y + 0.3)
     for bit in range(5):
         box(slice_cell, 'Metal3', gate_riser[bit], riser_low, gate_riser[bit] + 0.4, feed_y[bit] + 0.2)
         box(slice_cell, 'Metal4', tie_riser[bit], riser_low, tie_riser[bit] + 0.4, tie_line_y[bit] + 0.3)
@@ -540,7 +556,7 @@ def bank(slice_cell, array_x, array_y, bar_low, bar_high):
     box_x = unit_origin(array_x, array_y, core_columns[0], 0)[0] + SEGMENT[0] - 2.2
     box_y = unit_origin(array_x, array_y, 0, core_rows[0])[1] + SEGMENT[1] - 1.5
     box_right = tie_riser[4] + 1.6
-    box_top = unit_origin(array_x, array_y, 0, core_rows[-1])[1] + TIE_Y[4] + 1.4
+    box_top = unit_origin(array_x, array_y, 0, core_rows[-1])[1] + TIE_BAND[1] + 1.7
     well = layout.create_cell('bank_well')
     pcell(well, 'isolbox', 0, 0, l=f'{box_right - box_x + 2.1:.2f}u', w=f'{box_top - box_y + 2.1:.2f}u',
           cont_ring='O')
@@ -610,7 +626,7 @@ def bank(slice_cell, array_x, array_y, bar_low, bar_high):
         for i in sorted({i for i, _ in units}):
             x = unit_origin(array_x, array_y, i, 0)[0] + UNIT_SIDE / 2
             carried = sum(1 for column, _ in units if column >= i)
-            plate.piece(Path('sp bar').metal(('TopMetal1', 'TopMetal2'), x - previous, BUS_WIDTH), carried)
+            plate.piece(Path('sp bar').metal(('TopMetal1', 'TopMetal2'), x - previous, SP_BAR_HEIGHT), carried)
             previous = x
         drains = Network(f'bit {bit} drains', total)
         sources = Network(f'bit {bit} sources', total)
@@ -621,8 +637,11 @@ def bank(slice_cell, array_x, array_y, bar_low, bar_high):
         for i in sorted({i for i, _ in units}):
             carried = sum(1 for column, _ in units if column == i)
             sources.piece(lane_stacks[i], carried)
-            x = unit_origin(array_x, array_y, i, 0)[0] + LANE['top'][0]
-            sources.piece(Path('sheet').metal('TopMetal2', x - PIN_X, bar_high - bar_low - BUS_WIDTH - 2.0), carried)
+            rows = sorted(j for column, j in units if column == i)
+            mean_y = sum(unit_origin(array_x, array_y, i, j)[1] for j in rows) / len(rows) + UNIT_SIDE / 2
+            strap = lane_straps[i]
+            sources.piece(Path('lane strap').metal('TopMetal2', sheet_low - mean_y, strap[1] - strap[0]), carried)
+            sources.piece(Path('sheet').metal('TopMetal2', sum(strap) / 2 - PIN_X, bar_high - sheet_low), carried)
         paths[bit] = {'plate': plate.path(), 'drain': drains.path(), 'source': sources.path()}
     return pins, paths, right_edge
 

@@ -148,3 +148,58 @@ def test_two_wells_of_one_element_fail(tmp_path):
 def test_source_without_isolbox_size_fails(tmp_path):
     done = run_script(tmp_path, MAGIC, SOURCE.replace("XD1 n ring vss isolbox l=60.7u w=30.4u\n", ""))
     assert done.returncode != 0 and "isolbox size" in done.stderr
+
+
+# WIRING RESISTANCE
+PORTS = {0: {"ap": "ap", "an": "an", "sp": "sp", "sn": "sn", "codes": [f"code{bit}" for bit in range(5)]}}
+
+
+def wiring_paths():
+    return extracted_netlist.read_wiring_text(WIRING.replace("bank 4 drain 0.1", "bank 4 drain 0.25"))
+
+
+def test_each_path_lands_at_its_own_terminal():
+    devices = ["XM0 sp g1 ap well sg13_lv_nmos w=264u l=0.13u ng=44",
+               "XM1 x4 gate4 sn sn sg13_lv_nmos w=768u l=0.13u ng=128",
+               "XR0 gate4 code4 vss rppd l=2u w=0.5u",
+               "XC0 sp x4 cap_cmim l=6.8u w=6.8u", "XC1 sp x4 cap_cmim l=6.8u w=6.8u", "C0 x4 sn 1f"]
+    out = extracted_netlist.insert_wiring(devices, PORTS, wiring_paths())
+    assert "XM0 XM0_bar g1 XM0_antenna well sg13_lv_nmos w=264u l=0.13u ng=44" in out
+    assert "XM1 XM1_drain gate4 XM1_source sn sg13_lv_nmos w=768u l=0.13u ng=128" in out
+    resistors = {tuple(line.split()[1:4]) for line in out if line.startswith("RW")}
+    assert ("XM0_antenna", "ap", "0.3") in resistors and ("XM0_bar", "sp", "0.3") in resistors
+    assert ("XM1_drain", "x4", "0.25") in resistors and ("XM1_source", "sn", "0.1") in resistors
+    assert ("x4_plates", "sp", "0.1") in resistors
+    assert "XC0 x4_plates x4 cap_cmim l=6.8u w=6.8u" in out and "XC1 x4_plates x4 cap_cmim l=6.8u w=6.8u" in out
+    assert "C0 x4 sn 1f" in out
+
+
+def test_a_switch_with_swapped_terminals_keeps_its_sides():
+    devices = ["XM1 sn gate4 x4 sn sg13_lv_nmos w=768u l=0.13u ng=128", "XR0 code4 gate4 vss rppd l=2u w=0.5u",
+               "XC0 sp x4 cap_cmim l=6.8u w=6.8u"]
+    out = extracted_netlist.insert_wiring(devices, PORTS, wiring_paths())
+    resistors = {tuple(line.split()[1:4]) for line in out if line.startswith("RW")}
+    assert ("XM1_drain", "x4", "0.25") in resistors and ("XM1_source", "sn", "0.1") in resistors
+
+
+def test_resistor_values_follow_the_wiring_corner():
+    value = extracted_netlist.spice_value((0.5, 1.0, 0.25))
+    assert value.startswith("0.5 tc1=0.00353 ")
+    assert "wire_corner>0?2:(wire_corner<0?0.5:1)" in value
+
+
+@pytest.mark.parametrize("text", [
+    WIRING.replace("bank 2 plate 0.1 0.12 0.08\n", ""),
+    WIRING + "bank 2 plate 0.1 0.12 0.08\n",
+    WIRING.replace("bank 3 drain 0.1", "bank 3 drain 0.1x"),
+    WIRING.replace("cross sp ap bar 0.3", "cross sp ap 0.3"),
+    WIRING.replace("bank 0 source 0.1", "bank 0 source -0.1"),
+])
+def test_missing_or_garbled_wiring_fails(text):
+    with pytest.raises(ValueError):
+        extracted_netlist.read_wiring_text(text)
+
+
+def test_a_transistor_of_neither_kind_fails():
+    with pytest.raises(ValueError):
+        extracted_netlist.insert_wiring(["XM9 a g b b sg13_lv_nmos w=1u l=0.13u"], PORTS, wiring_paths())

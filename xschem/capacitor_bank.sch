@@ -671,12 +671,12 @@ T {ISOLATED P-WELL} -200 2000 0 0 0.25 0.25 {}
 C {sg13g2_pr/isolbox.sym} -100 2110 0 0 {name=D1
 model=isolbox
 l=107.9u
-w=55.6u
+w=56.04u
 spiceprefix=X}
 C {lab_pin.sym} -100 2050 0 1 {name=l478 sig_type=std_logic lab=n}
 C {lab_pin.sym} -100 2110 0 1 {name=l479 sig_type=std_logic lab=ring}
 C {lab_pin.sym} -100 2170 0 1 {name=l480 sig_type=std_logic lab=vss}
-T {The switches share one 107.9 x 55.6 um isolbox (as drawn, under the units), with the p-well on n. Sources and} -40 2040 0 0 0.25 0.25 {}
+T {The switches share one 107.9 x 56.04 um isolbox (as drawn, under the units), with the p-well on n. Sources and} -40 2040 0 0 0.25 0.25 {}
 T {bodies then carry no junction. n is held at 0 V by the shunt inductor and the balun.} -40 2060 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 100 2250 0 0 {name=RW
 w=0.5e-6
