@@ -161,6 +161,12 @@ MIDDLE_PLATE = 8.0                            # drain plate between the columns
 ROW_GAP = 4.0                                 # between the rows, for two gate lines and a tap
 BAND = 12.0                                   # TopMetal2 of the an feed between the rows
 RING_TIE_LENGTH = 17.0                        # rhigh
+RING_SIDE_CONTACTS = 6                        # spaces between the ring's contacts up each side
+FINGER_METAL = 0.29                           # Metal1 on every finger, the only metal over the active area
+BAR_GAP = 0.3                                 # from the active area to each terminal's bar
+DRAIN_BAR = 3.3                               # Metal1 and Metal2 above the gate bar, short of the tap line
+PLATE_SETBACK = 0.6                           # source plates' Metal2 and up, back from the drain fingers' ends
+OVERHANG = 2.0                                # drain plates' TopMetal1 beyond the row, for one more row of TopVia2
 cross_left = 0.8                              # source edge of the left column's active
 cross_right = cross_left + 2 * 6.25 + MIDDLE_PLATE
 cross_bottom = 2.0
@@ -171,56 +177,64 @@ cross_strap = (-1.05, cross_top_metal[1] - 0.4)                            # Top
 cross_band = (cross_bottom + CROSS_LENGTH + ROW_GAP / 2 - BAND / 2, cross_bottom + CROSS_LENGTH + ROW_GAP / 2 + BAND / 2)
 
 
-def strip_vias(cell, name, x, y1, y2):
-    """One column of cuts on a 0.29 um strip at the single-column space; returns the count."""
-    size, space, margin = 0.19, 0.22, 0.05
-    count = int((y2 - y1 - 2 * margin + space) // (size + space) + 1e-9)
-    bottom = (y1 + y2) / 2 - (count * size + (count - 1) * space) / 2
-    for index in range(count):
-        y = round((bottom + index * (size + space)) / 0.005) * 0.005
-        box(cell, name, x - 0.095, y, x + 0.095, y + size)
-    return count
-
-
 def cross_device():
-    """One crossover device along x, sources leaving below and drains above on Metal2 and Metal3.
+    """One crossover device along y, Metal1 only on its fingers: sources join a bar below the active area and
+    drains a bar above it, over the gate poly, where the drains climb to Metal2.
 
-    Every finger carries Via1 and Via2 over its whole length. Returns the cell and, per terminal, the
-    number of strips, the cuts of one strip at each level and the strip length beyond the active area."""
+    Returns the cell, the number of fingers and the Metal1 run beyond the active area of each terminal, and the
+    Via1 cuts of the drain bar."""
     cell = layout.create_cell('crossover_device')
     pcell(cell, 'nmos', 0, 0, w=f'{CROSS_FINGER * CROSS_FINGERS:g}u', l='0.13u', ng=str(CROSS_FINGERS))
-    strips = {'source': [], 'drain': []}
+    fingers = {'source': 0, 'drain': 0}
+    half = FINGER_METAL / 2
     for strip in range(CROSS_FINGERS + 1):
         centre = 0.15 + 0.51 * strip
         terminal = 'source' if strip % 2 == 0 else 'drain'
-        low, high = (-0.3, CROSS_FINGER) if terminal == 'source' else (0.0, CROSS_FINGER + 1.0)
-        box(cell, 'Metal1', centre - 0.145, 0.0, centre + 0.145, CROSS_FINGER)
-        box(cell, 'Metal2', centre - 0.145, low, centre + 0.145, high)
-        box(cell, 'Metal3', centre - 0.145, low, centre + 0.145, high)
-        cuts = {'Via1': strip_vias(cell, 'Via1', centre, 0.0, CROSS_FINGER),
-                'Via2': strip_vias(cell, 'Via2', centre, 0.0, CROSS_FINGER)}
-        strips[terminal].append((cuts, -low if terminal == 'source' else high - CROSS_FINGER))
+        low, high = (-BAR_GAP, CROSS_FINGER) if terminal == 'source' else (0.0, CROSS_FINGER + BAR_GAP)
+        box(cell, 'Metal1', centre - half, low, centre + half, high)
+        fingers[terminal] += 1
 
-    # gates tied by a poly bar on the drain side, fed from its end
+    # drain bar over the gate bar, Via1 over all of it
+    bar = (CROSS_FINGER + BAR_GAP, CROSS_FINGER + BAR_GAP + DRAIN_BAR)
+    box(cell, 'Metal1', 0.0, bar[0], CROSS_LENGTH, bar[1])
+    box(cell, 'Metal2', 0.0, bar[0], CROSS_LENGTH, bar[1])
+    drain_cuts = vias(cell, 'Via1', 0.0, bar[0], CROSS_LENGTH, bar[1])
+
+    # gates tied by a poly bar under the drain bar, contacted only at its end, since a contact on any
+    # other gate would short it to the drain bar
     first, last = 0.34, 0.34 + 0.51 * (CROSS_FINGERS - 1) + 0.13
-    box(cell, 'GatPoly', first - 0.15, CROSS_FINGER + 0.18, last + 0.15, CROSS_FINGER + 0.56)
-    for gate in range(CROSS_FINGERS):
-        centre = 0.405 + 0.51 * gate
-        box(cell, 'Cont', centre - 0.08, CROSS_FINGER + 0.29, centre + 0.08, CROSS_FINGER + 0.45)
-    box(cell, 'Metal1', -0.95, CROSS_FINGER + 0.22, last + 0.15, CROSS_FINGER + 0.52)
+    box(cell, 'GatPoly', -1.0, CROSS_FINGER + 0.18, last + 0.15, CROSS_FINGER + 0.56)
+    box(cell, 'Cont', -0.6, CROSS_FINGER + 0.29, -0.44, CROSS_FINGER + 0.45)
+    box(cell, 'Metal1', -0.95, CROSS_FINGER + 0.22, -0.35, CROSS_FINGER + 0.52)
     via1_at(cell, -0.8, CROSS_FINGER + 0.37)
     box(cell, 'Metal2', -1.05, CROSS_FINGER + 0.22, -0.55, CROSS_FINGER + 0.52)
-    return cell, strips
+    return cell, {terminal: (count, BAR_GAP) for terminal, count in fingers.items()}, drain_cuts
 
 
-def strip_path(name, strips):
-    """Fingers of one terminal in parallel: Via1 to the Metal2 and Metal3 strips, which carry the current
-    out of the active area. The current enters along the finger, which counts a third of its length. Metal2
-    and Metal3 have the same sheet, so the pair counts as one strip of twice the width."""
-    (cuts, beyond), = {(tuple(sorted(cuts.items())), beyond) for cuts, beyond in strips}
-    cuts = dict(cuts)
-    one = Path(name).cuts('Via1', cuts['Via1']).metal('Metal2', CROSS_FINGER / 3 + beyond, 2 * 0.29)
-    return one.parallel(len(strips))
+def strip_path(name, count, beyond):
+    """Fingers of one terminal in parallel on Metal1, out to their bar beyond the active area. The current
+    enters along the finger, which counts a third of its length."""
+    return Path(name).metal('Metal1', CROSS_FINGER / 3 + beyond, FINGER_METAL).parallel(count)
+
+
+def cuts_around(cell, name, x1, y1, x2, y2, holes):
+    """The cut array of vias() over a rectangle, less the cuts that would land in a hole of its metal."""
+    size, _, margin = VIA_RULES[name]
+    columns, rows, pitch_x, pitch_y = via_grid(name, x1, y1, x2, y2)
+    left = (x1 + x2) / 2 - (columns * pitch_x - (pitch_x - size)) / 2
+    bottom = (y1 + y2) / 2 - (rows * pitch_y - (pitch_y - size)) / 2
+    count = 0
+    for column in range(columns):
+        for row in range(rows):
+            x = round((left + column * pitch_x) / 0.005) * 0.005
+            y = round((bottom + row * pitch_y) / 0.005) * 0.005
+            keep = pya.Box(*(round(value * 1000) for value in (x - margin, y - margin, x + size + margin,
+                                                                  y + size + margin)))
+            if not holes.interacting(pya.Region(keep)).is_empty():
+                continue
+            box(cell, name, x, y, x + size, y + size)
+            count += 1
+    return count
 
 
 def plate(cell, name, layers, x1, y1, x2, y2):
@@ -241,8 +255,8 @@ def crossover(slice_cell, origin_x, origin_y, bar_low, bar_high, vdd_y):
     its drain plate to the bar, both with its fingers, and the centre of its source plate; and the free end
     of the well tie, for the vss strip."""
     cell = layout.create_cell('crossover_well')
-    pcell(cell, 'isolbox', 0, 0, l=f'{cross_inner[0] + 2.1:g}u', w=f'{cross_inner[1] + 2.1:g}u', cont_ring='O')
-    device, strips = cross_device()
+    pcell(cell, 'isolbox', 0, 0, l=f'{cross_inner[0] + 2.1:g}u', w=f'{cross_inner[1] + 2.1:g}u', cont_ring='nil')
+    device, fingers, drain_cuts = cross_device()
     assert [drain for drain, _ in CROSS_ROWS] == ['outp', 'outp', 'outn', 'outn']
 
     # inp devices in the left column and inn devices in the right one, drains facing the middle plate
@@ -266,16 +280,17 @@ def crossover(slice_cell, origin_x, origin_y, bar_low, bar_high, vdd_y):
     for net in ('outp', 'outn'):
         low = cross_bottom if net == 'outp' else cross_top_row
         high = low + CROSS_LENGTH
-        middle = (cross_left + CROSS_FINGER + 0.25, cross_right - CROSS_FINGER - 0.25)
+        middle = (cross_left + CROSS_FINGER + BAR_GAP, cross_right - CROSS_FINGER - BAR_GAP)
         path = plate(cell, net, ['Metal2', 'Metal3', 'Metal4'], middle[0], low, middle[1], high)
         path.add(plate(cell, net, ['Metal4', 'Metal5'], wide[0], low, wide[1], high))
         path.add(plate(cell, net, ['Metal5', 'TopMetal1'], top_metal[0], low, top_metal[1], high))
         if net == 'outp':
-            via_span = (low, cross_band[0] - 2.0)
+            via_span = (low - OVERHANG, cross_band[0] - 2.0)
             strap = (bar_low - origin_y + 1.0, cross_band[0] - 2.0)
         else:
-            via_span = (cross_band[1] + 2.0, high)
+            via_span = (cross_band[1] + 2.0, high + OVERHANG)
             strap = (cross_band[1] + 2.0, bar_high - origin_y - 1.0)
+        box(cell, 'TopMetal1', top_metal[0], via_span[0], top_metal[1], via_span[1])
         inside, outside = ((0.0, strap[1]), (strap[0], 0.0)) if net == 'outp' else \
             ((strap[0], cross_inner[1]), (cross_inner[1], strap[1]))
         box(cell, 'TopMetal2', top_metal[0], inside[0], cross_strap[1], inside[1])
@@ -285,20 +300,46 @@ def crossover(slice_cell, origin_x, origin_y, bar_low, bar_high, vdd_y):
         box(cell, 'TopMetal2', cross_strap[0], outside[0], top_metal[0] + 2.2, outside[1])
         box(cell, 'TopMetal2', top_metal[0] + 5.2, outside[0], STRAP_END - origin_x, outside[1])
         path.cuts('TopVia2', vias(cell, 'TopVia2', top_metal[0], via_span[0], cross_strap[1], via_span[1]))
-        lateral = Path(net).metal('Metal2', (middle[1] - middle[0]) / 3, CROSS_LENGTH)
+        lateral = Path(net).metal('Metal1', DRAIN_BAR / 3, CROSS_LENGTH).cuts('Via1', drain_cuts)
+        lateral.metal('Metal2', (middle[1] - middle[0]) / 3, CROSS_LENGTH)
         bar_y = (bar_low + BUS_WIDTH / 2 if net == 'outp' else bar_high - BUS_WIDTH / 2) - origin_y
         run = Path(net).metal('TopMetal2', abs(sum(via_span) / 2 - bar_y), cross_strap[1] - top_metal[0])
         drains[net] = lateral.add(path).add(run)
 
-    # source plates outside the ring: inp to the antenna block on TopMetal1, inn up to TopMetal2
+    # ring contacts: a row along the top and bottom edges, and single contacts up the sides, where the
+    # source bars cross the ring on Metal1 around them (LU.d wants a contact every 12 um of the ring)
+    for y in (-0.54, cross_inner[1] + 0.54):
+        box(cell, 'Metal1', -0.68, y - 0.14, cross_inner[0] + 0.68, y + 0.14)
+        for index in range(int(cross_inner[0] / 0.34) + 1):
+            x = round((index * 0.34 - 0.08) / 0.005) * 0.005
+            box(cell, 'Cont', x, y - 0.08, x + 0.16, y + 0.08)
+    step = (cross_inner[1] + 1.08) / RING_SIDE_CONTACTS
+    islands = [(x, round((-0.54 + index * step) / 0.005) * 0.005) for x in (-0.54, cross_inner[0] + 0.54)
+               for index in range(1, RING_SIDE_CONTACTS)]
+    for x, y in islands:
+        box(cell, 'Cont', x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        box(cell, 'Metal1', x - 0.14, y - 0.2, x + 0.14, y + 0.2)
+    holes = pya.Region()
+    for x, y in islands:
+        holes.insert(pya.Box(*(round(value * 1000) for value in (x - 0.36, y - 0.42, x + 0.36, y + 0.42))))
+
+    # source plates over the ring: the source bar runs out on Metal1 across the ring and climbs to
+    # TopMetal1 for inp and TopMetal2 for inn
     sources = {}
     for net, side in (('inp', -1), ('inn', 1)):
         edge = cross_left - 0.25 if net == 'inp' else cross_right + 0.25
-        x1, x2 = sorted((edge, edge + side * SIDE_PLATE[net]))
+        outer = edge + side * SIDE_PLATE[net]
+        bar = cross_left - BAR_GAP if net == 'inp' else cross_right + BAR_GAP
+        inner = cross_left - PLATE_SETBACK if net == 'inp' else cross_right + PLATE_SETBACK
+        x1, x2 = sorted((inner, outer))
         layers = ['Metal2', 'Metal3', 'Metal4', 'Metal5', 'TopMetal1'] + (['TopMetal2'] if net == 'inn' else [])
         for low in (cross_bottom, cross_top_row):
-            path = plate(cell, net, layers, x1, low, x2, low + CROSS_LENGTH)
-            path.add(Path(net).metal('Metal2', SIDE_PLATE[net] / 3, CROSS_LENGTH))
+            sheet = pya.Region(pya.Box(*(round(value * 1000) for value in (min(bar, x1), low, max(bar, x2),
+                                                                               low + CROSS_LENGTH))))
+            cell.shapes(layer('Metal1')).insert(sheet - holes)
+            path = Path(net).metal('Metal1', abs(bar - inner) + (x2 - x1) / 3, CROSS_LENGTH)
+            path.cuts('Via1', cuts_around(cell, 'Via1', x1, low, x2, low + CROSS_LENGTH, holes))
+            path.add(plate(cell, net, layers, x1, low, x2, low + CROSS_LENGTH))
             sources[(net, low)] = (path, (x1 + x2) / 2, low + CROSS_LENGTH / 2)
         if net == 'inn':
             box(cell, 'TopMetal2', x1, cross_bottom, x2, cross_top_row + CROSS_LENGTH)
@@ -329,7 +370,7 @@ def crossover(slice_cell, origin_x, origin_y, bar_low, bar_high, vdd_y):
     via1_at(cell, ring_right, exit_y)
     box(cell, 'Metal1', ring_right - 0.2, exit_y - 0.2, ring_right + 0.2, exit_y + 0.2)
     box(cell, 'Metal2', ring_right - 0.2, exit_y - 0.2, ring_right + 0.2, vdd_y - origin_y)
-    cell.shapes(layout.layer(*TEXT_LAYERS['Metal1'])).insert(pya.DText('xring', cross_inner[0] + 0.54, cross_inner[1] / 2))
+    cell.shapes(layout.layer(*TEXT_LAYERS['Metal1'])).insert(pya.DText('xring', 2.0, cross_inner[1] + 0.54))
 
     slice_cell.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(origin_x, origin_y))))
     gates, paths = [], {}
@@ -337,8 +378,8 @@ def crossover(slice_cell, origin_x, origin_y, bar_low, bar_high, vdd_y):
         bottom, gate_y = places[row]
         gates.append(gate_y)
         source_path, plate_x, plate_y = sources[(source_net, bottom)]
-        antenna = Path('source plate').add(source_path).add(strip_path('sources', strips['source']))
-        bar = Path('drain plate').add(strip_path('drains', strips['drain'])).add(drains[drain_net])
+        antenna = Path('source plate').add(source_path).add(strip_path('sources', *fingers['source']))
+        bar = Path('drain plate').add(strip_path('drains', *fingers['drain'])).add(drains[drain_net])
         paths[(drain_net, source_net)] = (antenna, bar, (origin_x + plate_x, origin_y + plate_y))
     return gates, paths, (origin_x + vss_end[0], origin_y + vss_end[1])
 
