@@ -162,9 +162,9 @@ ROW_GAP = 4.0                                 # between the rows, for two gate l
 BAND = 12.0                                   # TopMetal2 of the an feed between the rows
 RING_TIE_LENGTH = 17.0                        # rhigh
 RING_SIDE_CONTACTS = 6                        # spaces between the ring's contacts up each side
-FINGER_METAL = 0.29                           # Metal1 on every finger, the only metal over the active area
-BAR_GAP = 0.3                                 # from the active area to each terminal's bar
-DRAIN_BAR = 3.3                               # Metal1 and Metal2 above the gate bar, short of the tap line
+FINGER_METAL = 0.27                           # Metal1 on every finger, the only metal over the active area
+BAR_GAP = 0.25                                # from the active area to each terminal's bar
+DRAIN_BAR = 3.65                              # Metal1 and Metal2 above the gate bar, 0.22 um from the tap line
 PLATE_SETBACK = 0.6                           # source plates' Metal2 and up, back from the drain fingers' ends
 OVERHANG = 2.0                                # drain plates' TopMetal1 beyond the row, for one more row of TopVia2
 cross_left = 0.8                              # source edge of the left column's active
@@ -349,7 +349,7 @@ def crossover(slice_cell, origin_x, origin_y, bar_low, bar_high, vdd_y):
     tap_rows = [0.6, cross_bottom + CROSS_LENGTH + ROW_GAP / 2 - 0.5, cross_inner[1] - 1.7]
     for y in tap_rows:
         tap(cell, tap_x - 0.5, y)
-    box(cell, 'Metal1', tap_x - 0.3, tap_rows[0] + 0.1, tap_x + 0.3, tap_rows[-1] + 0.9)
+    box(cell, 'Metal1', tap_x - 0.13, tap_rows[0] + 0.1, tap_x + 0.13, tap_rows[-1] + 0.9)
     cell.shapes(layout.layer(*TEXT_LAYERS['Metal1'])).insert(pya.DText('well', tap_x, tap_rows[1] + 0.5))
     exit_y = cross_inner[1] + 3.0
     via1_at(cell, tap_x, tap_rows[-1] + 0.5)

@@ -173,3 +173,12 @@ The table is searched at tt only (tt models, typical MIM) in every attempt, and 
 - **Failed (budget):** with a 12 µm inn plate both an paths came to 677 mΩ at the high corner and 105 °C, 20.3% of the device. The an feed crosses the crossover on a 12 µm TopMetal2 band and reaches its plate through 66 TopVia2 cuts, and each bar path ran 10 µm along the 6 µm bar to its pin. The inn plate was widened to 14 µm (77 cuts) and the drain strap carried on to the bar's pin, which gives 637 mΩ (19.1%).
 - **Failed (with the bank drawn again):** the vdd line on Metal2 along the sn edge ran into the bank's Metal2 and its stack to the sn bar, which shorted vdd, A, B, C and both stack ends in LVS, and the crossover's strap along the sp bar met the bank's TopMetal2 sheet on sn. The line now stops short of that stack and turns down the slice's left edge on Metal4, and the straps end 2 µm from the sheet. The widened straps then broke Slt.c (TopMetal2 wider than 30 µm once the neighbouring slice's strap meets the same bar), so each has a 3 µm slit beside the crossover.
 
+
+## Crossover coupling across the stack port
+
+- **Failed:** the crossover drawn for RF current put 175 to 183 fF of coupling from each antenna net (ap, an) to each bar net (sp, sn) in the extracted slice, against about 40 fF in the released crossover. In either state two of these couplings sit across the stack-side port, so the shunt inductors had to shrink (72.5 pH at mid-code resonance) and the core testbench lost 7.77 dB at ss_hot.
+- **Cause:** Metal1, Metal2 and Metal3 strips of source and drain ran side by side 0.22 µm apart along every finger. Magic's sidewall terms for these layers are about 0.18 to 0.22 fF per µm at that space, about 50 fF a layer for one device of 44 fingers. The drain plates above the rows added only about 10 fF.
+- **Fix:** only Metal1 is drawn over the active area, 0.27 µm wide on each finger. The sources run out on Metal1 into a bar that crosses the isolbox ring and climbs to the source plate beside it, and the drains run out the other side into a Metal1 and Metal2 bar over the gate poly, which joins the drain plate between the columns. The gate poly bar is contacted only at its end, since a contact on any other gate would short it to the drain bar. The couplings read 50.9 (ap to sp and sn), 54.9 (an to sp) and 58.3 fF (an to sn), and the crossover paths 17.6 to 19.7% of the device at ss_hot.
+- **Also met (DRC):** with the ring's side contacts left out for the source bars, the ring broke LU.d (a contact every 12 µm of the tie). Each side now has five single contacts on Metal1 islands, and the source bars and their Via1 arrays keep clear of them.
+- **Also met (budget):** with 0.29 µm fingers the an paths read 20.0% of the device, about 15 mΩ more than with Via1 along every finger, and narrower fingers would have gone over. The drain bar was widened from eight to nine lines of Via1 by narrowing the well tap line between the columns to 0.26 µm, and the drain plates' TopMetal1 runs 2 µm beyond the row for one more row of TopVia2 into each strap.
+- **State:** DRC is clean and `make lvs-core` matches. The slice now resonates at mid-code with 79.7 pH (72.5 pH before), and with the inductors tuned again (89.3 and 78.1 pH with the MIM balance) the core testbench loses 7.54 dB at ss_hot against 7.77 dB before, so the 7 dB row is still missed.
