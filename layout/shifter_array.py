@@ -178,7 +178,7 @@ cross_band = (cross_bottom + CROSS_LENGTH + ROW_GAP / 2 - BAND / 2, cross_bottom
 
 
 def cross_device():
-    """One crossover device along y, Metal1 only on its fingers: sources join a bar below the active area and
+    """One crossover device along x, Metal1 only on its fingers: sources join a bar below the active area and
     drains a bar above it, over the gate poly, where the drains climb to Metal2.
 
     Returns the cell, the number of fingers and the Metal1 run beyond the active area of each terminal, and the
