@@ -404,7 +404,8 @@ def centroid_plan():
 # Each unit's switch lies under its own capacitor, fingers along x, so its drains climb straight to the
 # bottom plate and its sources run out into the lane on its right. The lanes carry sn up to a TopMetal2
 # sheet that joins the sn bar; the top plates reach the sp bar on TopMetal1 strips.
-LANE = {'island': (7.2, PITCH_X - 0.2), 'strap': (8.4, PITCH_X - 1.6), 'top': (8.9, PITCH_X - 2.1)}
+LANE = {'island': (7.2, PITCH_X - 0.2), 'Metal3': (7.61, PITCH_X - 0.2), 'Metal4': (8.0, PITCH_X - 1.2),
+        'Metal5': (8.4, PITCH_X - 1.6), 'top': (8.9, PITCH_X - 2.1)}     # each metal further from the plates
 SEGMENT = (0.9, 0.2)                  # lower left corner of a unit's switch, from its capacitor's origin
 TIE_BAND = (4.8, 6.94)               # bottom-plate ties under the plates, Metal2, 0.3 um wide
 GATE_BAND = (-1.2, -2.9)             # gate lines between the rows, Metal2, 0.3 um wide
@@ -428,18 +429,24 @@ def unit_switch(cell, x, y, tie_y, gate_y):
     for strip in range(SWITCH_FINGERS_PER_UNIT + 1):
         centre = bottom + 0.15 + 0.51 * strip
         low, high = centre - 0.145, centre + 0.145
+
+        # Metal1 only as wide as its cuts need: side by side along the finger, drain and source strips
+        # couple about 0.2 fF per um at the narrower space
+        narrow = (centre - 0.105, centre + 0.105)
         if strip % 2:
+            box(cell, 'Metal1', left + 0.1, narrow[0], right - 0.1, narrow[1])
             for metal, via in (('Metal1', 'Via1'), ('Metal2', 'Via2'), ('Metal3', 'Via3'), ('Metal4', 'Via4')):
-                box(cell, metal, left + 0.1, low, right - 0.1, high)
+                if metal != 'Metal1':
+                    box(cell, metal, left + 0.1, low, right - 0.1, high)
                 drain_counts[via] += vias(cell, via, left + 0.1, low, right - 0.1, high)
         else:
-            box(cell, 'Metal1', left + 0.1, low, x + LANE['island'][0] + 0.3, high)
+            box(cell, 'Metal1', left + 0.1, narrow[0], x + LANE['island'][0] + 0.3, narrow[1])
             strips += 1
     for via, count in drain_counts.items():
         drain.cuts(via, count)
 
     # sources: Metal1 strips out to the lane, collected evenly along the finger
-    source = Path('unit source').metal('Metal1', x + LANE['island'][0] - left - SWITCH_FINGER * 2 / 3, 0.29 * strips)
+    source = Path('unit source').metal('Metal1', x + LANE['island'][0] - left - SWITCH_FINGER * 2 / 3, 0.21 * strips)
 
     # gates tied by a poly bar at the left end, down to the bit's gate line on Metal3
     first, last = bottom + 0.34, bottom + 0.34 + 0.51 * (SWITCH_FINGERS_PER_UNIT - 1) + 0.13
@@ -469,8 +476,7 @@ def lane(cell, x, y):
     box(cell, 'Metal1', island[0], low, island[1], high)
     box(cell, 'Metal2', island[0], low, island[1], high)
     path = Path('lane').cuts('Via1', vias(cell, 'Via1', island[0], low, island[1], high))
-    strap = (x + LANE['strap'][0], x + LANE['strap'][1])
-    return path.cuts('Via2', vias(cell, 'Via2', strap[0], low, strap[1], high))
+    return path.cuts('Via2', vias(cell, 'Via2', x + LANE['Metal3'][0], low, x + LANE['Metal3'][1], high))
 
 
 def bank(slice_cell, array_x, array_y, bar_low, bar_high):
@@ -533,12 +539,11 @@ def bank(slice_cell, array_x, array_y, bar_low, bar_high):
     lane_stacks = {}
     for i in core_columns:
         x = unit_origin(array_x, array_y, i, 0)[0]
-        strap = (x + LANE['strap'][0], x + LANE['strap'][1])
         path = Path('lane stack')
         for metal in ('Metal3', 'Metal4', 'Metal5'):
-            box(slice_cell, metal, strap[0], lane_low, strap[1], lane_high)
-        path.cuts('Via3', vias(slice_cell, 'Via3', strap[0], lane_low, strap[1], lane_high))
-        path.cuts('Via4', vias(slice_cell, 'Via4', strap[0], lane_low, strap[1], lane_high))
+            box(slice_cell, metal, x + LANE[metal][0], lane_low, x + LANE[metal][1], lane_high)
+        path.cuts('Via3', vias(slice_cell, 'Via3', x + LANE['Metal4'][0], lane_low, x + LANE['Metal4'][1], lane_high))
+        path.cuts('Via4', vias(slice_cell, 'Via4', x + LANE['Metal5'][0], lane_low, x + LANE['Metal5'][1], lane_high))
         top = (x + LANE['top'][0], x + LANE['top'][1])
         box(slice_cell, 'TopMetal1', top[0], lane_low, top[1], lane_high)
         path.cuts('TopVia1', vias(slice_cell, 'TopVia1', top[0], lane_low, top[1], lane_high))
@@ -552,7 +557,7 @@ def bank(slice_cell, array_x, array_y, bar_low, bar_high):
     lane_straps = {}
     for i in core_columns:
         x = unit_origin(array_x, array_y, i, 0)[0]
-        lane_straps[i] = (x + 7.8, x + PITCH_X - 0.8)
+        lane_straps[i] = (x + 7.2, x + PITCH_X - 0.4)
         box(slice_cell, 'TopMetal2', lane_straps[i][0], lane_low, lane_straps[i][1], sheet_low)
     box(slice_cell, 'TopMetal2', sheet_left, sheet_low, sheet_right, bar_high)
 
