@@ -54,6 +54,10 @@ def layer(name):
     return layout.layer(*LAYERS[name])
 
 
+def grid(value):
+    return round(value / 0.005) * 0.005
+
+
 def box(cell, name, x1, y1, x2, y2):
     cell.shapes(layer(name)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
@@ -407,7 +411,7 @@ def centroid_plan():
 LANE = {'island': (7.2, PITCH_X - 0.2), 'Metal3': (7.61, PITCH_X - 0.2), 'Metal4': (8.0, PITCH_X - 1.2),
         'Metal5': (8.4, PITCH_X - 1.6), 'top': (8.9, PITCH_X - 2.1)}     # each metal further from the plates
 SEGMENT = (0.9, 0.2)                  # lower left corner of a unit's switch, from its capacitor's origin
-TIE_BAND = (4.8, 6.94)               # bottom-plate ties under the plates, Metal2, 0.3 um wide
+TIE_BAND = (4.85, 6.94)              # bottom-plate ties under the plates, Metal2, 0.3 um wide
 GATE_BAND = (-1.2, -2.9)             # gate lines between the rows, Metal2, 0.3 um wide
 RISER_PITCH = 0.9
 
@@ -495,8 +499,8 @@ def bank(slice_cell, array_x, array_y, bar_low, bar_high):
     for j in core_rows:
         bits = sorted({plan[(i, row)] for i, row in plan if row == j})
         step = 1 / max(1, len(bits) - 1)
-        row_lines[j] = {bit: (TIE_BAND[0] + (TIE_BAND[1] - TIE_BAND[0]) * rank * step,
-                              GATE_BAND[0] + (GATE_BAND[1] - GATE_BAND[0]) * rank * step)
+        row_lines[j] = {bit: (grid(TIE_BAND[0] + (TIE_BAND[1] - TIE_BAND[0]) * rank * step),
+                              grid(GATE_BAND[0] + (GATE_BAND[1] - GATE_BAND[0]) * rank * step))
                         for rank, bit in enumerate(bits)}
 
     # UNITS, SWITCHES AND DUMMIES
