@@ -4,13 +4,13 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from wiring import Network, Path  # noqa: E402
+from wiring import VIA_RULES, Network, Path, via_grid  # noqa: E402
 
 # BANK SIZES
 UNIT_SIDE = 6.8                       # cap_cmim unit, um
 UNITS_PER_BIT = [1, 2, 4, 8, 16]
-SWITCH_FINGER = 8.0                   # um
-SWITCH_FINGERS_PER_UNIT = 6
+SWITCH_FINGER = 6.0                   # um, one unit's switch under its capacitor
+SWITCH_FINGERS_PER_UNIT = 8
 GATE_FEED_LENGTH = [34.5, 17.2, 8.5, 4.2, 2.0]   # rppd, 0.5 um wide
 DRAIN_BIAS_LENGTH = 13.0              # rhigh, 0.5 um wide, one per unit
 
@@ -21,9 +21,11 @@ CROSS_FEED_LENGTH = 6.2               # rppd
 WELL_TIE_LENGTH = 17.0                # rhigh
 
 # ARRAY AND SLICE PLAN
-PITCH = 10.0                          # unit pitch of the cap array
+PITCH_X, PITCH_Y = 13.5, 11.0         # unit pitch: a lane for sn beside each unit, gate lines between rows
+RISER_GAP = 14.0                      # before the last column, for the gate and tie risers
 COLUMNS, ROWS = 9, 7                  # ring of dummies included
 SLICE_HEIGHT = 116.0
+SP_BAR_HEIGHT = 9.5                   # sp bar along the array, on both top metals, short of the lanes' straps
 BUS_WIDTH = 6.0                       # summing bars, half of each bar per slice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -46,14 +48,14 @@ METALS = ['Metal1', 'Metal2', 'Metal3', 'Metal4', 'Metal5', 'TopMetal1', 'TopMet
 VIA_BETWEEN = {('Metal1', 'Metal2'): 'Via1', ('Metal2', 'Metal3'): 'Via2', ('Metal3', 'Metal4'): 'Via3',
                ('Metal4', 'Metal5'): 'Via4', ('Metal5', 'TopMetal1'): 'TopVia1',
                ('TopMetal1', 'TopMetal2'): 'TopVia2'}
-# size, space and the enclosure kept on every side, um
-VIA_RULES = {'Cont': (0.16, 0.18, 0.07), 'Via1': (0.19, 0.29, 0.05), 'Via2': (0.19, 0.29, 0.05),
-             'Via3': (0.19, 0.29, 0.05), 'Via4': (0.19, 0.29, 0.05), 'TopVia1': (0.42, 0.42, 0.42),
-             'TopVia2': (0.9, 1.06, 0.5)}
 
 
 def layer(name):
     return layout.layer(*LAYERS[name])
+
+
+def grid(value):
+    return round(value / 0.005) * 0.005
 
 
 def box(cell, name, x1, y1, x2, y2):
@@ -61,18 +63,17 @@ def box(cell, name, x1, y1, x2, y2):
 
 
 def vias(cell, name, x1, y1, x2, y2):
-    """Fill a rectangle with a centred array of cuts."""
-    size, space, margin = VIA_RULES[name]
+    """Fill a rectangle with a centred array of cuts; returns their number."""
+    size = VIA_RULES[name][0]
     x1, x2 = sorted((x1, x2))
     y1, y2 = sorted((y1, y2))
-    columns = max(1, int((x2 - x1 - 2 * margin + space) // (size + space) + 1e-9))
-    rows = max(1, int((y2 - y1 - 2 * margin + space) // (size + space) + 1e-9))
-    left = (x1 + x2) / 2 - (columns * size + (columns - 1) * space) / 2
-    bottom = (y1 + y2) / 2 - (rows * size + (rows - 1) * space) / 2
+    columns, rows, pitch_x, pitch_y = via_grid(name, x1, y1, x2, y2)
+    left = (x1 + x2) / 2 - (columns * pitch_x - (pitch_x - size)) / 2
+    bottom = (y1 + y2) / 2 - (rows * pitch_y - (pitch_y - size)) / 2
     for column in range(columns):
         for row in range(rows):
-            x = round((left + column * (size + space)) / 0.005) * 0.005
-            y = round((bottom + row * (size + space)) / 0.005) * 0.005
+            x = round((left + column * pitch_x) / 0.005) * 0.005
+            y = round((bottom + row * pitch_y) / 0.005) * 0.005
             box(cell, name, x, y, x + size, y + size)
     return columns * rows
 
@@ -158,53 +159,233 @@ def switch(cell, x0, y0, finger, fingers, gate_side):
 # CROSSOVER IN ITS ISOLBOX
 # Origin at the inner corner of the isolbox. Rows from the stack-side bar: outp rows first.
 CROSS_ROWS = [('outp', 'inp'), ('outp', 'inn'), ('outn', 'inp'), ('outn', 'inn')]
-cross_x0 = 6.0
-cross_width = CROSS_FINGERS * 0.51 + 0.30
-cross_inner = (34.0, 33.0)
-in_strap = {'inn': (0.8, 2.3), 'inp': (2.8, 4.3)}
-out_strap = (cross_x0 + cross_width + 0.8, cross_x0 + cross_width + 2.8)
+CROSS_LENGTH = CROSS_FINGERS * 0.51 + 0.30   # a device on its side, along y
+SIDE_PLATE = {'inp': 8.0, 'inn': 13.0}        # source plates left and right of the isolbox
+MIDDLE_PLATE = 8.0                            # drain plate between the columns
+ROW_GAP = 4.0                                 # between the rows, for two gate lines and a tap
+BAND = 12.0                                   # TopMetal2 of the an feed between the rows
+RING_TIE_LENGTH = 17.0                        # rhigh
+RING_SIDE_CONTACTS = 6                        # spaces between the ring's contacts up each side
+FINGER_METAL = 0.27                           # Metal1 on every finger, the only metal over the active area
+BAR_GAP = 0.25                                # from the active area to each terminal's bar
+DRAIN_BAR = 3.65                              # Metal1 and Metal2 above the gate bar, 0.22 um from the tap line
+PLATE_SETBACK = 0.6                           # source plates' Metal2 and up, back from the drain fingers' ends
+OVERHANG = 2.0                                # drain plates' TopMetal1 beyond the row, for one more row of TopVia2
+cross_left = 0.8                              # source edge of the left column's active
+cross_right = cross_left + 2 * 6.25 + MIDDLE_PLATE
+cross_bottom = 2.0
+cross_top_row = cross_bottom + CROSS_LENGTH + ROW_GAP
+cross_inner = (cross_right + 0.8, cross_top_row + CROSS_LENGTH + 3.0)
+cross_top_metal = (cross_left - 0.25 + 1.65, cross_right + 0.25 - 1.65)   # TopMetal1 of the drain plates
+cross_strap = (-1.05, cross_top_metal[1] - 0.4)                            # TopMetal2 to the bars
+cross_band = (cross_bottom + CROSS_LENGTH + ROW_GAP / 2 - BAND / 2, cross_bottom + CROSS_LENGTH + ROW_GAP / 2 + BAND / 2)
 
 
-def crossover(slice_cell, origin_x, origin_y, bar_low, bar_high):
+def cross_device():
+    """One crossover device along x, Metal1 only on its fingers: sources join a bar below the active area and
+    drains a bar above it, over the gate poly, where the drains climb to Metal2.
+
+    Returns the cell, the number of fingers and the Metal1 run beyond the active area of each terminal, and the
+    Via1 cuts of the drain bar."""
+    cell = layout.create_cell('crossover_device')
+    pcell(cell, 'nmos', 0, 0, w=f'{CROSS_FINGER * CROSS_FINGERS:g}u', l='0.13u', ng=str(CROSS_FINGERS))
+    fingers = {'source': 0, 'drain': 0}
+    half = FINGER_METAL / 2
+    for strip in range(CROSS_FINGERS + 1):
+        centre = 0.15 + 0.51 * strip
+        terminal = 'source' if strip % 2 == 0 else 'drain'
+        low, high = (-BAR_GAP, CROSS_FINGER) if terminal == 'source' else (0.0, CROSS_FINGER + BAR_GAP)
+        box(cell, 'Metal1', centre - half, low, centre + half, high)
+        fingers[terminal] += 1
+
+    # drain bar over the gate bar, Via1 over all of it
+    bar = (CROSS_FINGER + BAR_GAP, CROSS_FINGER + BAR_GAP + DRAIN_BAR)
+    box(cell, 'Metal1', 0.0, bar[0], CROSS_LENGTH, bar[1])
+    box(cell, 'Metal2', 0.0, bar[0], CROSS_LENGTH, bar[1])
+    drain_cuts = vias(cell, 'Via1', 0.0, bar[0], CROSS_LENGTH, bar[1])
+
+    # gates tied by a poly bar under the drain bar, contacted only at its end, since a contact on any
+    # other gate would short it to the drain bar
+    first, last = 0.34, 0.34 + 0.51 * (CROSS_FINGERS - 1) + 0.13
+    box(cell, 'GatPoly', -1.0, CROSS_FINGER + 0.18, last + 0.15, CROSS_FINGER + 0.56)
+    box(cell, 'Cont', -0.6, CROSS_FINGER + 0.29, -0.44, CROSS_FINGER + 0.45)
+    box(cell, 'Metal1', -0.95, CROSS_FINGER + 0.22, -0.35, CROSS_FINGER + 0.52)
+    via1_at(cell, -0.8, CROSS_FINGER + 0.37)
+    box(cell, 'Metal2', -1.05, CROSS_FINGER + 0.22, -0.55, CROSS_FINGER + 0.52)
+    return cell, {terminal: (count, BAR_GAP) for terminal, count in fingers.items()}, drain_cuts
+
+
+def strip_path(name, count, beyond):
+    """Fingers of one terminal in parallel on Metal1, out to their bar beyond the active area. The current
+    enters along the finger, which counts a third of its length."""
+    return Path(name).metal('Metal1', CROSS_FINGER / 3 + beyond, FINGER_METAL).parallel(count)
+
+
+def cuts_around(cell, name, x1, y1, x2, y2, holes):
+    """The cut array of vias() over a rectangle, less the cuts that would land in a hole of its metal."""
+    size, _, margin = VIA_RULES[name]
+    columns, rows, pitch_x, pitch_y = via_grid(name, x1, y1, x2, y2)
+    left = (x1 + x2) / 2 - (columns * pitch_x - (pitch_x - size)) / 2
+    bottom = (y1 + y2) / 2 - (rows * pitch_y - (pitch_y - size)) / 2
+    count = 0
+    for column in range(columns):
+        for row in range(rows):
+            x = round((left + column * pitch_x) / 0.005) * 0.005
+            y = round((bottom + row * pitch_y) / 0.005) * 0.005
+            keep = pya.Box(*(round(value * 1000) for value in (x - margin, y - margin, x + size + margin,
+                                                                  y + size + margin)))
+            if not holes.interacting(pya.Region(keep)).is_empty():
+                continue
+            box(cell, name, x, y, x + size, y + size)
+            count += 1
+    return count
+
+
+def plate(cell, name, layers, x1, y1, x2, y2):
+    """Metal over one rectangle on each layer named, with every via between neighbours; returns the path up."""
+    path = Path(name)
+    for index, metal in enumerate(layers):
+        box(cell, metal, x1, y1, x2, y2)
+        if index:
+            via = VIA_BETWEEN[(layers[index - 1], metal)]
+            path.cuts(via, vias(cell, via, x1, y1, x2, y2))
+    return path
+
+
+def crossover(slice_cell, origin_x, origin_y, bar_low, bar_high, vdd_y):
+    """The crossover in its isolbox, its plates and straps, the well and ring ties.
+
+    Returns the gate line of each row; for each row the path from its source plate's top and the path from
+    its drain plate to the bar, both with its fingers, and the centre of its source plate; and the free end
+    of the well tie, for the vss strip."""
     cell = layout.create_cell('crossover_well')
-    pcell(cell, 'isolbox', 0, 0, l=f'{cross_inner[0] + 2.1:g}u', w=f'{cross_inner[1] + 2.1:g}u', cont_ring='O')
+    pcell(cell, 'isolbox', 0, 0, l=f'{cross_inner[0] + 2.1:g}u', w=f'{cross_inner[1] + 2.1:g}u', cont_ring='nil')
+    device, fingers, drain_cuts = cross_device()
     assert [drain for drain, _ in CROSS_ROWS] == ['outp', 'outp', 'outn', 'outn']
-    gates, rows = [], []
-    for row, (_, source_net) in enumerate(CROSS_ROWS):
-        y0 = 1.2 + 8.0 * row
-        source, drain, (end, bar), cuts = switch(cell, cross_x0, y0, CROSS_FINGER, CROSS_FINGERS, 'left')
-        strap = in_strap[source_net]
-        box(cell, 'Metal2', strap[0], source[0], cross_x0, source[1])
-        in_cuts = vias(cell, 'Via2', strap[0], source[0], strap[1], source[1])
-        box(cell, 'Metal2', cross_x0, drain[0], out_strap[1], drain[1])
-        out_cuts = vias(cell, 'Via2', out_strap[0], drain[0], out_strap[1], drain[1])
-        box(cell, 'Metal2', -2.6, bar[0], end + 0.15, bar[1])
-        gates.append((bar[0] + bar[1]) / 2)
 
-        # antenna side from the in strap, bar side to the out strap; the Metal2 buses collect their strips
-        # evenly along the device, which counts a third of their length
-        antenna = Path('antenna side').cuts('Via2', in_cuts)
-        antenna.metal('Metal2', cross_x0 - strap[1], source[1] - source[0])
-        antenna.metal('Metal2', cross_width / 3, source[1] - source[0]).cuts('Via1', cuts[0])
-        bar_side = Path('bar side').cuts('Via1', cuts[1])
-        bar_side.metal('Metal2', cross_width / 3, drain[1] - drain[0]).metal('Metal2', 1.3, drain[1] - drain[0])
-        bar_side.cuts('Via2', out_cuts)
-        rows.append({'source': source, 'drain': drain, 'antenna': antenna, 'bar': bar_side})
-    for low, high in in_strap.values():
-        box(cell, 'Metal3', low, 1.2, high, 1.2 + 24.0 + 6.0)
+    # inp devices in the left column and inn devices in the right one, drains facing the middle plate
+    places = {}
+    for row, (drain_net, source_net) in enumerate(CROSS_ROWS):
+        bottom = cross_bottom if drain_net == 'outp' else cross_top_row
+        if source_net == 'inp':
+            trans = pya.DTrans(3, False, pya.DVector(cross_left, bottom + CROSS_LENGTH))
+            gate = (cross_left + CROSS_FINGER + 0.37, bottom + CROSS_LENGTH + 0.8)
+        else:
+            trans = pya.DTrans(1, False, pya.DVector(cross_right, bottom))
+            gate = (cross_right - CROSS_FINGER - 0.37, bottom - 0.8)
+        cell.insert(pya.DCellInstArray(device.cell_index(), trans))
+        box(cell, 'Metal2', -2.6, gate[1] - 0.15, gate[0] + 0.25, gate[1] + 0.15)
+        places[row] = (bottom, gate[1])
 
-    # out straps down to the sp bar and up to the sn bar
-    box(cell, 'Metal3', out_strap[0], bar_low - origin_y, out_strap[1], 1.2 + 8.0 + 5.9)
-    box(cell, 'Metal3', out_strap[0], 1.2 + 16.0 + 3.15, out_strap[1], bar_high - origin_y)
+    # drain plates: Metal2 and Metal3 between the columns, Metal4 up over the whole row
+    wide = (cross_left - 0.25 + 0.6, cross_right + 0.25 - 0.6)   # M4.f and M5.f from the source plates
+    top_metal = cross_top_metal
+    drains = {}
+    for net in ('outp', 'outn'):
+        low = cross_bottom if net == 'outp' else cross_top_row
+        high = low + CROSS_LENGTH
+        middle = (cross_left + CROSS_FINGER + BAR_GAP, cross_right - CROSS_FINGER - BAR_GAP)
+        path = plate(cell, net, ['Metal2', 'Metal3', 'Metal4'], middle[0], low, middle[1], high)
+        path.add(plate(cell, net, ['Metal4', 'Metal5'], wide[0], low, wide[1], high))
+        path.add(plate(cell, net, ['Metal5', 'TopMetal1'], top_metal[0], low, top_metal[1], high))
+        if net == 'outp':
+            via_span = (low - OVERHANG, cross_band[0] - 2.0)
+            strap = (bar_low - origin_y + 1.0, cross_band[0] - 2.0)
+        else:
+            via_span = (cross_band[1] + 2.0, high + OVERHANG)
+            strap = (cross_band[1] + 2.0, bar_high - origin_y - 1.0)
+        box(cell, 'TopMetal1', top_metal[0], via_span[0], top_metal[1], via_span[1])
+        inside, outside = ((0.0, strap[1]), (strap[0], 0.0)) if net == 'outp' else \
+            ((strap[0], cross_inner[1]), (cross_inner[1], strap[1]))
+        box(cell, 'TopMetal2', top_metal[0], inside[0], cross_strap[1], inside[1])
 
-    # p-well ties inside, to the ring
-    for row in range(len(CROSS_ROWS)):
-        y0 = 1.2 + 8.0 * row + 1.0
-        tap(cell, cross_x0 + cross_width + 3.3, y0)
-        box(cell, 'Metal1', cross_x0 + cross_width + 3.36, y0 + 0.1, cross_inner[0] + 0.5, y0 + 0.9)
-    cell.shapes(layout.layer(*TEXT_LAYERS['Metal1'])).insert(pya.DText('well', cross_inner[0] + 0.54, 1.7))
+        # Outside the isolbox the strap widens along the bar towards the pin, short of the bank's sn sheet.
+        # A slit keeps it under 30 um wide (Slt.c), since the neighbouring slice's strap meets the same bar.
+        box(cell, 'TopMetal2', cross_strap[0], outside[0], top_metal[0] + 2.2, outside[1])
+        box(cell, 'TopMetal2', top_metal[0] + 5.2, outside[0], STRAP_END - origin_x, outside[1])
+        path.cuts('TopVia2', vias(cell, 'TopVia2', top_metal[0], via_span[0], cross_strap[1], via_span[1]))
+        lateral = Path(net).metal('Metal1', DRAIN_BAR / 3, CROSS_LENGTH).cuts('Via1', drain_cuts)
+        lateral.metal('Metal2', (middle[1] - middle[0]) / 3, CROSS_LENGTH)
+        bar_y = (bar_low + BUS_WIDTH / 2 if net == 'outp' else bar_high - BUS_WIDTH / 2) - origin_y
+        run = Path(net).metal('TopMetal2', abs(sum(via_span) / 2 - bar_y), cross_strap[1] - top_metal[0])
+        drains[net] = lateral.add(path).add(run)
+
+    # ring contacts: a row along the top and bottom edges, and single contacts up the sides, where the
+    # source bars cross the ring on Metal1 around them (LU.d wants a contact every 12 um of the ring)
+    for y in (-0.54, cross_inner[1] + 0.54):
+        box(cell, 'Metal1', -0.68, y - 0.14, cross_inner[0] + 0.68, y + 0.14)
+        for index in range(int(cross_inner[0] / 0.34) + 1):
+            x = round((index * 0.34 - 0.08) / 0.005) * 0.005
+            box(cell, 'Cont', x, y - 0.08, x + 0.16, y + 0.08)
+    step = (cross_inner[1] + 1.08) / RING_SIDE_CONTACTS
+    islands = [(x, round((-0.54 + index * step) / 0.005) * 0.005) for x in (-0.54, cross_inner[0] + 0.54)
+               for index in range(1, RING_SIDE_CONTACTS)]
+    for x, y in islands:
+        box(cell, 'Cont', x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        box(cell, 'Metal1', x - 0.14, y - 0.2, x + 0.14, y + 0.2)
+    holes = pya.Region()
+    for x, y in islands:
+        holes.insert(pya.Box(*(round(value * 1000) for value in (x - 0.36, y - 0.42, x + 0.36, y + 0.42))))
+
+    # source plates over the ring: the source bar runs out on Metal1 across the ring and climbs to
+    # TopMetal1 for inp and TopMetal2 for inn
+    sources = {}
+    for net, side in (('inp', -1), ('inn', 1)):
+        edge = cross_left - 0.25 if net == 'inp' else cross_right + 0.25
+        outer = edge + side * SIDE_PLATE[net]
+        bar = cross_left - BAR_GAP if net == 'inp' else cross_right + BAR_GAP
+        inner = cross_left - PLATE_SETBACK if net == 'inp' else cross_right + PLATE_SETBACK
+        x1, x2 = sorted((inner, outer))
+        layers = ['Metal2', 'Metal3', 'Metal4', 'Metal5', 'TopMetal1'] + (['TopMetal2'] if net == 'inn' else [])
+        for low in (cross_bottom, cross_top_row):
+            sheet = pya.Region(pya.Box(*(round(value * 1000) for value in (min(bar, x1), low, max(bar, x2),
+                                                                               low + CROSS_LENGTH))))
+            cell.shapes(layer('Metal1')).insert(sheet - holes)
+            path = Path(net).metal('Metal1', abs(bar - inner) + (x2 - x1) / 3, CROSS_LENGTH)
+            path.cuts('Via1', cuts_around(cell, 'Via1', x1, low, x2, low + CROSS_LENGTH, holes))
+            path.add(plate(cell, net, layers, x1, low, x2, low + CROSS_LENGTH))
+            sources[(net, low)] = (path, (x1 + x2) / 2, low + CROSS_LENGTH / 2)
+        if net == 'inn':
+            box(cell, 'TopMetal2', x1, cross_bottom, x2, cross_top_row + CROSS_LENGTH)
+
+    # p-well taps down the middle, out through the top of the ring to the well tie
+    tap_x = (cross_left + cross_right) / 2
+    tap_rows = [0.6, cross_bottom + CROSS_LENGTH + ROW_GAP / 2 - 0.5, cross_inner[1] - 1.7]
+    for y in tap_rows:
+        tap(cell, tap_x - 0.5, y)
+    box(cell, 'Metal1', tap_x - 0.13, tap_rows[0] + 0.1, tap_x + 0.13, tap_rows[-1] + 0.9)
+    cell.shapes(layout.layer(*TEXT_LAYERS['Metal1'])).insert(pya.DText('well', tap_x, tap_rows[1] + 0.5))
+    exit_y = cross_inner[1] + 3.0
+    via1_at(cell, tap_x, tap_rows[-1] + 0.5)
+    box(cell, 'Metal2', tap_x - 0.25, tap_rows[-1] + 0.2, tap_x + 0.25, exit_y + 0.2)
+
+    # well tie: rhigh from the taps to vss, drawn left along the top of the ring
+    tie_x = tap_x - 0.28 - WELL_TIE_LENGTH
+    (well_left, _), (well_right, _) = resistor_across(cell, 'rhigh', tie_x - 0.28, exit_y, WELL_TIE_LENGTH)
+    via1_at(cell, well_right, exit_y)
+    box(cell, 'Metal1', well_right - 0.2, exit_y - 0.2, well_right + 0.2, exit_y + 0.2)
+    box(cell, 'Metal2', well_right - 0.2, exit_y - 0.2, tap_x + 0.25, exit_y + 0.2)
+    vss_end = (well_left, exit_y)
+
+    # ring tie: rhigh from the ring's top edge to the vdd line, right of the taps
+    ring_x = tap_x + 2.0
+    (ring_left, _), (ring_right, _) = resistor_across(cell, 'rhigh', ring_x + 0.28, exit_y, RING_TIE_LENGTH)
+    box(cell, 'Metal1', ring_left - 0.2, cross_inner[1] + 0.4, ring_left + 0.2, exit_y + 0.2)
+    via1_at(cell, ring_right, exit_y)
+    box(cell, 'Metal1', ring_right - 0.2, exit_y - 0.2, ring_right + 0.2, exit_y + 0.2)
+    box(cell, 'Metal2', ring_right - 0.2, exit_y - 0.2, ring_right + 0.2, vdd_y - origin_y)
+    cell.shapes(layout.layer(*TEXT_LAYERS['Metal1'])).insert(pya.DText('xring', 2.0, cross_inner[1] + 0.54))
+
     slice_cell.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(origin_x, origin_y))))
-    return gates, rows
+    gates, paths = [], {}
+    for row, (drain_net, source_net) in enumerate(CROSS_ROWS):
+        bottom, gate_y = places[row]
+        gates.append(gate_y)
+        source_path, plate_x, plate_y = sources[(source_net, bottom)]
+        antenna = Path('source plate').add(source_path).add(strip_path('sources', *fingers['source']))
+        bar = Path('drain plate').add(strip_path('drains', *fingers['drain'])).add(drains[drain_net])
+        paths[(drain_net, source_net)] = (antenna, bar, (origin_x + plate_x, origin_y + plate_y))
+    return gates, paths, (origin_x + vss_end[0], origin_y + vss_end[1])
 
 
 # CAPACITOR BANK
@@ -224,9 +405,82 @@ def centroid_plan():
     return {(i + 1, j + 1): bit for (i, j), bit in plan.items()}
 
 
-bank_inner = (58.6, 28.3)
-bank_rows = {'A': 1.5, 'B': 17.1}
-bank_gate_line = {0: 11.0, 1: 12.6, 2: 14.2, 3: 15.8, 4: 26.6}
+# Each unit's switch lies under its own capacitor, fingers along x, so its drains climb straight to the
+# bottom plate and its sources run out into the lane on its right. The lanes carry sn up to a TopMetal2
+# sheet that joins the sn bar; the top plates reach the sp bar on TopMetal1 strips.
+LANE = {'island': (7.2, PITCH_X - 0.2), 'Metal3': (7.61, PITCH_X - 0.2), 'Metal4': (8.0, PITCH_X - 1.2),
+        'Metal5': (8.4, PITCH_X - 1.6), 'top': (8.9, PITCH_X - 2.1)}     # each metal further from the plates
+SEGMENT = (0.9, 0.2)                  # lower left corner of a unit's switch, from its capacitor's origin
+TIE_BAND = (4.85, 6.94)              # bottom-plate ties under the plates, Metal2, 0.3 um wide
+GATE_BAND = (-1.2, -2.9)             # gate lines between the rows, Metal2, 0.3 um wide
+RISER_PITCH = 0.9
+
+
+def unit_origin(array_x, array_y, i, j):
+    extra = RISER_GAP if i == COLUMNS - 1 else 0.0
+    return array_x + PITCH_X * i + extra + 0.6, array_y + PITCH_Y * j + 0.6
+
+
+def unit_switch(cell, x, y, tie_y, gate_y):
+    """One unit's switch under the capacitor at (x, y); returns the drain and source paths of the unit."""
+    left, bottom = x + SEGMENT[0], y + SEGMENT[1]
+    right = left + SWITCH_FINGER
+    pcell(cell, 'nmos', right, bottom, 1, w=f'{SWITCH_FINGER * SWITCH_FINGERS_PER_UNIT:g}u', l='0.13u',
+          ng=str(SWITCH_FINGERS_PER_UNIT))
+    drain = Path('unit drain')
+    source_cuts, strips = 0, 0
+    drain_counts = {via: 0 for via in ('Via1', 'Via2', 'Via3', 'Via4')}
+    for strip in range(SWITCH_FINGERS_PER_UNIT + 1):
+        centre = bottom + 0.15 + 0.51 * strip
+        low, high = centre - 0.145, centre + 0.145
+
+        # Metal1 only as wide as its cuts need: side by side along the finger, drain and source strips
+        # couple about 0.2 fF per um at the narrower space
+        narrow = (centre - 0.105, centre + 0.105)
+        if strip % 2:
+            box(cell, 'Metal1', left + 0.1, narrow[0], right - 0.1, narrow[1])
+            for metal, via in (('Metal1', 'Via1'), ('Metal2', 'Via2'), ('Metal3', 'Via3'), ('Metal4', 'Via4')):
+                if metal != 'Metal1':
+                    box(cell, metal, left + 0.1, low, right - 0.1, high)
+                drain_counts[via] += vias(cell, via, left + 0.1, low, right - 0.1, high)
+        else:
+            box(cell, 'Metal1', left + 0.1, narrow[0], x + LANE['island'][0] + 0.3, narrow[1])
+            strips += 1
+    for via, count in drain_counts.items():
+        drain.cuts(via, count)
+
+    # sources: Metal1 strips out to the lane, collected evenly along the finger
+    source = Path('unit source').metal('Metal1', x + LANE['island'][0] - left - SWITCH_FINGER * 2 / 3, 0.21 * strips)
+
+    # gates tied by a poly bar at the left end, down to the bit's gate line on Metal3
+    first, last = bottom + 0.34, bottom + 0.34 + 0.51 * (SWITCH_FINGERS_PER_UNIT - 1) + 0.13
+    box(cell, 'GatPoly', left - 0.56, first - 0.15, left - 0.18, last + 0.15)
+    for gate in range(SWITCH_FINGERS_PER_UNIT):
+        centre = bottom + 0.405 + 0.51 * gate
+        box(cell, 'Cont', left - 0.45, centre - 0.08, left - 0.29, centre + 0.08)
+    box(cell, 'Metal1', left - 0.52, first - 0.1, left - 0.22, last + 0.1)
+    stub = (left - 0.62, left - 0.22)
+    stack(cell, 'Metal1', 'Metal3', stub[0], first, stub[1], first + 0.4)
+    box(cell, 'Metal3', stub[0], y + gate_y - 0.15, stub[1], first + 0.4)
+    box(cell, 'Metal2', stub[0], y + gate_y - 0.15, stub[1], y + gate_y + 0.15)
+    vias(cell, 'Via2', stub[0], y + gate_y - 0.15, stub[1], y + gate_y + 0.15)
+
+    # bottom plate down to the bit's tie line
+    tie = (x + 3.0, x + 3.6)
+    stack(cell, 'Metal2', 'Metal4', tie[0], y + tie_y, tie[1], y + tie_y + 0.3)
+    vias(cell, 'Via4', tie[0], y + tie_y, tie[1], y + tie_y + 0.3)
+    return drain, source
+
+
+def lane(cell, x, y):
+    """sn beside one unit: Metal1 and Metal2 islands over the unit's sources and a p-well tie."""
+    island = (x + LANE['island'][0], x + LANE['island'][1])
+    low, high = y + SEGMENT[1] - 0.1, y + SEGMENT[1] + 0.51 * SWITCH_FINGERS_PER_UNIT + 0.3
+    tap(cell, x + 9.4, y + 1.8)
+    box(cell, 'Metal1', island[0], low, island[1], high)
+    box(cell, 'Metal2', island[0], low, island[1], high)
+    path = Path('lane').cuts('Via1', vias(cell, 'Via1', island[0], low, island[1], high))
+    return path.cuts('Via2', vias(cell, 'Via2', x + LANE['Metal3'][0], low, x + LANE['Metal3'][1], high))
 
 
 def bank(slice_cell, array_x, array_y, bar_low, bar_high):
@@ -236,211 +490,239 @@ def bank(slice_cell, array_x, array_y, bar_low, bar_high):
         assert len(units) == UNITS_PER_BIT[bit]
         assert sum(i for i, _ in units) * 2 == (COLUMNS - 1) * len(units)
         assert sum(j for _, j in units) * 2 == (ROWS - 1) * len(units)
+    core_columns = sorted({i for i, _ in plan})
+    core_rows = sorted({j for _, j in plan})
 
-    # units, and dummies of plates only
-    # A dummy has no MIM layer, because the kit's LVS deck keeps a shorted cap_cmim as a device. Dummies
-    # under a top-plate strip are tied to p. The two side columns of the ring have no strip and are tied to
-    # the substrate by a tap under each plate: on p with their strips they added about 24 fF to A and to C.
-    # The other dummies stay on p, because a strip or the bit tracks cross them.
+    # Each row carries a tie and a gate line for each bit it holds, spread over its band: lines of
+    # different bits side by side couple their bottom plates.
+    row_lines = {}
+    for j in core_rows:
+        bits = sorted({plan[(i, row)] for i, row in plan if row == j})
+        step = 1 / max(1, len(bits) - 1)
+        row_lines[j] = {bit: (grid(TIE_BAND[0] + (TIE_BAND[1] - TIE_BAND[0]) * rank * step),
+                              grid(GATE_BAND[0] + (GATE_BAND[1] - GATE_BAND[0]) * rank * step))
+                        for rank, bit in enumerate(bits)}
+
+    # UNITS, SWITCHES AND DUMMIES
+    # A dummy has no MIM layer, because the kit's LVS deck keeps a shorted cap_cmim as a device. Dummies in
+    # a strip column are tied to p; the two side columns are tied to the substrate by a tap under each plate.
     unit_cell = layout.create_cell('cmim', 'SG13_dev', {'w': f'{UNIT_SIDE:g}u', 'l': f'{UNIT_SIDE:g}u'})
-    strip_columns = {i for i, _ in plan}
-    plate_cuts, strip_cuts, track_cuts = {}, {}, {}
+    unit_paths = {}
     for i in range(COLUMNS):
         for j in range(ROWS):
-            x, y = array_x + PITCH * i + 0.6, array_y + PITCH * j + 0.6
+            x, y = unit_origin(array_x, array_y, i, j)
             bit = plan.get((i, j), -1)
             if bit >= 0:
                 slice_cell.insert(pya.DCellInstArray(unit_cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
-                track = x + 0.6 + 1.2 * bit
-                plate_cuts[(i, j)] = vias(slice_cell, 'Via4', track, y + 1.0, track + 0.6, y + 5.8)
+                drain, source = unit_switch(slice_cell, x, y, *row_lines[j][bit])
+                unit_paths[(i, j)] = (drain, source.add(lane(slice_cell, x, y)))
                 continue
             box(slice_cell, 'Metal5', x - 0.6, y - 0.6, x + UNIT_SIDE + 0.6, y + UNIT_SIDE + 0.6)
-            if i in strip_columns:
+            if i in core_columns:
                 vias(slice_cell, 'TopVia1', x + 0.25, y + 0.25, x + UNIT_SIDE - 0.25, y + UNIT_SIDE - 0.25)
             else:
                 tap(slice_cell, x + 2.9, y + 2.9)
                 stack(slice_cell, 'Metal1', 'Metal5', x + 2.98, y + 2.93, x + 3.82, y + 3.87)
 
-        # top plates to the sp bar, each strip joining its mirror image at the bar's centre line
-        if i in strip_columns:
-            x = array_x + PITCH * i + 0.6
-            box(slice_cell, 'TopMetal1', x + 0.25, bar_low, x + 6.55, array_y + PITCH * (ROWS - 1) + 0.6 + 6.55)
-            strip_cuts[i] = vias(slice_cell, 'TopVia2', x + 0.25, bar_low + 0.9, x + 6.55, bar_low + BUS_WIDTH - 0.5)
+    # TOP PLATES TO THE SP BAR
+    # The strips join a TopMetal1 bar under the TopMetal2 one, and the two bars carry the plates' current to
+    # the pin together.
+    top_y = unit_origin(array_x, array_y, 0, ROWS - 1)[1] + 6.55
+    for i in core_columns:
+        x = unit_origin(array_x, array_y, i, 0)[0]
+        box(slice_cell, 'TopMetal1', x + 0.25, bar_low, x + 6.55, top_y)
+    sp_right = unit_origin(array_x, array_y, core_columns[-1], 0)[0] + 6.55
+    box(slice_cell, 'TopMetal1', PIN_X, bar_low, sp_right, bar_low + SP_BAR_HEIGHT)
+    box(slice_cell, 'TopMetal2', PIN_X, bar_low, sp_right, bar_low + SP_BAR_HEIGHT)
+    sp_cuts = vias(slice_cell, 'TopVia2', PIN_X, bar_low, sp_right, bar_low + SP_BAR_HEIGHT)
 
-    # bit buses above the array
-    bus_y = [array_y + PITCH * ROWS + 1.0 + 1.4 * bit for bit in range(5)]
-    bank_x, bank_y = array_x + 2.0, array_y + PITCH * ROWS + 9.0
-    drain_bias_x = bank_x + bank_inner[0] + 1.05 + 2.0
-    feed_x = drain_bias_x + 1.6 * sum(UNITS_PER_BIT) + 2.0
-    for bit, y in enumerate(bus_y):
-        box(slice_cell, 'Metal3', array_x + 5.0, y, feed_x - 2.0, y + 0.8)
-    # A track runs only where its bit has a unit, from the lowest one up: every extra length adds to the
-    # bit's off-state capacitance and couples it to the other bits.
-    for (i, bit), rows in sorted({(i, bit): [row for (column, row), value in plan.items() if column == i and value == bit]
-                                  for (i, _), bit in plan.items()}.items()):
-        track = array_x + PITCH * i + 1.2 + 1.2 * bit
-        box(slice_cell, 'Metal4', track, array_y + PITCH * min(rows) + 1.6, track + 0.6, bus_y[bit] + 0.8)
-        track_cuts[(i, bit)] = vias(slice_cell, 'Via3', track, bus_y[bit], track + 0.6, bus_y[bit] + 0.8)
+    # LANES TO THE SN SHEET
+    # Metal3 to TopMetal1 run the length of each lane; TopMetal2 covers the array up to the sn bar.
+    lane_low = unit_origin(array_x, array_y, 0, core_rows[0])[1] + SEGMENT[1] - 0.1
+    lane_high = unit_origin(array_x, array_y, 0, core_rows[-1])[1] + UNIT_SIDE + 0.5
+    lane_stacks = {}
+    for i in core_columns:
+        x = unit_origin(array_x, array_y, i, 0)[0]
+        path = Path('lane stack')
+        for metal in ('Metal3', 'Metal4', 'Metal5'):
+            box(slice_cell, metal, x + LANE[metal][0], lane_low, x + LANE[metal][1], lane_high)
+        path.cuts('Via3', vias(slice_cell, 'Via3', x + LANE['Metal4'][0], lane_low, x + LANE['Metal4'][1], lane_high))
+        path.cuts('Via4', vias(slice_cell, 'Via4', x + LANE['Metal5'][0], lane_low, x + LANE['Metal5'][1], lane_high))
+        top = (x + LANE['top'][0], x + LANE['top'][1])
+        box(slice_cell, 'TopMetal1', top[0], lane_low, top[1], lane_high)
+        path.cuts('TopVia1', vias(slice_cell, 'TopVia1', top[0], lane_low, top[1], lane_high))
+        path.cuts('TopVia2', vias(slice_cell, 'TopVia2', top[0], lane_low, top[1], lane_high))
+        lane_stacks[i] = path.parallel(1)
+    # TopMetal2 over each lane up to a sheet above the array, which joins the sn bar. Nothing on sn lies over
+    # the sp strips, which would add to the port's capacitance.
+    sheet_left = PIN_X - 1.0
+    sheet_right = unit_origin(array_x, array_y, core_columns[-1], 0)[0] + PITCH_X - 0.2
+    sheet_low = unit_origin(array_x, array_y, 0, ROWS - 1)[1] + UNIT_SIDE + 1.0
+    lane_straps = {}
+    for i in core_columns:
+        x = unit_origin(array_x, array_y, i, 0)[0]
+        lane_straps[i] = (x + 7.2, x + PITCH_X - 0.4)
+        box(slice_cell, 'TopMetal2', lane_straps[i][0], lane_low, lane_straps[i][1], sheet_low)
+    box(slice_cell, 'TopMetal2', sheet_left, sheet_low, sheet_right, bar_high)
 
-    # switches in their isolbox, drains down to the bit buses, sources up to the sn bar
-    cell = layout.create_cell('bank_well')
-    pcell(cell, 'isolbox', 0, 0, l=f'{bank_inner[0] + 2.1:g}u', w=f'{bank_inner[1] + 2.1:g}u', cont_ring='O')
-    for y0 in bank_rows.values():
-        tap(cell, 0.8, y0 + 3.5)
-        box(cell, 'Metal1', -0.5, y0 + 3.6, 1.2, y0 + 4.4)
-        tap(cell, bank_inner[0] - 2.0, y0 + 3.5)
-        box(cell, 'Metal1', bank_inner[0] - 1.95, y0 + 3.6, bank_inner[0] + 0.5, y0 + 4.4)
-    gaps = [PITCH * i + 6.9 for i in range(COLUMNS)]     # between the track groups, in bank coordinates
-    placed = []
-    x = 2.5
-    for bit in [3, 2, 1, 0]:
-        placed.append((bit, x, bank_rows['A']))
-        x += UNITS_PER_BIT[bit] * SWITCH_FINGERS_PER_UNIT * 0.51 + 0.30 + 2.0
-    placed.append((4, 2.5, bank_rows['B']))
-    stubs, sources, drains = {}, {}, {}
-    for bit, x0, y0 in placed:
-        fingers = UNITS_PER_BIT[bit] * SWITCH_FINGERS_PER_UNIT
-        width = fingers * 0.51 + 0.30
-        source, drain, (end, bar), cuts = switch(cell, x0, y0, SWITCH_FINGER, fingers, 'right')
-        stub = min(gaps, key=lambda gap: abs(gap - (x0 + width / 2)))
-        stubs[bit] = stub
-        box(cell, 'Metal2', min(x0, stub - 0.5), drain[0], max(x0 + width, stub + 0.5), drain[1])
-        stub_stack = stack(cell, 'Metal2', 'Metal4', stub - 0.5, drain[0], stub + 0.5, drain[1])
-        box(cell, 'Metal4', stub - 0.5, bus_y[bit] - bank_y, stub + 0.5, drain[1])
-        stub_cuts = vias(cell, 'Via3', stub - 0.5, bus_y[bit] - bank_y, stub + 0.5, bus_y[bit] - bank_y + 0.8)
-        drains[bit] = (x0, width, drain, stub, stub_stack, stub_cuts, cuts)
-        line = bank_gate_line[bit]
-        box(cell, 'Metal2', end - 0.15, bar[0], end + 0.15, line + 0.2)
-        box(cell, 'Metal2', end - 0.15, line - 0.2, feed_x - bank_x - 0.1, line + 0.2)
-        sources[bit] = (x0, width, source)
+    # The sheet is wider than TopMetal2 may run without slits, and none may lie over a MIM, so two rows of
+    # slits cross it above the array.
+    for y in (sheet_low + 16.0, bar_high - BUS_WIDTH - 1.5):
+        x = sheet_left + 3.0
+        while x + 10.0 < sheet_right - 3.0:
+            right = min(x + 18.0, sheet_right - 3.0)
+            slice_cell.shapes(layout.layer(134, 24)).insert(pya.DBox(x, y - 1.4, right, y + 1.4))
+            x = right + 3.0
 
-    # first source bus onto the ring, then every source up to the sn bar
-    x0, _, source = sources[placed[0][0]]
-    box(cell, 'Metal2', -0.75, source[0], x0, source[1])
-    via1_at(cell, -0.54, (source[0] + source[1]) / 2)
+    # GATE LINES AND TIES TO THE RISERS
+    # Gate risers (Metal3) stand left of the tie risers (Metal4), so the tie lines above the array never cross
+    # a gate riser.
+    riser_x = unit_origin(array_x, array_y, core_columns[-1], 0)[0] + PITCH_X + 0.3
+    gate_riser = {bit: riser_x + RISER_PITCH * bit for bit in range(5)}
+    tie_riser = {bit: riser_x + RISER_PITCH * (5 + bit) for bit in range(5)}
+    line_left = unit_origin(array_x, array_y, core_columns[0], 0)[0] + SEGMENT[0] - 0.6
+    riser_low = unit_origin(array_x, array_y, 0, core_rows[0])[1] + GATE_BAND[1] - 0.3
+    array_top = unit_origin(array_x, array_y, 0, ROWS - 1)[1] + UNIT_SIDE + 0.6
+    tie_line_y = {bit: array_top + 1.5 + 0.55 * bit for bit in range(5)}
+    feed_y = {bit: array_top + 6.0 + 1.6 * (4 - bit) for bit in range(5)}
+    bias_y = array_top + 14.0
+    for j in core_rows:
+        y = unit_origin(array_x, array_y, 0, j)[1]
+        for bit, (tie_y, gate_y) in row_lines[j].items():
+            first = min(unit_origin(array_x, array_y, i, j)[0] for i, row in plan if row == j and plan[(i, row)] == bit)
+            box(slice_cell, 'Metal2', first + SEGMENT[0] - 0.6, y + gate_y - 0.15, gate_riser[bit] + 0.4,
+                y + gate_y + 0.15)
+            vias(slice_cell, 'Via2', gate_riser[bit], y + gate_y - 0.15, gate_riser[bit] + 0.4, y + gate_y + 0.15)
+            box(slice_cell, 'Metal2', first + 3.0, y + tie_y, tie_riser[bit] + 0.4, y + tie_y + 0.3)
+            stack(slice_cell, 'Metal2', 'Metal4', tie_riser[bit] - 0.1, y + tie_y, tie_riser[bit] + 0.5, y + tie_y + 0.3)
     for bit in range(5):
-        x0, width, source = sources[bit]
-        centre = x0 + width / 2
-        if min(abs(centre - stub) for stub in stubs.values()) < 2.0:
-            centre = max(x0 + 0.6, centre - 3.0)
-        box(cell, 'Metal3', centre - 0.6, source[0], centre + 0.6, bar_high - bank_y - 1.0)
-        strap_cuts = vias(cell, 'Via2', centre - 0.6, source[0], centre + 0.6, source[1])
-        top_stack = stack(cell, 'Metal3', 'TopMetal2', centre - 1.3, bar_high - bank_y - BUS_WIDTH + 1.0,
-                          centre + 1.3, bar_high - bank_y - 1.0)
-        sources[bit] = (x0, width, source, centre, strap_cuts, top_stack)
-    slice_cell.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(bank_x, bank_y))))
+        box(slice_cell, 'Metal3', gate_riser[bit], riser_low, gate_riser[bit] + 0.4, feed_y[bit] + 0.2)
+        box(slice_cell, 'Metal4', tie_riser[bit], riser_low, tie_riser[bit] + 0.4, tie_line_y[bit] + 0.3)
+        vias(slice_cell, 'Via3', tie_riser[bit], tie_line_y[bit], tie_riser[bit] + 0.4, tie_line_y[bit] + 0.3)
 
-    # drain bias resistors, switch drain to n, outside the isolbox
+    # SWITCHES' ISOLBOX
+    # It holds every unit's switch, its lane tie and the risers; the gate lines of the first row pass under
+    # its ring on Metal2.
+    box_x = unit_origin(array_x, array_y, core_columns[0], 0)[0] + SEGMENT[0] - 2.2
+    box_y = unit_origin(array_x, array_y, 0, core_rows[0])[1] + SEGMENT[1] - 1.5
+    box_right = tie_riser[4] + 1.6
+    box_top = unit_origin(array_x, array_y, 0, core_rows[-1])[1] + TIE_BAND[1] + 1.7
+    well = layout.create_cell('bank_well')
+    pcell(well, 'isolbox', 0, 0, l=f'{box_right - box_x + 2.1:.2f}u', w=f'{box_top - box_y + 2.1:.2f}u',
+          cont_ring='O')
+    well.shapes(layout.layer(*TEXT_LAYERS['Metal1'])).insert(pya.DText('bring', -0.5, 1.0))
+    slice_cell.insert(pya.DCellInstArray(well.cell_index(), pya.DTrans(pya.DVector(box_x, box_y))))
+
+    # ring to vdd through an rhigh in the channel left of the isolbox
+    ring_tie_x = box_x - 1.05 - 2.2
+    (vdd_x, vdd_y), (ring_x, ring_y) = resistor_up(slice_cell, 'rhigh', ring_tie_x, box_y + 2.0, WELL_TIE_LENGTH)
+    box(slice_cell, 'Metal1', ring_x - 0.2, ring_y - 0.2, box_x - 0.5, ring_y + 0.2)
+    via1_at(slice_cell, vdd_x, vdd_y)
+    box(slice_cell, 'Metal2', vdd_x - 0.3, vdd_y - 0.3, vdd_x + 0.3, vdd_y + 0.3)
+    box(slice_cell, 'Metal3', vdd_x - 0.3, vdd_y - 0.3, vdd_x + 0.3, VDD_Y + 0.5)
+    vias(slice_cell, 'Via2', vdd_x - 0.3, vdd_y - 0.3, vdd_x + 0.3, vdd_y + 0.3)
+    vias(slice_cell, 'Via2', vdd_x - 0.3, VDD_Y - 0.5, vdd_x + 0.3, VDD_Y + 0.5)
+    print(f'bank isolbox: l={box_right - box_x + 2.1:.2f}u w={box_top - box_y + 2.1:.2f}u')
+
+    # DRAIN BIAS ABOVE THE ARRAY, EACH BIT ON ITS TIE LINE
+    bias_x = tie_riser[4] + 2.0
     unit = 0
-    top_contacts = []
     for bit in range(5):
         for _ in range(UNITS_PER_BIT[bit]):
-            x = drain_bias_x + 1.6 * unit
-            (bottom_x, bottom_y), (_, top_y) = resistor_up(slice_cell, 'rhigh', x, bank_y + 1.0, DRAIN_BIAS_LENGTH)
+            x = bias_x + 1.6 * unit
+            (bottom_x, bottom_y), _ = resistor_up(slice_cell, 'rhigh', x, bias_y, DRAIN_BIAS_LENGTH)
             via1_at(slice_cell, bottom_x, bottom_y)
-            box(slice_cell, 'Metal2', bottom_x - 0.15, bus_y[bit], bottom_x + 0.15, bottom_y + 0.15)
-            vias(slice_cell, 'Via2', bottom_x - 0.15, bus_y[bit], bottom_x + 0.15, bus_y[bit] + 0.8)
-            top_contacts.append(top_y)
+            box(slice_cell, 'Metal2', bottom_x - 0.15, tie_line_y[bit], bottom_x + 0.15, bottom_y + 0.15)
+            vias(slice_cell, 'Via2', bottom_x - 0.15, tie_line_y[bit], bottom_x + 0.15, tie_line_y[bit] + 0.3)
             unit += 1
-    box(slice_cell, 'Metal1', bank_x + bank_inner[0] + 0.4, top_contacts[0] - 0.15,
-        drain_bias_x + 1.6 * (unit - 1) + 0.48, top_contacts[0] + 0.15)
+        box(slice_cell, 'Metal3', tie_riser[bit], tie_line_y[bit], bias_x + 1.6 * (unit - 1) + 0.6,
+            tie_line_y[bit] + 0.3)
+    bias_right = bias_x + 1.6 * (unit - 1) + 0.6
+    top_contact = bias_y + DRAIN_BIAS_LENGTH + 0.28
+    box(slice_cell, 'Metal1', bias_x - 0.2, top_contact - 0.15, bias_right + 2.0, top_contact + 0.15)
+    stack(slice_cell, 'Metal1', 'TopMetal2', bias_right - 1.0, top_contact - 0.15, bias_right + 2.0, bar_high - 1.0)
+
+    # GATE FEEDS RIGHT OF THE DRAIN BIAS, OUT TO THE CODE PINS ON METAL4
+    pins = {}
+    feed_x = bias_right + 4.0
+    right_edge = feed_x + max(GATE_FEED_LENGTH) + 3.0
+    for bit in range(5):
+        y = feed_y[bit]
+        (left_x, _), (right_x, _) = resistor_across(slice_cell, 'rppd', feed_x, y, GATE_FEED_LENGTH[bit])
+        vias(slice_cell, 'Via3', gate_riser[bit], y - 0.2, gate_riser[bit] + 0.4, y + 0.2)
+        box(slice_cell, 'Metal4', gate_riser[bit], y - 0.2, left_x + 0.2, y + 0.2)
+        stack(slice_cell, 'Metal1', 'Metal4', left_x - 0.2, y - 0.2, left_x + 0.2, y + 0.2)
+        stack(slice_cell, 'Metal1', 'Metal4', right_x - 0.2, y - 0.2, right_x + 0.2, y + 0.2)
+        box(slice_cell, 'Metal4', right_x - 0.2, y - 0.2, right_edge, y + 0.2)
+        pins[f'code{bit}'] = ('Metal4', right_edge - 1.0, y - 0.2, right_edge, y + 0.2)
 
     # WIRING OF EACH BIT
+    # Every unit of a bit sees the same drain and source wiring, and the units' lanes and strips carry their
+    # share of the bit's current. The ties between a bit's bottom plates carry none while the units are alike.
     paths = {}
     for bit in range(5):
         units = [position for position, value in plan.items() if value == bit]
         total = len(units)
-
-        # top plates up their strips to the sp bar
         plate = Network(f'bit {bit} plates', total)
         for i in sorted({i for i, _ in units}):
             rows = sorted(j for column, j in units if column == i)
-            plate.piece(Path('strip vias').cuts('TopVia2', strip_cuts[i]), len(rows))
             previous = BUS_WIDTH / 2
             for index, j in enumerate(rows):
-                y = array_y + PITCH * j + 0.6 + UNIT_SIDE / 2
+                y = unit_origin(array_x, array_y, i, j)[1] + UNIT_SIDE / 2
                 plate.piece(Path('strip').metal('TopMetal1', y - previous, 6.3), len(rows) - index)
                 previous = y
-
-        # bottom plates down the tracks, along the bus and down the stub to the drains
-        x0, width, drain, stub, stub_stack, stub_cuts, cuts = drains[bit]
-        bottom = Network(f'bit {bit} drains', total)
+        plate.piece(Path('bar vias').cuts('TopVia2', sp_cuts), total)
+        previous = PIN_X
         for i in sorted({i for i, _ in units}):
+            x = unit_origin(array_x, array_y, i, 0)[0] + UNIT_SIDE / 2
+            carried = sum(1 for column, _ in units if column >= i)
+            plate.piece(Path('sp bar').metal(('TopMetal1', 'TopMetal2'), x - previous, SP_BAR_HEIGHT), carried)
+            previous = x
+        drains = Network(f'bit {bit} drains', total)
+        sources = Network(f'bit {bit} sources', total)
+        for position in units:
+            drain, source = unit_paths[position]
+            drains.piece(drain, 1)
+            sources.piece(source, 1)
+        for i in sorted({i for i, _ in units}):
+            carried = sum(1 for column, _ in units if column == i)
+            sources.piece(lane_stacks[i], carried)
             rows = sorted(j for column, j in units if column == i)
-            previous = None
-            for index, j in enumerate(rows):
-                bottom.piece(Path('plate vias').cuts('Via4', plate_cuts[(i, j)]), 1)
-                y = array_y + PITCH * j + 0.6 + 3.4
-                if previous is not None:
-                    bottom.piece(Path('track').metal('Metal4', y - previous, 0.6), index)
-                previous = y
-            bottom.piece(Path('track').metal('Metal4', bus_y[bit] - previous, 0.6), len(rows))
-            bottom.piece(Path('bus vias').cuts('Via3', track_cuts[(i, bit)]), len(rows))
-        stub_x = bank_x + stub
-        entries = sorted((array_x + PITCH * i + 1.5 + 1.2 * bit, sum(1 for column, _ in units if column == i))
-                         for i in {i for i, _ in units})
-        for side in (-1, 1):
-            along = sorted((x, count) for x, count in entries if (x - stub_x) * side > 0)
-            along.sort(key=lambda entry: abs(entry[0] - stub_x))
-            for index, (x, _) in enumerate(along):
-                carried = sum(count for _, count in along[index:])
-                inner = along[index - 1][0] if index else stub_x
-                bottom.piece(Path('bus').metal('Metal3', abs(x - inner), 0.8), carried)
-        bottom.piece(Path('stub').cuts('Via3', stub_cuts).metal('Metal4', drain[0] - (bus_y[bit] - bank_y), 1.0)
-                     .add(stub_stack), total)
-        near, far = sorted((abs(stub - x0), abs(x0 + width - stub)))
-        if x0 <= stub <= x0 + width:
-            spread = (near ** 3 + far ** 3) / (3 * (near + far) ** 2)
-        else:
-            spread = near + width / 3
-        bottom.piece(Path('drain bus').metal('Metal2', spread, drain[1] - drain[0]).cuts('Via1', cuts[1]), total)
+            mean_y = sum(unit_origin(array_x, array_y, i, j)[1] for j in rows) / len(rows) + UNIT_SIDE / 2
+            strap = lane_straps[i]
+            sources.piece(Path('lane strap').metal('TopMetal2', sheet_low - mean_y, strap[1] - strap[0]), carried)
+            sources.piece(Path('sheet').metal('TopMetal2', sum(strap) / 2 - PIN_X, bar_high - sheet_low), carried)
+        paths[bit] = {'plate': plate.path(), 'drain': drains.path(), 'source': sources.path()}
+    return pins, paths, right_edge
 
-        # sources along their bus to the strap and up to the sn bar
-        x0, width, source, centre, strap_cuts, top_stack = sources[bit]
-        near, far = centre - x0, x0 + width - centre
-        spread = (near ** 3 + far ** 3) / (3 * (near + far) ** 2)
-        up = Path(f'bit {bit} sources').cuts('Via1', cuts[0]).metal('Metal2', spread, source[1] - source[0])
-        up.cuts('Via2', strap_cuts).metal('Metal3', bar_high - bank_y - BUS_WIDTH / 2 - source[1], 1.2).add(top_stack)
-        paths[bit] = {'plate': plate.path(), 'drain': bottom.path(), 'source': up}
 
-    # gate feeds, out to the code pins at the right edge
-    pins = {}
-    right_edge = feed_x + max(GATE_FEED_LENGTH) + 2.0
-    for bit in range(5):
-        y = bank_y + bank_gate_line[bit]
-        (left_x, _), (right_x, _) = resistor_across(slice_cell, 'rppd', feed_x, y, GATE_FEED_LENGTH[bit])
-        box(slice_cell, 'Metal2', feed_x - 2.2, y - 0.2, left_x + 0.15, y + 0.2)
-        via1_at(slice_cell, left_x, y)
-        via1_at(slice_cell, right_x, y)
-        box(slice_cell, 'Metal2', right_x - 0.15, y - 0.2, right_edge, y + 0.2)
-        pins[f'code{bit}'] = ('Metal2', right_edge - 1.0, y - 0.2, right_edge, y + 0.2)
-    return pins, paths
+# SLICE PLAN
+CROSS_X = 20.0                        # inner corner of the crossover's isolbox
+ARRAY_X = 61.0                        # left edge of the cap array
+PIN_X = ARRAY_X - 3.0                 # where the shunt inductor, the balun and the next slice meet each bar
+STRAP_END = PIN_X - 3.0               # the crossover's straps along the bars end 2 um from the bank's sheet
+VDD_END = 226.5                       # right end of the vdd line
+VDD_Y = 112.0                         # vdd line along the slice's switch-side edge, under the sn bar
 
 
 # ONE SLICE
 # The switch side (sn) is at the top, the cap side (sp) at the bottom.
 def draw_slice():
     cell = layout.create_cell('shifter_slice')
-    cross_x = 21.0
+    cross_x, array_x = CROSS_X, ARRAY_X
     cross_y = (SLICE_HEIGHT - cross_inner[1]) / 2
-    array_x = cross_x + cross_inner[0] + 1.05 + 4.95
     array_y = 0.0                   # bar-side dummies under the sp bar, so the strips need no lead-in
     pins = {}
 
-    gates, cross_rows = crossover(cell, cross_x, cross_y, 0.0, SLICE_HEIGHT)
-    bank_pins, bank_paths = bank(cell, array_x, array_y, 0.0, SLICE_HEIGHT)
+    gates, cross_rows, vss_end = crossover(cell, cross_x, cross_y, 0.0, SLICE_HEIGHT, VDD_Y)
+    bank_pins, bank_paths, bank_right = bank(cell, array_x, array_y, 0.0, SLICE_HEIGHT)
     pins.update(bank_pins)
 
     # summing bars
-    bar_left, bar_right = cross_x - 1.05, array_x + PITCH * COLUMNS
+    bar_left, bar_right = cross_x - 1.05, bank_right
     box(cell, 'TopMetal2', bar_left, 0.0, bar_right, BUS_WIDTH)
     box(cell, 'TopMetal2', bar_left, SLICE_HEIGHT - BUS_WIDTH, bar_right, SLICE_HEIGHT)
-    centre = cross_x + (out_strap[0] + out_strap[1]) / 2
-    bar_stacks = {
-        'outp': stack(cell, 'Metal3', 'TopMetal2', centre - 1.3, 1.0, centre + 1.3, BUS_WIDTH - 1.0),
-        'outn': stack(cell, 'Metal3', 'TopMetal2', centre - 1.3, SLICE_HEIGHT - BUS_WIDTH + 1.0, centre + 1.3,
-                      SLICE_HEIGHT - 1.0)}
-    bar_pin_x = bar_left + 2.0
+    bar_pin_x = PIN_X
 
     # crossover gate feeds and the flip lines
     feed_right = cross_x - 2.3
@@ -456,39 +738,46 @@ def draw_slice():
         box(cell, 'Metal2', lines[net][0], y - 0.2, left_x + 0.15, y + 0.2)
         vias(cell, 'Via2', lines[net][0], y - 0.2, lines[net][1], y + 0.2)
     for net, (low, high) in lines.items():
-        box(cell, 'Metal3', low, cross_y + gates[0] - 1.0, high, cross_y + gates[-1] + 1.0)
-        pins[net] = ('Metal3', low, cross_y + gates[0] - 1.0, high, cross_y + gates[0])
+        box(cell, 'Metal3', low, cross_y + min(gates) - 1.0, high, cross_y + max(gates) + 1.0)
+        pins[net] = ('Metal3', low, cross_y + min(gates) - 1.0, high, cross_y + min(gates))
 
-    # antenna feeds on Metal4 to the left edge
-    feeds = {}
-    for net, port, (y1, y2) in [('inp', 'ap', (18.0, 20.0)), ('inn', 'an', (12.0, 14.0))]:
-        low, high = in_strap[net]
-        box(cell, 'Metal4', 0.0, cross_y + y1, cross_x + high, cross_y + y2)
-        feed_cuts = vias(cell, 'Via3', cross_x + low, cross_y + y1, cross_x + high, cross_y + y2)
-        pins[port] = ('Metal4', 0.0, cross_y + y1, 2.0, cross_y + y2)
-        feeds[net] = (Path('feed').metal('Metal4', cross_x + high, y2 - y1).cuts('Via3', feed_cuts),
-                      (y1 + y2) / 2, high - low)
+    # antenna feeds: ap on a TopMetal1 block over the gate feeds, an on a TopMetal2 band between the rows
+    block_top = cross_y + cross_top_row + CROSS_LENGTH
+    box(cell, 'TopMetal1', 0.0, cross_y + cross_bottom, cross_x + cross_left - 0.25, block_top)
+    box(cell, 'TopMetal2', 0.0, cross_y + cross_band[0], cross_x + cross_right + 0.25 + SIDE_PLATE['inn'],
+        cross_y + cross_band[1])
+    ap_y = cross_y + cross_bottom + 6.0
+    an_y = cross_y + (cross_band[0] + cross_band[1]) / 2
+    pins['ap'] = ('TopMetal1', 0.0, ap_y - 1.0, 2.0, ap_y + 1.0)
+    pins['an'] = ('TopMetal2', 0.0, an_y - 1.0, 2.0, an_y + 1.0)
 
     # crossover paths: antenna pin to the device, device to the bar's pin
     cross_paths = {}
-    for (drain_net, source_net), row in zip(CROSS_ROWS, cross_rows):
-        feed, feed_y, strap_width = feeds[source_net]
-        antenna = Path('antenna').add(feed).metal('Metal3', abs(feed_y - sum(row['source']) / 2), strap_width)
-        antenna.add(row['antenna'])
-        bar_y = BUS_WIDTH / 2 if drain_net == 'outp' else SLICE_HEIGHT - BUS_WIDTH / 2
-        bar_side = Path('bar').add(row['bar']).metal('Metal3', abs(cross_y + sum(row['drain']) / 2 - bar_y),
-                                                        out_strap[1] - out_strap[0])
-        bar_side.add(bar_stacks[drain_net]).metal('TopMetal2', centre - bar_pin_x, BUS_WIDTH)
-        cross_paths[(drain_net, source_net)] = (antenna, bar_side)
+    strap_x = cross_x + sum(cross_strap) / 2
+    for (drain_net, source_net), (antenna, bar, (plate_x, plate_y)) in cross_rows.items():
+        feed = Path('feed')
+        if source_net == 'inp':
+            feed.metal('TopMetal1', plate_x - 1.0, CROSS_LENGTH)
+            feed.metal('TopMetal1', abs(plate_y - ap_y), cross_x + cross_left - 0.25)
+        else:
+            feed.metal('TopMetal2', plate_x - 1.0, BAND).metal('TopMetal2', abs(plate_y - an_y), SIDE_PLATE['inn'])
+        along = Path('bar').metal('TopMetal2', STRAP_END - strap_x, cross_y - BUS_WIDTH)
+        along.metal('TopMetal2', bar_pin_x - STRAP_END, BUS_WIDTH)
+        cross_paths[(drain_net, source_net)] = (Path('antenna').add(feed).add(antenna), Path('bar').add(bar).add(along))
 
-    # well tie of the crossover and the substrate tie on the vss strip
-    tie_y = cross_y - 3.0
-    tie_x = cross_x + 1.0 - 0.28 - WELL_TIE_LENGTH
-    (left_x, _), (right_x, _) = resistor_across(cell, 'rhigh', tie_x, tie_y, WELL_TIE_LENGTH)
-    box(cell, 'Metal1', right_x - 0.2, tie_y - 0.2, right_x + 0.2, cross_y - 0.45)
+    # vdd line along the top edge on Metal2, where the bank's ring reaches it too, and down the left edge on
+    # Metal4; it stops short of the bank's stack to the sn bar, which fills every layer near the right edge
+    vdd_left = cross_x - 16.4
+    box(cell, 'Metal2', vdd_left, VDD_Y - 0.5, VDD_END, VDD_Y + 0.5)
+    stack(cell, 'Metal2', 'Metal4', vdd_left, VDD_Y - 0.5, vdd_left + 1.4, VDD_Y + 0.5)
+    box(cell, 'Metal4', vdd_left, 0.0, vdd_left + 1.4, SLICE_HEIGHT)
+    pins['vdd'] = ('Metal4', vdd_left, VDD_Y - 1.5, vdd_left + 1.4, VDD_Y - 0.5)
+
+    # substrate tie on the vss strip, and the crossover's well tie to it
     vss = (cross_x - 19.0, cross_x - 17.0)
+    tie_x, tie_y = vss_end
     tap(cell, vss[0] + 0.5, tie_y - 0.5)
-    box(cell, 'Metal1', vss[0] + 0.58, tie_y - 0.2, left_x + 0.15, tie_y + 0.2)
+    box(cell, 'Metal1', vss[0] + 0.58, tie_y - 0.2, tie_x + 0.15, tie_y + 0.2)
     vias(cell, 'Via1', vss[0] + 0.58, tie_y - 0.42, vss[0] + 1.42, tie_y + 0.42)
     box(cell, 'Metal2', vss[0], 0.0, vss[1], SLICE_HEIGHT)
     pins['vss'] = ('Metal2', vss[0], tie_y - 1.0, vss[1], tie_y + 1.0)
@@ -507,9 +796,9 @@ for number, (place, mirrored) in PLACES.items():
         trans = pya.DTrans(pya.DVector(0, SLICE_HEIGHT * place))
     top.insert(pya.DCellInstArray(slice_cell.cell_index(), trans))
     for pin, (metal, x1, y1, x2, y2) in slice_pins.items():
-        name = {'ap': f'a{number}p', 'an': f'a{number}n', 'flip': f'flip{number}',
-                'flip_b': f'flip_b{number}', 'vss': 'vss'}.get(pin, pin.replace('code', f'code{number}_'))
-        if name == 'vss' and number != 4:
+        name = {'ap': f'a{number}p', 'an': f'a{number}n', 'flip': f'flip{number}', 'flip_b': f'flip_b{number}',
+                'vss': 'vss', 'vdd': 'vdd'}.get(pin, pin.replace('code', f'code{number}_'))
+        if name in ('vss', 'vdd') and number != 4:
             continue
         shape = trans * pya.DBox(x1, y1, x2, y2)
         top.shapes(layer(metal)).insert(shape)
@@ -519,9 +808,9 @@ for number, (place, mirrored) in PLACES.items():
 for index, name in enumerate(['bottom', 'C', 'B', 'A', 'top']):
     y = SLICE_HEIGHT * index
     low, high = max(0.0, y - BUS_WIDTH), min(4 * SLICE_HEIGHT, y + BUS_WIDTH)
-    top.shapes(layer('TopMetal2')).insert(pya.DBox(bar_left, low, bar_left + 4.0, high))
+    top.shapes(layer('TopMetal2')).insert(pya.DBox(PIN_X - 2.0, low, PIN_X + 2.0, high))
     top.shapes(layout.layer(*TEXT_LAYERS['TopMetal2'])).insert(
-        pya.DText(name, bar_left + 2.0, (low + high) / 2))
+        pya.DText(name, PIN_X, (low + high) / 2))
 
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
 layout.write(GDS)
@@ -531,8 +820,9 @@ layout.write(GDS)
 alone = layout.create_cell('phase_shifter')
 alone.insert(pya.DCellInstArray(slice_cell.cell_index(), pya.DTrans()))
 for pin, (metal, x1, y1, x2, y2) in [*slice_pins.items(),
-                                     ('sp', ('TopMetal2', bar_left, 0.0, bar_left + 4.0, BUS_WIDTH)),
-                                     ('sn', ('TopMetal2', bar_left, SLICE_HEIGHT - BUS_WIDTH, bar_left + 4.0, SLICE_HEIGHT))]:
+                                     ('sp', ('TopMetal2', PIN_X - 2.0, 0.0, PIN_X + 2.0, BUS_WIDTH)),
+                                     ('sn', ('TopMetal2', PIN_X - 2.0, SLICE_HEIGHT - BUS_WIDTH, PIN_X + 2.0,
+                                             SLICE_HEIGHT))]:
     shape = pya.DBox(x1, y1, x2, y2)
     alone.shapes(layer(metal)).insert(shape)
     alone.shapes(layout.layer(*TEXT_LAYERS[metal])).insert(pya.DText(pin, shape.center().x, shape.center().y))
@@ -541,9 +831,10 @@ options.select_cell(alone.cell_index())
 layout.write(SLICE_GDS, options)
 
 # WIRING OF THE RF PATHS
-# An estimate from the drawn shapes at the kit's sheet and via resistances, against 20% of the switch that
-# each path feeds at ss_hot. It is printed only: the extracted netlists do not carry it yet.
+# An estimate from the drawn shapes at the kit's sheet and via resistances. The extraction step puts each
+# path in series with the device terminal or capacitor plates that it feeds.
 RON_WIDTH = 880.0       # ohm um of sg13_lv_nmos at ss_hot: crossover_ron reads 6.665 ohm for two 264 um in series
+WIRING = os.path.join(ROOT, 'build', 'gds', 'shifter_array_wiring.txt')
 SLICE_NETS = {'outp': 'sp', 'outn': 'sn', 'inp': 'ap', 'inn': 'an'}
 
 
@@ -556,23 +847,31 @@ def budget_line(name, paths, on_resistance):
         print(f'  {path.describe()}')
 
 
+records = ['# path terminal: ohm at 27 C, typical high low; written by layout/shifter_array.py (make layout)']
 for (drain, source), (antenna, bar) in cross_paths.items():
     budget_line(f'crossover {SLICE_NETS[drain]}-{SLICE_NETS[source]}', [antenna, bar],
                 RON_WIDTH / (CROSS_FINGER * CROSS_FINGERS))
+    for side, path in (('antenna', antenna), ('bar', bar)):
+        records.append(f'cross {SLICE_NETS[drain]} {SLICE_NETS[source]} {side} ' + ' '.join(f'{value:.6g}' for value in path.ohms))
+# A bit's budget covers its bottom plates, switch and sn; its top plates and the sp bar are listed with it.
 for bit, sides in bank_paths.items():
     budget_line(f'bank bit {bit}', [sides['drain'], sides['source']],
                 RON_WIDTH / (SWITCH_FINGER * SWITCH_FINGERS_PER_UNIT * UNITS_PER_BIT[bit]))
     print(f'  {sides["plate"].describe()}')
+    for side, path in sides.items():
+        records.append(f'bank {bit} {side} ' + ' '.join(f'{value:.6g}' for value in path.ohms))
+with open(WIRING, 'w') as handle:
+    handle.write('\n'.join(records) + '\n')
 
 # SUMMING WIRE LENGTHS
 # The inductors and the balun land on each bar at its label; the crossover and the bank hang on the bar
 # further along. Their mean distance at 0.7 nH/mm on the top metals is the top's lumped estimate.
-pin_x = bar_left + 2.0
-crossover_x = 21.0 + (out_strap[0] + out_strap[1]) / 2
-array_centre_x = 21.0 + cross_inner[0] + 1.05 + 4.95 + PITCH * COLUMNS / 2
-mean = ((crossover_x - pin_x) + (array_centre_x - pin_x)) / 2
+pin_x = PIN_X
+crossover_x = CROSS_X + sum(cross_strap) / 2
+array_centre_x = ARRAY_X + (PITCH_X * COLUMNS + RISER_GAP) / 2
+mean = (abs(crossover_x - pin_x) + abs(array_centre_x - pin_x)) / 2
 print(f'summing bars: TopMetal2, {2 * BUS_WIDTH:.0f} um wide ({BUS_WIDTH:.0f} um at the stack ends), '
-      f'{bar_right - bar_left:.1f} um long; pin to crossover {crossover_x - pin_x:.1f} um, to array centre '
+      f'{bar_right - bar_left:.1f} um long; pin to crossover {abs(crossover_x - pin_x):.1f} um, to array centre '
       f'{array_centre_x - pin_x:.1f} um, mean {mean:.1f} um, about {0.7 * mean:.0f} pH at 0.7 nH/mm')
 
 # PICTURE

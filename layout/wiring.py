@@ -60,6 +60,9 @@ class Path:
     def at(self, wire_corner, temp):
         return self.ohms[CORNER_INDEX[wire_corner]] * (1 + TEMPCO * (temp - 27))
 
+    def spice_value(self):
+        return spice_value(self.ohms)
+
     def cut_counts(self):
         """Cuts at each via level, added over the path's pieces."""
         counts = {}
@@ -94,3 +97,33 @@ class Network:
 
     def path(self):
         return self.total
+
+
+def spice_value(ohms):
+    """Typical value, temperature coefficient and a scale that follows the deck's wire_corner, for ngspice."""
+    typical, high, low = ohms
+    return (f'{typical:.5g} tc1={TEMPCO} '
+            f'scale={{wire_corner>0?{high / typical:.5g}:(wire_corner<0?{low / typical:.5g}:1)}}')
+
+
+# size, space and the enclosure kept on every side, um; a line of cuts, or the rows of an array, may use the
+# narrow space, since the wider one is needed in one direction only
+VIA_RULES = {'Cont': (0.16, 0.18, 0.07), 'Via1': (0.19, 0.29, 0.05), 'Via2': (0.19, 0.29, 0.05),
+             'Via3': (0.19, 0.29, 0.05), 'Via4': (0.19, 0.29, 0.05), 'TopVia1': (0.42, 0.42, 0.42),
+             'TopVia2': (0.9, 1.06, 0.5)}
+LINE_SPACE = {'Via1': 0.22, 'Via2': 0.22, 'Via3': 0.22, 'Via4': 0.22}
+
+
+def via_grid(layer, x1, y1, x2, y2):
+    """Columns, rows and their pitches of the cut array that fills a rectangle."""
+    size, space, margin = VIA_RULES[layer]
+    width, height = abs(x2 - x1), abs(y2 - y1)
+    pitch_x = pitch_y = size + space
+    if layer in LINE_SPACE:
+        pitch_y = size + LINE_SPACE[layer]
+    columns = max(1, int((width - 2 * margin + pitch_x - size) // pitch_x + 1e-9))
+    rows = max(1, int((height - 2 * margin + pitch_y - size) // pitch_y + 1e-9))
+    if layer in LINE_SPACE and rows == 1:
+        pitch_x = pitch_y
+        columns = max(1, int((width - 2 * margin + pitch_x - size) // pitch_x + 1e-9))
+    return columns, rows, pitch_x, pitch_y

@@ -1,3 +1,5 @@
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -56,6 +58,17 @@ def test_network_weighs_each_piece_by_its_share():
     assert pair.path().ohms[0] == pytest.approx(0.44)
 
 
+def test_via_grid_fills_a_rectangle():
+    # a single line of Via1 cuts takes the narrow space: 5.8 um long, 0.41 um pitch
+    assert wiring.via_grid("Via1", 0, 0, 0.29, 5.8)[:2] == (1, 14)
+    assert wiring.via_grid("Via1", 0, 0, 5.8, 0.29)[:2] == (14, 1)
+    # an array keeps the wide space across its columns
+    columns, rows, pitch_x, pitch_y = wiring.via_grid("Via2", 0, 0, 5.0, 4.6)
+    assert (columns, rows) == (10, 11)
+    assert (pitch_x, pitch_y) == pytest.approx((0.48, 0.41))
+    assert wiring.via_grid("TopVia2", 0, 0, 3.9, 20.0)[:2] == (2, 10)
+
+
 @pytest.mark.parametrize("layer, length, width, cuts", [
     ("Metal2", -1, 1, 1), ("Metal2", 1, 0, 1), ("Via1", None, None, 0)])
 def test_impossible_shapes_fail(layer, length, width, cuts):
@@ -66,3 +79,22 @@ def test_impossible_shapes_fail(layer, length, width, cuts):
             wiring.Path("bad").metal(layer, length, width)
     with pytest.raises(KeyError):
         wiring.Path("bad").metal("Metal9", 1, 1)
+
+
+def resistor_current(tmp_path, value, corner, temp):
+    deck = "\n".join([
+        "wiring resistor", f".param wire_corner={corner}", "V1 a 0 dc 1", f"R1 a 0 {value}", ".control",
+        "set num_threads=1", f"set temp={temp}", "op", "let current = -i(v1)", "echo current = $&current",
+        ".endc", ".end", ""])
+    (tmp_path / "wire.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "wire.sp"], cwd=tmp_path, capture_output=True, text=True)
+    found = re.findall(r"(?m)^current = ([-+0-9.eE]+)\s*$", done.stdout)
+    assert done.returncode == 0 and len(found) == 1, done.stdout[-2000:]
+    return float(found[0])
+
+
+@pytest.mark.parametrize("corner, temp", [(0, 27), (1, 105), (-1, -40), (1, -40)])
+def test_netlist_resistor_follows_the_corner(tmp_path, corner, temp):
+    path = wiring.Path("mixed").metal("Metal3", 20, 1).cuts("Via2", 3).cuts("TopVia1", 2)
+    ohms = 1 / resistor_current(tmp_path, wiring.spice_value(path.ohms), corner, temp)
+    assert ohms == pytest.approx(path.at(corner, temp), rel=1e-3)

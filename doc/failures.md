@@ -156,17 +156,28 @@ The table is searched at tt only (tt models, typical MIM) in every attempt, and 
 
 ## Released core with its wiring resistance
 
-- **Failed:** with the wiring resistance of its RF paths in the extracted netlist, the released core lost 10.33, 11.27, 13.42 and 8.29 dB at tt, ss_cold, ss_hot and ff_cold (core bench by `signoff sim` of the core configuration, released layout, against the 7 dB row and 6.85 dB without the wiring).
+- **Failed:** with the wiring resistance of its RF paths in the extracted netlist, the released core lost 10.33, 11.27, 13.42 and 8.29 dB at tt, ss_cold, ss_hot and ff_cold (core bench, `signoff sim` of the core configuration on the released layout, against the 7 dB row and 6.85 dB without the wiring).
 - **Cause:** the bank's bits and the crossovers were wired as signal lines. The layout script's estimate at the high corner and 105 °C put each bank bit at 25 to 48 Ω (1.15 Ω of switch for the MSB), mostly its 0.6 µm Metal4 tracks and 0.8 µm Metal3 bus, and each crossover path at 14 to 15 Ω against 3.3 Ω of device, mostly the 2 µm Metal4 antenna feeds, the Metal3 straps and a two-cut TopVia2 at each bar.
-- **Fix:** not landed yet. `make layout` prints every path with its cut counts, but the extracted netlists that the benches simulate still leave the wiring out, because with it the released core misses the locked loss rows. The first rebuild is below.
+- **Fix:** the bank and the crossover were drawn again for RF current (below).
 
-## Bank and crossover drawn again for RF current: first rebuild
+## Bank wiring over its budget
 
-This rebuild was drawn, extracted with its wiring resistors in the netlist and run, but it is not the committed layout, because it misses the locked loss rows.
+- **Failed:** each bit of the released bank reached its switch through a 0.6 µm Metal4 track, a 0.8 µm Metal3 bus and a Metal4 stub with two to four cuts at each via level, 25 to 48 Ω a bit at the high corner and 105 °C against 1.15 Ω of switch for the MSB.
+- **Cause:** with one switch per bit in a row above the array and the bits interleaved for a common centroid, every unit's current had to travel the array's height on signal wiring.
+- **Fix:** each unit has its own 8-finger switch segment of 6 µm fingers under its capacitor, with a via stack from every drain finger to the bottom plate and its source fingers run out on Metal1 into the lane beside it. The lanes stack Metal1 to TopMetal1 up to a TopMetal2 sheet joined to the sn bar, and the units of a bit share one bottom-plate net through a thin tie that carries no RF current while they are alike, so the netlist keeps one switch per bit. The layout script puts every bit at 14.4 to 15.6% of its switch's on-resistance (ss_hot, high corner, 105 °C).
+- **Also met:** the sheet needs slits (Slt.c.TM2, 30 µm at most without one), which may not lie over a MIM (Slt.e1), so they sit between the unit rows and above the array; and the drain-bias and gate-feed resistors moved above the array, because their lines had shorted the code pins to sn across the sheet's stack.
 
-- **Bank:** each unit got its own 8-finger switch segment of 6 µm fingers under its capacitor, with a via stack from every drain finger to the bottom plate. The sources run out on Metal1 into a lane beside the unit, and the lanes stack up to a TopMetal2 sheet on sn. A thin tie joins each bit's bottom plates, which carries no RF current while the units are alike, so the netlist keeps one switch per bit. The layout script put every bit at 14.4 to 15.6% of its switch's on-resistance at ss_hot (high corner, 105 °C), against the 20% budget.
-- **Crossover:** devices on their sides in two columns, with Via1 and Via2 on every finger, drain plates climbing to TopMetal2 straps into the bars, and source plates beside the isolbox, at 17.0 to 19.5% of the device.
-- **Isolbox rings:** both rings tied to vdd through an rhigh. The core_caps bench read 176.6 fF on A and C at ss_hot (row 264 fF), against 263 fF released.
-- **Failed:** the slice then needed much smaller inductors (mid-code resonance at 72.5 pH outer, tuned 81.2 and 72.2 pH with the MIM balance, against 104.3 and 89.2 pH), and with a table searched again at tt the core lost 6.95 dB at tt and 7.77 dB at ss_hot (row 7 dB, budget 6.9), and the beam bench 7.28 dB at ss_hot (row 7 dB), all with the wiring resistors in. ss_cold and ff_cold were not run.
-- **Cause:** about 540 fF more across each slice's port at mid-code. The largest new couplings in the extracted slice were 165 to 183 fF from each antenna net to each bar net (the crossover's Metal2 and Metal3 strips on every finger, side by side over the whole finger), 268 fF from the MSB's bottom-plate net to sn (the lanes' Metal3 to Metal5 straps beside the plates), 153 fF from sp to sn (the TopMetal2 sheet over the sp strips and the lanes' TopMetal1 beside them) and about 100 fF between bits. Taking the crossover's upper drain plates off the fingers changed the antenna couplings by only 10 fF and put the crossover paths over budget (20.6 to 23.2%).
-- **Next:** strips on fewer metals over the crossover's fingers, lane straps held further from the bottom plates, no sheet over the sp strips, and then the unequal banks of the plan.
+## Crossover drawn for RF current
+
+- **Failed (DRC):** the first draw put the p-well taps 0.3 µm from the isolbox's inner edge (nmosi.b and nmosi.c, which keep active in the isolated p-well 1.24 µm inside the nBuLay and 0.39 µm from the NWell) and left the drain plates' Metal4 and Metal5 0.25 µm from the source plates (M4.f and M5.f, 0.6 µm beside lines wider than 5 µm). The taps now sit 0.6 µm or more from the inner edge, and the wide drain plates keep 0.6 µm from the source plates.
+- **Failed (budget):** with a 12 µm inn plate both an paths came to 677 mΩ at the high corner and 105 °C, 20.3% of the device. The an feed crosses the crossover on a 12 µm TopMetal2 band and reaches its plate through 66 TopVia2 cuts, and each bar path ran 10 µm along the 6 µm bar to its pin. The inn plate was widened to 14 µm (77 cuts) and the drain strap carried on to the bar's pin, which gives 637 mΩ (19.1%).
+- **Failed (with the bank drawn again):** the vdd line on Metal2 along the sn edge ran into the bank's Metal2 and its stack to the sn bar, which shorted vdd, A, B, C and both stack ends in LVS, and the crossover's strap along the sp bar met the bank's TopMetal2 sheet on sn. The line now stops short of that stack and turns down the slice's left edge on Metal4, and the straps end 2 µm from the sheet. The widened straps then broke Slt.c (TopMetal2 wider than 30 µm once the neighbouring slice's strap meets the same bar), so each has a 3 µm slit beside the crossover.
+
+## Crossover coupling across the stack port
+
+- **Failed:** the crossover drawn for RF current put 175 to 183 fF of coupling from each antenna net (ap, an) to each bar net (sp, sn) in the extracted slice, against about 40 fF in the released crossover. In either state two of these couplings sit across the stack-side port, so the shunt inductors had to shrink (72.5 pH at mid-code resonance) and the core testbench lost 7.77 dB at ss_hot.
+- **Cause:** Metal1, Metal2 and Metal3 strips of source and drain ran side by side 0.22 µm apart along every finger. Magic's sidewall terms for these layers are about 0.18 to 0.22 fF per µm at that space, about 50 fF a layer for one device of 44 fingers. The drain plates above the rows added only about 10 fF.
+- **Fix:** only Metal1 is drawn over the active area, 0.27 µm wide on each finger. The sources run out on Metal1 into a bar that crosses the isolbox ring and climbs to the source plate beside it, and the drains run out the other side into a Metal1 and Metal2 bar over the gate poly, which joins the drain plate between the columns. The gate poly bar is contacted only at its end, since a contact on any other gate would short it to the drain bar. The couplings read 50.9 (ap to sp and sn), 54.9 (an to sp) and 58.3 fF (an to sn), and the crossover paths 17.6 to 19.7% of the device at ss_hot.
+- **Also met (DRC):** with the ring's side contacts left out for the source bars, the ring broke LU.d (a contact every 12 µm of the tie). Each side now has five single contacts on Metal1 islands, and the source bars and their Via1 arrays keep clear of them.
+- **Also met (budget):** with 0.29 µm fingers the an paths read 20.0% of the device, about 15 mΩ more than with Via1 along every finger, and narrower fingers would have gone over. The drain bar was widened from eight to nine lines of Via1 by narrowing the well tap line between the columns to 0.26 µm, and the drain plates' TopMetal1 runs 2 µm beyond the row for one more row of TopVia2 into each strap.
+- **State:** DRC is clean and `make lvs-core` matches. The slice now resonates at mid-code with 79.7 pH (72.5 pH before), and with the inductors tuned again (89.3 and 78.1 pH with the MIM balance) the core testbench loses 7.54 dB at ss_hot against 7.77 dB before, so the 7 dB row is still missed.
