@@ -16,11 +16,11 @@ Block diagram
 ::
 
                feed line        shifter_array (drawn core)
-    antenna 1 ──[Q 30]──[crossover 1]──┬─[bank 1]─┬─[104 pH]──┐ top ──[40 pH]──┐
-    antenna 2 ──[Q 30]──[crossover 2]──┼─[bank 2]─┼─[89 pH]───┤ A               │
-    antenna 3 ──[Q 30]──[crossover 3]──┼─[bank 3]─┼─[89 pH]───┤ B (virtual gnd) │ balun 1.5:1
-    antenna 4 ──[Q 30]──[crossover 4]──┴─[bank 4]─┴─[104 pH]──┤ C               │ centre tap to vss
-                                                              ┘ bottom ─[40 pH]─┘
+    antenna 1 ──[Q 30]──[crossover 1]──┬─[bank 1]─┬─[94 pH]───┐ top ──[35 pH]──┐
+    antenna 2 ──[Q 30]──[crossover 2]──┼─[bank 2]─┼─[82 pH]───┤ A               │
+    antenna 3 ──[Q 30]──[crossover 3]──┼─[bank 3]─┼─[82 pH]───┤ B (virtual gnd) │ balun
+    antenna 4 ──[Q 30]──[crossover 4]──┴─[bank 4]─┴─[94 pH]───┤ C               │ centre tap to vss
+                                                              ┘ bottom ─[35 pH]─┘
                                                                                 │
                                  lna_en ──> lna_bias ──> lna (cascode npn13G2) ──> rfout, 50 Ω
     clk, rst_n, start, dwell ──> beam_sequencer ──> flip[4:1], code[4:1][4:0], lna_en, beam, sample, busy
@@ -324,5 +324,8 @@ Layout
 
 The core is drawn by ``layout/shifter_array.py`` from the kit's PCells. One slice (crossover in its
 isolbox, bank in its isolbox) is drawn once and placed four times, mirrored about node B. Each bank is a
-9 × 7 array of cap_cmim units with a ring of dummies, and every bit is placed point-symmetric about the
-array's centre. The summing bars are TopMetal2. The core measures 98,716 µm².
+9 × 7 array of cap_cmim units with a ring of dummies, every bit placed point-symmetric about the array's
+centre, and each unit has its own switch segment under its capacitor. Both isolbox rings reach vdd
+through an rhigh. The summing bars are TopMetal2. The extraction is capacitance only; the wiring
+resistance of every RF path is an estimate from the drawn shapes, which the extraction step puts into the
+simulated netlist at each corner's wiring values. The core measures 98,716 µm².

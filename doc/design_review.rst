@@ -164,7 +164,7 @@ extracted core in the ``make signoff`` run that the README reports.
      - moderate
      - A lumped estimate of that inductance from the drawn lengths in the top.
      - ``beam`` bench on the extracted core.
-     - covered: 40 pH on each stack end from 57 um of bar, absorbed by the balun's primary
+     - covered: 35 pH on each stack end from 50 um of bar, absorbed by the balun's primary
    * - R22
      - The extraction is capacitance only, so the bank's bit routing (Metal3 buses 0.8 um wide, Metal4
        tracks 0.6 um wide, two-cut Via3s) went into the netlist with no resistance. Estimated from the
@@ -178,7 +178,7 @@ extracted core in the ``make signoff`` run that the README reports.
      - ``core`` and ``beam`` benches at every corner with the wiring resistors in;
        ``tests/test_wiring.py`` (a shape with a known answer); one core run with the wiring doubled,
        recorded in Design failures.
-     - not built yet: ``make layout`` prints each path of the released layout (25 to 48 ohm a bit at ss_hot); a rebuild is recorded in Design failures
+     - covered: each bit 16 to 19% of its switch, the core 6.64 dB at ss_hot with the wiring in, 7.00 dB with it doubled
    * - R23
      - The function rows look at state 5 alone. The model's angle sweeps (``make sweeps``) give states 0,
        3, 4 and 7 only 0.90 to 0.99 dB over every other state at their own angle at ss_hot, and states 1
@@ -199,7 +199,7 @@ extracted core in the ``make signoff`` run that the README reports.
        compares the ring's net.
      - ``core_caps`` bench at every corner; ``make lvs-core`` with a source whose ring is left on the
        well, which must fail.
-     - not built yet: drawn in the rebuild recorded in Design failures (A and C at 176.6 fF at ss_hot)
+     - covered: A and C at 177 fF at ss_hot; the ring-on-well patch fails ``make lvs-core``
    * - R25
      - The shunt inductor models had no capacitance to substrate, no leads and no coupling, though the
        inductors sit outside the drawn core. In a core run of the review at ss_hot on the extracted core,
@@ -263,7 +263,7 @@ extracted core in the ``make signoff`` run that the README reports.
        phase rows give. Budget 6.9 dB on the core row at ss_hot.
      - ``core`` bench at every corner; one core run with the wiring doubled, recorded in Design
        failures.
-     - not built yet: the rebuild recorded in Design failures lost 7.77 dB at ss_hot
+     - covered: the core row 6.64 dB at ss_hot against the 6.9 dB budget
    * - R32
      - Holding the MSB's wiring to 10% of its switch (0.12 ohm) would take about 1,400 cuts at every via
        level at the high-resistance values, where the 96-finger switch has room for about 950 Via1 cuts
@@ -274,7 +274,7 @@ extracted core in the ``make signoff`` run that the README reports.
        0.3 dB with the crossovers; the layout script prints the cut count at every via level.
      - The layout script's print of each path's resistance and cut count; the ``core`` bench with the
        resistors in.
-     - not built yet: the print covers the released layout; the rebuild reached 14.4 to 15.6% a bit
+     - covered
    * - R33
      - A narrow-scan preset of eight states over ±20° spaced adjacent states 17.6° apart in psi, which
        leaves them 0.52 dB apart even in an ideal array (1 dB needs 24.3°); its ±14.1° states ask 66°
@@ -309,7 +309,7 @@ extracted core in the ``make signoff`` run that the README reports.
      - moderate
      - Both in the estimate.
      - ``tests/test_wiring.py``, the unit test of the wiring-resistance estimate.
-     - covered: the estimate and its unit test; the netlist does not carry it yet
+     - covered
    * - R37
      - The isolbox rings need vdd, but phase_shifter and shifter_array had no vdd pin to carry it to
        the leaves; and the drawn LNA kept its old ports although its three inductors leave the cell.
@@ -317,7 +317,7 @@ extracted core in the ``make signoff`` run that the README reports.
      - vdd up the hierarchy to the core's pins; the LNA split into a drawn cell with both ends of each
        inductor as pins and a SPICE level above it holding the lumped inductors.
      - LVS of the core (``make lvs-core``) and of the LNA.
-     - not built yet
+     - vdd: covered; LNA: not built yet
    * - R38
      - If ``miso`` changes on the synchronised falling edge of ``sclk``, a bit moves 20 to 40 ns after
        the pin's edge, which leaves 10 to 30 ns of the 50 ns half period at 10 MHz (cycle count).

@@ -10,11 +10,11 @@ table of eight beam states over ±45° per burst and wakes the LNA four cycles a
 
 ```
             feed line         shifter_array (drawn core)
- antenna 1 ──[Q 30]──[crossover 1]──┬─[bank 1]─┬─[104 pH, Q 15]──┐ top ──[40 pH]──┐
- antenna 2 ──[Q 30]──[crossover 2]──┼─[bank 2]─┼─[89 pH, Q 15]───┤ A               │
- antenna 3 ──[Q 30]──[crossover 3]──┼─[bank 3]─┼─[89 pH, Q 15]───┤ B (virtual gnd) │ balun 1.5:1
- antenna 4 ──[Q 30]──[crossover 4]──┴─[bank 4]─┴─[104 pH, Q 15]──┤ C               │ (about 110 Ω : 50 Ω,
-                                                                 ┘ bottom ─[40 pH]─┘  centre tap to vss)
+ antenna 1 ──[Q 30]──[crossover 1]──┬─[bank 1]─┬─[94 pH, Q 15]───┐ top ──[35 pH]──┐
+ antenna 2 ──[Q 30]──[crossover 2]──┼─[bank 2]─┼─[82 pH, Q 15]───┤ A               │
+ antenna 3 ──[Q 30]──[crossover 3]──┼─[bank 3]─┼─[82 pH, Q 15]───┤ B (virtual gnd) │ balun
+ antenna 4 ──[Q 30]──[crossover 4]──┴─[bank 4]─┴─[94 pH, Q 15]───┤ C               │ (stack : 50 Ω,
+                                                                 ┘ bottom ─[35 pH]─┘  centre tap to vss)
                                                                                    │
                                   lna_en ──> lna_bias ──> lna (cascode npn13G2) ──> rfout, 50 Ω
  clk, rst_n, start ──> beam_sequencer ──> flip[4:1], code[4:1][4:0], lna_en, beam, sample
@@ -232,10 +232,12 @@ A direct AC run of the beam bench on the extracted core at tt then confirms the 
 values 12% above them that balance the MIM corners, which the design uses. `--sensitivity` prints the
 table above, and `--budget` the loss of the committed table with one mechanism taken out at a time.
 
-The summing wires carry a lumped estimate because the extraction has no inductance. The balun lands at
-the left end of the end bars, and the crossover and the bank hang on them 30 and 84 µm further on, so
-57 µm of TopMetal2 at 0.7 nH/mm (40 pH) is placed between each stack end and the balun. The balun's
-primary halves are 40 pH short of their first-cut value, so the two together keep the primary.
+The summing wires carry a lumped estimate because the extraction has no inductance. The balun lands on
+the end bars at the array's left edge, and the crossover and the bank's centre hang on them 29 and 71 µm
+away, so 50 µm of TopMetal2 at 0.7 nH/mm (35 pH) is placed between each stack end and the balun. The
+balun's primary halves (185 pH) and its secondary tuning (an 11 µm cap_cmim) were set again for the stack
+of the rebuilt slices, by the core and beam benches at ss_hot: with the released 276 pH the rebuilt core
+lost 7.30 dB into 50 Ω at ss_hot, and with 185 pH 6.64 dB.
 
 ## Running
 
@@ -295,22 +297,37 @@ The core (`shifter_array`) is drawn by `layout/shifter_array.py` from the kit's 
 which writes `build/gds/shifter_array.gds` and regenerates the picture above). One slice is drawn once
 and placed four times. Slices 1 and 3 have their switch side (sn) at the top, and slices 2 and 4 are their
 mirror images, so the layout is symmetric about node B. Each slice holds the crossover in its isolbox on the
-antenna side and the bank behind it: a 9 x 7 array of cap_cmim units at a 10 µm pitch, whose outer ring
-and core corners are dummies, and the five bit switches in a second isolbox. Every bit is placed point
-symmetric about the array's centre, so its centroid is the centre. The summing nodes are TopMetal2 bars
-where the slices meet, and each slice carries the stack current 116 µm from one bar centre to the next.
+antenna side and the bank behind it. The summing nodes are TopMetal2 bars where the slices meet, labelled
+at the array's left edge, where the shunt inductors and the balun land.
+
+The bank is a 9 x 7 array of cap_cmim units at 13.5 by 11 µm, whose outer ring and core corners are
+dummies. Every bit is placed point symmetric about the array's centre, so its centroid is the centre. Each
+unit has its own switch segment (8 fingers of 6 µm) under its capacitor, in one isolbox under the whole
+core of the array. A via stack climbs from every drain finger to the unit's bottom plate, and the source
+fingers run out on Metal1 into the lane beside the unit, where Metal1 to TopMetal1 stack up to TopMetal2
+straps over the lanes and a TopMetal2 sheet above the array that joins the sn bar. The top plates reach
+the sp bar on TopMetal1 strips, and the sp bar runs on both top metals along the array. A Metal2 tie under
+each row joins the bottom plates of one bit and reaches the bit's drain-bias resistors above the array;
+it carries no RF current while the units are alike, so the netlist keeps one switch per bit. The lanes'
+metals step away from the bottom plates, the Metal1 over the fingers is only as wide as its cuts, and no
+sn metal lies over the sp strips, because each of those couplings adds to the port's capacitance.
 
 The crossover's devices lie on their sides in two columns, the inp pair on the left and the inn pair on
-the right, with the outp pair in the row nearer the sp bar. Every finger carries Via1 and Via2 over its
-whole length. The drains run out on Metal2 and Metal3 into a plate between the columns, which climbs to
-TopMetal2 and runs straight to its bar. The sources run out through the ring into plates beside the
-isolbox: inp reaches its pin on a TopMetal1 block over the gate feeds, and inn on a TopMetal2 band between
-the rows. The layout script estimates each crossover path, antenna pin to device and device to the bar's
-pin, at 570 to 650 mΩ at the high corner and 105 °C, under 20% of the device's 3.33 Ω at ss_hot. The
-isolbox's ring reaches vdd through an rhigh, and its p-well taps reach the vss strip through another. The
-vdd line runs on Metal2 along the slice's switch-side edge under the sn bar (y = 112 µm in the slice, from
-x = 3.6 to 226.5 µm, short of the bank's stack to the sn bar) and down the slice's left edge on Metal4
-(x = 3.6 to 5.0 µm), where the four slices join it into one line labelled vdd in the core.
+the right, with the outp pair in the row nearer the sp bar. Only Metal1 lies over the fingers, since
+source and drain strips side by side on Metal2 and Metal3 had put 175 fF from each antenna net onto each
+bar. The drains run out on Metal1 and Metal2 into a plate between the columns, which climbs to TopMetal2
+and runs straight to its bar, and the sources run out the other side through the ring into plates beside
+the isolbox. Both isolbox rings reach vdd through an rhigh. The vdd line runs on Metal2 along the slice's
+switch-side edge and down the slice's left edge on Metal4, where the four slices join it into one line
+labelled vdd in the core.
+
+`make layout` prints the wiring resistance of every RF path, estimated from the drawn shapes: squares of
+each metal and cuts of each via at the kit's typical, high and low values, with the wiring's temperature
+coefficient, and the cut count at every via level. The extraction step puts each path in series with the
+device terminal or the capacitor plates that it feeds, with a value that follows the corner's
+`wire_corner`, so every bench that simulates the core sees it. At the high corner and 105 °C each bank bit's
+bottom plates, switch and sn wiring read 16 to 19% of its switch's on-resistance at ss_hot and each
+crossover path 17.6 to 19.7% of its device's, against a budget of 20%.
 
 | Check | How | State |
 | --- | --- | --- |
@@ -320,9 +337,8 @@ x = 3.6 to 226.5 µm, short of the bank's stack to the sn bar) and down the slic
 | LVS stand-in | `make lvs-core`: the kit's KLayout deck in deep mode | match |
 
 The dummy units have Metal5 and TopMetal1 plates but no MIM layer, because the kit's LVS deck keeps a
-shorted cap_cmim as a device. Those under a top-plate strip are tied to p. The ring's two side columns,
-which no strip or bit track crosses, are tied to the substrate by a tap under each plate, which takes
-about 34 fF off A and C. The array starts under the sp bar, so the strips need no lead-in. That deck connects an isolbox's n-ring terminal only to its nBuLay,
-so the stand-in gives that terminal a net of its own in the source too, and compares the ring's metal with
-its rhigh to vdd. A ring left on the well fails it (`tests/test_lvs_core.py`).
-The isolbox sizes in the two leaf schematics are the drawn ones (24.2 x 56.58 µm and 60.7 x 30.4 µm).
+shorted cap_cmim as a device. Those in a strip column are tied to p, and the ring's two side columns to
+the substrate by a tap under each plate. The kit's LVS deck connects an isolbox's n-ring terminal only to
+its nBuLay, so the stand-in gives that terminal a net of its own in the source too, and compares the ring's
+metal with its rhigh to vdd. A ring left on the well fails it (`tests/test_lvs_core.py`).
+The isolbox sizes in the two leaf schematics are the drawn ones (24.2 x 56.58 µm and 107.9 x 56.04 µm).
