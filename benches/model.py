@@ -126,6 +126,10 @@ def core_admittances(settings, header, netlist, frequencies, folder):
     controls = [f"flip{e}" for e in range(1, 5)] + [f"flip_b{e}" for e in range(1, 5)]
     controls += [f"code{e}_{b}" for e in range(1, 5) for b in range(BITS)]
     body += port_copies("p", len(CORE_PORTS), lambda j, nodes: f"Xcore{j} {' '.join(nodes + controls)} vdd 0 shifter_array")
+
+    # KLU: with the default solver, reordering the thirteen copies of the extracted core took two thirds of
+    # each operating point (12 of 19 s), and the results agree to the printed digit
+    body.append(".options klu")
     level = float(os.environ["SIGNOFF_VDD"])
     # Only the port currents are kept, since every vector lookup of the echo lines searches the whole plot.
     control = [".control", "set num_threads=1",

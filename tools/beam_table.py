@@ -448,7 +448,9 @@ def main():
     parser.add_argument("--work", type=Path, default=ROOT / "build/table")
     # The margin trades phase for the spacing of the beams. On the extracted core, composed at MIM +10%,
     # the burst's selectivity is 1.17 dB at 0.3 dB and 1.65 dB at 0.15 dB, for 0.3 deg more pair error.
-    parser.add_argument("--loss-margin", type=float, default=0.15)
+    # On the rebuilt core, 0.15 dB left state 5 only 0.94 dB ahead of its neighbours in the burst at ss_cold;
+    # 0.05 dB gave 1.60 dB in the cascade's AC at that corner.
+    parser.add_argument("--loss-margin", type=float, default=0.05)
     parser.add_argument("--tune", action="store_true", help="print the shunt inductances for spice/shunt_inductances.spice and stop")
     parser.add_argument("--budget", action="store_true", help="print the committed table's loss by mechanism and stop")
     parser.add_argument("--sensitivity", action="store_true",

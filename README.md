@@ -103,16 +103,13 @@ errors, is printed for information as `beam.slope_rms_deg`.
 
 ### Where the design misses
 
-- **Wiring resistance.** The extraction is capacitance only, and every figure in the table above leaves
-  out the resistance of the core's RF wiring. `make layout` prints an estimate of every RF path from the
-  drawn shapes (squares of each metal and cuts of each via at the kit's high, typical and low values,
-  with the wiring's temperature coefficient). On the released layout it puts each bank bit at 25 to
-  48 Ω at ss_hot, against 1.15 Ω for the MSB's switch, and each crossover path at 14 to 15 Ω against
-  3.3 Ω of device. With those resistors in the extracted netlist the core bench lost 10.33, 11.27,
-  13.42 and 8.29 dB at tt, ss_cold, ss_hot and ff_cold, so the figures above hold only without the
-  wiring. A first rebuild of the bank and the crossover for RF current met the 20% wiring budget of
-  every path but lost 7.77 dB at ss_hot on the core bench with the wiring in (`doc/failures.md`), and
-  it is not the committed layout. The estimate is not in the simulated netlists yet.
+- **Wiring resistance.** The extraction is capacitance only, so the resistance of the core's RF wiring
+  in every figure above is an estimate from the drawn shapes, put into the extracted netlists by the
+  extraction step (Drawn core). The released layout's signal wiring would have lost 13.42 dB at ss_hot on
+  the core bench, and the core was drawn again for RF current (`doc/failures.md`). With every wiring
+  resistor doubled the core bench lost 7.00 dB at ss_hot against 6.64 dB (`tools/spicerun.py`, outside
+  CI), so a factor of two in the estimate would leave the core row with no margin. The gate poly bar of
+  each crossover device is contacted at one end only, and its resistance is in no netlist.
 - **Phase.** The row stands out of reach at 13.9° (ss_hot) and 10.5° (tt). The ±17.6° and ±45° states
   need about ±64° from the inner elements, and an element reaches −atan(B/G) with G the source and its
   losses. A wider bank reaches further at tt but brings more mid-code MIM capacitance, whose 10% corner

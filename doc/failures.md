@@ -181,3 +181,37 @@ The table is searched at tt only (tt models, typical MIM) in every attempt, and 
 - **Also met (DRC):** with the ring's side contacts left out for the source bars, the ring broke LU.d (a contact every 12 µm of the tie). Each side now has five single contacts on Metal1 islands, and the source bars and their Via1 arrays keep clear of them.
 - **Also met (budget):** with 0.29 µm fingers the an paths read 20.0% of the device, about 15 mΩ more than with Via1 along every finger, and narrower fingers would have gone over. The drain bar was widened from eight to nine lines of Via1 by narrowing the well tap line between the columns to 0.26 µm, and the drain plates' TopMetal1 runs 2 µm beyond the row for one more row of TopVia2 into each strap.
 - **State:** DRC is clean and `make lvs-core` matches. The slice now resonates at mid-code with 79.7 pH (72.5 pH before), and with the inductors tuned again (89.3 and 78.1 pH with the MIM balance) the core testbench loses 7.54 dB at ss_hot against 7.77 dB before, so the 7 dB row is still missed.
+
+## Bank couplings across the port
+
+- **Failed:** with the bank and the crossover drawn for RF current, the slice needed inductors of 81.2 and 72.2 pH against the released 104.3 and 89.2 pH, and the core bench lost 6.99, 7.34, 7.84 and 6.22 dB at tt, ss_cold, ss_hot and ff_cold with the wiring in (row 7 dB, budget 6.9 dB at ss_hot).
+- **Cause:** about 540 fF more across each slice's port at mid-code. Beside the crossover's couplings (below), the extracted slice held 268 fF from the MSB's bottom-plate net to sn, 153 fF from sp to sn and 112 fF between bits 3 and 4. The source and drain Metal1 strips ran 0.22 µm apart along every finger, the lanes' Metal3 to Metal5 sat 0.21 µm from the bottom plates, a TopMetal2 sheet on sn covered the sp strips, and every row carried a tie for each bit side by side over the full width of the array.
+- **Fix:** Metal1 over the fingers only as wide as its cuts (0.21 µm), the lanes' Metal3, Metal4 and Metal5 stepped 0.2, 0.6 and 1.0 µm away from the plates, TopMetal2 only over the lanes and above the array, and the ties moved to Metal2, one for each bit that a row holds, spread over their band and started at the bit's first unit. The couplings read 178, 97 and under 50 fF, the bits' wiring 16.0 to 19.3% of their switches, and with the crossover's fix the slice takes 93.8 and 81.6 pH.
+
+## Loss closed again with the wiring in
+
+Each step below is the core bench (`tools/spicerun.py` on that revision's extraction with its wiring resistors, same deck as the core configuration's bench), worst state, with the inductors tuned again and, where it says so, the table searched again at tt.
+
+| Step | tt | ss_cold | ss_hot | ff_cold |
+| --- | --- | --- | --- | --- |
+| released layout with its wiring, dB | 10.33 | 11.27 | 13.42 | 8.29 |
+| bank and crossover drawn for RF current, rings to vdd, 81.2/72.2 pH, table searched again, dB | 6.99 | 7.34 | 7.84 | 6.22 |
+| crossover with Metal1 only over its fingers, 89.3/78.1 pH, dB | 6.49 | 6.83 | 7.32 | 5.87 |
+| bank couplings cut, 93.8/81.6 pH, summing wire 35 pH, balun primary halves 140 pH, dB | 5.63 | 5.94 | 6.44 | 5.42 |
+| balun primary halves 185 pH and secondary 11 µm, table searched again, dB | 5.77 | 6.13 | 6.64 | 5.35 |
+
+- **The balun.** The rebuilt stack put more capacitance on its ends, and the released primary (276 pH halves) no longer resonated them: at ss_hot the core lost 7.30 dB into 50 Ω, and halves of 140 pH took it to 6.44 dB. Into the LNA, whose input is nearer 34 Ω at ss_hot, the beam bench then read 6.90 dB, so the primary and the secondary's tuning were set for both benches at ss_hot: 185 pH and an 11 µm cap_cmim give 6.64 dB on the core and 6.46 dB on the full chain.
+- **Not used.** A smaller bank switch (5 µm fingers) took the core to 7.82 dB at ss_hot, worse than 7.71 dB with 6 µm, and unequal banks were not needed once the couplings and the balun were set.
+- **Doubled wiring.** With every wiring resistor doubled, the core bench lost 7.00 dB at ss_hot, against 6.64 dB with the estimate, so an error of a factor of two in the estimate would cost 0.36 dB.
+
+## State 5 behind its neighbours at ss_cold
+
+- **Failed:** with the table searched again on the rebuilt core at the usual loss margin (0.15 dB), the burst's state 5 beat the other states by 0.94 dB at ss_cold (row 1 dB), in the `make signoff` run of the rebuilt core.
+- **Cause:** the search keeps the least pair error among patterns within the margin of the least loss, and here that pattern gave up selectivity at the slow corner.
+- **Fix:** a 0.05 dB margin. The cascade's AC with a source at state 5's angle then put state 5 1.82, 1.60, 1.76 and 2.43 dB ahead at tt, ss_cold, ss_hot and ff_cold, and the core bench's worst loss moved by under 0.01 dB.
+
+## Model bench past its time
+
+- **Failed:** the model bench and the sequencer's bench, which both build the model's block parameters, did not finish within their time in the `make signoff` run of the rebuilt core.
+- **Cause:** the core's block run holds thirteen copies of the extracted core, one for each driven port, and with the rebuilt core's wiring resistors and couplings the default solver spent 12 of every 19 s of an operating point reordering the matrix.
+- **Fix:** that deck runs with KLU, which gives the same admittances to the printed digit. The model bench then took 100 s of CPU at tt against its 2-minute budget.
