@@ -196,9 +196,9 @@ Results
 
 The table below holds every row of both sign-off configurations (``signoff/pewsteer.toml``, kind models,
 and ``signoff/shifter_array.toml``, the drawn core, kind analog) with the worst value over the corners,
-or over the 16 mismatch samples, from the ``make signoff`` run of revision 209f6f0. "From" says what was simulated. The full-chain rows use
-the drawn core from its own extraction (capacitance only) with the schematic LNA, bias and kit buffers and
-the lumped passives. The model rows come from the real-number model. Stretch rows gate nothing.
+or over the 16 mismatch samples, from the ``make signoff`` run of revision 9bf5412. "From" says what was simulated. The full-chain rows use
+the drawn core from its own extraction (capacitance only, with the wiring resistance of its RF paths
+estimated from the drawn shapes) with the schematic LNA, bias and kit buffers and the lumped passives. The model rows come from the real-number model. Stretch rows gate nothing.
 
 .. include:: results.rst
 
@@ -215,25 +215,25 @@ Active power
 ~~~~~~~~~~~~
 
 The active power is the mean of the vcc and vdd power over the eight sample windows of the burst bench,
-12.60 mW at tt. The sequencer draws no supply current in ngspice's d_cosim, so its power comes from the
-flow's report at 100 MHz and the typical Liberty, 0.63 mW, with 0.1 transitions per cycle on every
+12.61 mW at tt. The sequencer draws no supply current in ngspice's d_cosim, so its power comes from the
+flow's report at 100 MHz and the typical Liberty, 0.70 mW, with 0.1 transitions per cycle on every
 input. That figure is an estimate and not a simulated activity. The goal
-``active_power_with_logic_mw`` adds the two, 13.24 mW against the 20 mW limit.
+``active_power_with_logic_mw`` adds the two, 13.31 mW against the 20 mW limit.
 
 Where the design misses
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-- **Inter-element phase.** The RMS phase error stands out of reach at 13.9° (ss_hot) and 10.5° (tt)
+- **Inter-element phase.** The RMS phase error stands out of reach at 15.4° (ff_cold) and 12.6° (tt)
   against 8°. An element's phase is −atan(B/G), and the MIM corners move every cap_cmim by 10%. With the
   kit's switch the unit's on/off ratio is about 4, and the architecture's ideal-element estimate puts the
   floor at 9 to 11° at the MIM corners; under 8° needs a ratio near 6, which costs an on-state Q near 5
-  and about 6.9 dB of loss at ss_hot. Three attempts are recorded in ``doc/failures.md``.
-- **Thin margins.** The capacitance of A and of C reads 263 fF at ss_hot against its 264 fF project row,
-  and the burst's selectivity 1.02 dB at ss_cold against 1 dB. The last layout change took the dummy
-  ring's side columns off A and C, and the table searched again on the new slice changed states 3 and 4,
-  which left state 5 less ahead of its neighbours at ss_cold.
+  and about 6.9 dB of loss at ss_hot. Three attempts are recorded in ``doc/out_of_reach/``.
+- **Wiring resistance.** The wiring resistance of the core's RF paths is an estimate from the drawn
+  shapes. With every wiring resistor doubled the core lost 7.00 dB at ss_hot into 50 Ω against 6.64 dB.
+- **Stability.** The LNA's stability factor reads 1.17 at ss_cold over 0.1 to 200 GHz, above the row's 1
+  but under the 1.2 that the architecture budgets (schematic LNA).
 - **Beams at the corners.** The function rows judge state 5 in the burst bench. The model's angle sweeps
-  (``doc/model_sweeps.md``) judge every state: at ss_hot states 0, 3, 4 and 7, and at ff_cold states 1 and
+  (``doc/model_sweeps.md``, run on the released design and not again on this core) judge every state: at ss_hot states 0, 3, 4 and 7, and at ff_cold states 1 and
   6, beat their neighbours at their own angle by 0.75 to 0.99 dB rather than 1 dB. The beam peaks of the
   ±45° states lie near ±39°.
 
@@ -299,23 +299,23 @@ Curves
 .. image:: state_loss_gain.png
 
 Passive loss and cascade gain of each beam state at every corner, from the beam and cascade benches of
-the ``make signoff`` run of revision 209f6f0 (``tools/bench_plots.py``).
+the ``make signoff`` run of revision 9bf5412 (``tools/bench_plots.py``).
 
 .. image:: noise_figure.png
 
 Cascade noise figure of the worst state from 10 to 14 GHz at tt and ss_hot, from ``make noise-sweep``
-(the noise bench's method over frequency). ngspice has no periodic noise analysis, and the figure is from
+(the noise bench's method over frequency) on the released design, not run again on this core. ngspice has no periodic noise analysis, and the figure is from
 ``.noise`` with the four antenna resistors at 290 K.
 
 .. image:: wake.png
 
 Output amplitude against its final value, and the vcc current, after ``lna_en`` rises, from the wake bench
-of the ``make signoff`` run of revision 209f6f0 at every corner (``tools/bench_plots.py``).
+of the ``make signoff`` run of revision 9bf5412 at every corner (``tools/bench_plots.py``).
 
 .. image:: steer_tt.png
 
 Output phase after the table's largest control change, one antenna at a time, from the steering bench of
-the ``make signoff`` run of revision 209f6f0 at tt (``tools/plots.py``).
+the ``make signoff`` run of revision 9bf5412 at tt (``tools/plots.py``).
 
 Layout
 ------
@@ -328,4 +328,4 @@ isolbox, bank in its isolbox) is drawn once and placed four times, mirrored abou
 centre, and each unit has its own switch segment under its capacitor. Both isolbox rings reach vdd
 through an rhigh. The summing bars are TopMetal2. The extraction is capacitance only; the wiring
 resistance of every RF path is an estimate from the drawn shapes, which the extraction step puts into the
-simulated netlist at each corner's wiring values. The core measures 98,716 µm².
+simulated netlist at each corner's wiring values. The core measures 125,330 µm².
