@@ -262,9 +262,11 @@ beam bench at ss_cold on the schematic with the crossover feeds at 2, 3.3, 6.5 a
 
 CPU time of each bench at ss_hot, from `signoff sim BENCH --corner ss_hot` with the thirteen circuit
 benches started at once on 8 cores, against its `minutes` budget; the model, sequencer and flow benches
-were timed alone, the sequencer's and the flow's at their one corner. The whole `make signoff` of both
-configurations, with the five planted faults, took 8.8 minutes of wall time on 8 cores, and `.ci/run` on a clean clone
-12.3 minutes, 2.6 of them for the unit tests.
+were timed alone, the sequencer's and the flow's at their one corner. These times are the released
+design's, except the burst, model and sequencer rows, which were timed again on this revision's core (three
+benches at once, with its wiring resistors). The whole `make check` of this revision (unit tests, then
+both configurations with the five planted faults) took 21.3 minutes of wall time on 8 cores, 4.4 of them
+for the unit tests.
 
 | Bench | Budget, min | ss_hot CPU, s |
 | --- | --- | --- |
@@ -276,16 +278,22 @@ configurations, with the five planted faults, took 8.8 minutes of wall time on 8
 | wake | 4 | 47 |
 | steer (four transients, one antenna each) | 3 | 57 |
 | p1db | 4 | 54 |
-| burst | 12 | 124 |
+| burst | 12 | 345 |
 | crossover_ron, gate_levels | 1 | 1, 7 |
 | core, core_caps (core configuration) | 2, 1 | 8, 6 |
-| model (block runs, Icarus, full-chain AC) | 2 | 49 |
-| sequencer (model parameters at tt, Icarus), sequencer_reset | 2, 1 | 49, 2 |
+| model (block runs, Icarus, full-chain AC) | 2 | 99 |
+| sequencer (model parameters at tt, Icarus), sequencer_reset | 2, 1 | 122, 2 |
 | flow (ORFS to detailed routing on 2 threads, extraction, three timing sessions) | 10 | 174 (144 of wall time) |
 
-The burst bench takes a fifth of its budget now: the wake lead is 4 cycles, the record starts at the
-first state change, its stop time follows the cycle count, and a charge tolerance of 1e-13 lets the 6 ps
-step limit govern where the XSPICE bridges held the step near 3.7 ps.
+The sequencer bench is 2 s over its 2-minute budget: it builds the model's block parameters first, and
+the extracted core's block run (thirteen copies of the core, one for each driven port) takes about 90 s of
+it with the rebuilt core, even on KLU. The sign-off tool's time-out is longer, and the bench passes.
+
+The burst bench takes about half of its budget (345 s against 12 minutes, three benches running at
+once), against 124 s for the released core: the rebuilt core's wiring resistors and couplings add nodes
+to every time step. Its wake lead is 4 cycles, the record starts at the first state change, its stop time
+follows the cycle count, and a charge tolerance of 1e-13 lets the 6 ps step limit govern where the XSPICE
+bridges held the step near 3.7 ps.
 
 ## Drawn core
 
