@@ -105,16 +105,6 @@ def test_slice_gets_its_isolboxes_and_loses_the_floating_piece(tmp_path):
     assert "piece" not in text
 
 
-def test_floating_piece_too_large_fails(tmp_path):
-    done = run_script(tmp_path, MAGIC.replace("C1 piece code0 1.5f", "C1 piece code0 12f"))
-    assert done.returncode != 0 and "floating piece" in done.stderr
-
-
-def test_missing_crossover_well_fails(tmp_path):
-    done = run_script(tmp_path, MAGIC.replace("slice/crossover_well_0.well", "vss"))
-    assert done.returncode != 0 and "crossover wells" in done.stderr
-
-
 def test_core_banks_take_the_rings_of_their_own_slices(tmp_path):
     done = run_script(tmp_path, CORE_MAGIC, CORE_SOURCE, "shifter_array")
     assert done.returncode == 0, done.stderr
@@ -128,15 +118,17 @@ def test_core_banks_take_the_rings_of_their_own_slices(tmp_path):
     assert "XDN3 bottom s_0/bank_well_0.bring vss isolbox" in text
 
 
-def test_ring_tied_to_the_well_fails(tmp_path):
-    # tied together, the two labels name one net, and Magic keeps one of them
-    done = run_script(tmp_path, MAGIC.replace("slice/crossover_well_0.xring", "slice/crossover_well_0.well"))
-    assert done.returncode != 0 and "crossover ring" in done.stderr
-
-
-def test_missing_bank_ring_fails(tmp_path):
-    done = run_script(tmp_path, MAGIC.replace("slice/bank_well_0.bring", "vdd"))
-    assert done.returncode != 0 and "bank ring" in done.stderr
+# Tied together, a ring's label and the well's name one net, and Magic keeps one of them.
+@pytest.mark.parametrize("magic, source, message", [
+    (MAGIC.replace("C1 piece code0 1.5f", "C1 piece code0 12f"), SOURCE, "floating piece"),
+    (MAGIC.replace("slice/crossover_well_0.well", "vss"), SOURCE, "crossover wells"),
+    (MAGIC.replace("slice/crossover_well_0.xring", "slice/crossover_well_0.well"), SOURCE, "crossover ring"),
+    (MAGIC.replace("slice/bank_well_0.bring", "vdd"), SOURCE, "bank ring"),
+    (MAGIC, SOURCE.replace("XD1 n ring vss isolbox l=60.7u w=30.4u\n", ""), "isolbox size"),
+])
+def test_broken_slice_fails(tmp_path, magic, source, message):
+    done = run_script(tmp_path, magic, source)
+    assert done.returncode != 0 and message in done.stderr
 
 
 def test_two_wells_of_one_element_fail(tmp_path):
@@ -145,9 +137,6 @@ def test_two_wells_of_one_element_fail(tmp_path):
     assert done.returncode != 0 and "elements" in done.stderr
 
 
-def test_source_without_isolbox_size_fails(tmp_path):
-    done = run_script(tmp_path, MAGIC, SOURCE.replace("XD1 n ring vss isolbox l=60.7u w=30.4u\n", ""))
-    assert done.returncode != 0 and "isolbox size" in done.stderr
 
 
 # WIRING RESISTANCE

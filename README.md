@@ -310,7 +310,8 @@ The bank is a 9 x 7 array of cap_cmim units at 13.5 by 11 µm, whose outer ring 
 dummies. Every bit is placed point symmetric about the array's centre, so its centroid is the centre. Each
 unit has its own switch segment (8 fingers of 6 µm) under its capacitor, in one isolbox under the whole
 core of the array. A via stack climbs from every drain finger to the unit's bottom plate, and the source
-fingers run out on Metal1 into the lane beside the unit, where Metal1 to TopMetal1 stack up to TopMetal2
+fingers run out on Metal1 into the lane beside the unit (a stack on them would face the drain stacks over
+the whole finger), where Metal1 to TopMetal1 stack up to TopMetal2
 straps over the lanes and a TopMetal2 sheet above the array that joins the sn bar. The top plates reach
 the sp bar on TopMetal1 strips, and the sp bar runs on both top metals along the array. A Metal2 tie under
 each row joins the bottom plates of one bit and reaches the bit's drain-bias resistors above the array;
