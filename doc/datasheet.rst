@@ -160,36 +160,36 @@ phase figure is untrimmed. It is generated into ``rtl/beam_table.svh`` and ``spi
      - Codes, elements 1 to 4
    * - 0
      - −45.0°
-     - 0 0 1 1
-     - 15 0 31 14
+     - 1 1 0 0
+     - 16 0 31 13
    * - 1
      - −30.3°
-     - 1 1 0 0
-     - 30 8 22 2
+     - 0 0 1 1
+     - 30 7 23 2
    * - 2
      - −17.6°
-     - 0 1 1 0
-     - 14 31 0 15
+     - 1 0 0 1
+     - 13 30 0 16
    * - 3
      - −5.8°
      - 1 0 1 0
-     - 1 9 19 31
+     - 0 7 21 31
    * - 4
      - +5.8°
      - 0 1 0 1
-     - 31 19 9 1
+     - 31 21 7 0
    * - 5
      - +17.6°
-     - 0 1 1 0
-     - 15 0 31 14
+     - 1 0 0 1
+     - 16 0 30 13
    * - 6
      - +30.3°
-     - 0 0 1 1
-     - 2 22 8 30
+     - 1 1 0 0
+     - 2 23 7 30
    * - 7
      - +45.0°
-     - 1 1 0 0
-     - 14 31 0 15
+     - 0 0 1 1
+     - 13 31 0 16
 
 Results
 -------

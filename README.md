@@ -161,7 +161,7 @@ errors, is printed for information as `beam.slope_rms_deg`.
 | Block | File | Kind |
 | --- | --- | --- |
 | crossover_switch | `xschem/crossover_switch.sch` | leaf, four 264 µm sg13_lv_nmos in an isolbox whose ring reaches vdd through an rhigh, 3.3 kΩ rppd gate feeds |
-| capacitor_bank | `xschem/capacitor_bank.sch` | leaf, 31 cap_cmim units of 6.8 µm (about 70 fF), one switch per bit, in an isolbox |
+| capacitor_bank | `xschem/capacitor_bank.sch` | leaf, 31 cap_cmim units of 6.8 µm (about 70 fF), one switch per bit (drawn as a segment under each unit), in an isolbox whose ring reaches vdd through an rhigh |
 | lna | `xschem/lna.sch` | leaf, cascode npn13G2 with emitter degeneration, tuned load, 50 Ω match |
 | lna_bias | `xschem/lna_bias.sch` | leaf, resistor-referenced mirror; an sg13_hv_nmos from 1.2 V logic drives an sg13_hv_pmos that cuts the reference in sleep; cascode base near 2.07 V |
 | phase_shifter | `spice/phase_shifter.spice` | crossover on the antenna side, bank across the stack side |
@@ -190,7 +190,7 @@ crossover state and code that the table uses, from which each slice's 4-port adm
 C each take half from the two slices that share them), the feed line, summing network and balun, and the
 LNA with its bias as a two-port. It runs the model in Icarus (`benches/model_points.sv`) and the
 full-chain AC of the eight states (the cascade bench's deck), which the model does not take as input.
-The coupling between slices that the cut leaves out is 0.21 mS at most. `tests/test_model.py` checks the
+The coupling between slices that the cut leaves out is 0.21 mS at most (the `make signoff` run of 9bf5412). `tests/test_model.py` checks the
 SystemVerilog model against a nodal solution of the whole chain in numpy with made-up parameters.
 
 ## Sequencer
@@ -221,7 +221,8 @@ The datasheet gives the figures.
 the balun, and the LNA input admittance, from ngspice at tt with typical MIM. It composes them with nodal
 analysis in numpy, with the shunt inductors and the summing wires of the stack ends, and searches every
 flip pattern with codes on elements 1 and 4 and on 2 and 3 within 4 codes of equal and opposite. For each
-state it keeps, among the patterns within 0.15 dB of the least loss, the one with the least pair error.
+state it keeps, among the patterns within 0.05 dB of the least loss, the one with the least pair error.
+The slice's extraction holds its wiring resistors at typical values, as every extracted netlist does.
 A direct AC run of the beam bench on the extracted core at tt then confirms the chosen states. It writes
 `rtl/beam_table.svh` and `spice/beam_table.spice`, both committed and marked as generated.
 `tests/test_table.py` fails when the committed table differs from a fresh one.
