@@ -248,7 +248,8 @@ def main():
     parser.add_argument("output", type=Path)
     arguments = parser.parse_args()
 
-    header, switch_sides, sizes = schematic_facts(arguments.schematic.read_text(), arguments.cell)
+    source_text = arguments.schematic.read_text()
+    header, switch_sides, sizes = schematic_facts(source_text, arguments.cell)
     # Magic marks capacitors to the substrate node with a trailing **FLOATING, which ngspice can't read
     body = [line.split("**")[0].rstrip() for line in arguments.magic.read_text().splitlines()
             if line.strip() and not line.startswith(("*", ".subckt", ".ends", ".end"))]
@@ -269,7 +270,6 @@ def main():
     if pieces and max(pieces.values()) > 10e-15:
         raise ValueError(f"a floating piece holds {max(pieces.values()) * 1e15:.3g} fF, more than a resistor body")
     devices = [line for line in devices if line not in floating]
-    source_text = arguments.schematic.read_text()
     devices = insert_wiring(devices, slice_ports(source_text, arguments.cell), read_wiring(arguments.wiring))
 
     # Magic extracts no isolbox: one per crossover well and one per bank, each on its slice's ring

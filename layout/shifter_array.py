@@ -62,20 +62,28 @@ def box(cell, name, x1, y1, x2, y2):
     cell.shapes(layer(name)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
-def vias(cell, name, x1, y1, x2, y2):
-    """Fill a rectangle with a centred array of cuts; returns their number."""
-    size = VIA_RULES[name][0]
+def vias(cell, name, x1, y1, x2, y2, holes=None):
+    """Fill a rectangle with a centred array of cuts, less any whose enclosure would reach into holes (a
+    pya.Region of the metal's openings); returns their number."""
+    size, _, margin = VIA_RULES[name]
     x1, x2 = sorted((x1, x2))
     y1, y2 = sorted((y1, y2))
     columns, rows, pitch_x, pitch_y = via_grid(name, x1, y1, x2, y2)
     left = (x1 + x2) / 2 - (columns * pitch_x - (pitch_x - size)) / 2
     bottom = (y1 + y2) / 2 - (rows * pitch_y - (pitch_y - size)) / 2
+    count = 0
     for column in range(columns):
         for row in range(rows):
             x = round((left + column * pitch_x) / 0.005) * 0.005
             y = round((bottom + row * pitch_y) / 0.005) * 0.005
+            if holes is not None:
+                keep = pya.Box(*(round(value * 1000) for value in (x - margin, y - margin, x + size + margin,
+                                                                      y + size + margin)))
+                if not holes.interacting(pya.Region(keep)).is_empty():
+                    continue
             box(cell, name, x, y, x + size, y + size)
-    return columns * rows
+            count += 1
+    return count
 
 
 def stack(cell, bottom, top, x1, y1, x2, y2):
@@ -221,26 +229,6 @@ def strip_path(name, count, beyond):
     return Path(name).metal('Metal1', CROSS_FINGER / 3 + beyond, FINGER_METAL).parallel(count)
 
 
-def cuts_around(cell, name, x1, y1, x2, y2, holes):
-    """The cut array of vias() over a rectangle, less the cuts that would land in a hole of its metal."""
-    size, _, margin = VIA_RULES[name]
-    columns, rows, pitch_x, pitch_y = via_grid(name, x1, y1, x2, y2)
-    left = (x1 + x2) / 2 - (columns * pitch_x - (pitch_x - size)) / 2
-    bottom = (y1 + y2) / 2 - (rows * pitch_y - (pitch_y - size)) / 2
-    count = 0
-    for column in range(columns):
-        for row in range(rows):
-            x = round((left + column * pitch_x) / 0.005) * 0.005
-            y = round((bottom + row * pitch_y) / 0.005) * 0.005
-            keep = pya.Box(*(round(value * 1000) for value in (x - margin, y - margin, x + size + margin,
-                                                                  y + size + margin)))
-            if not holes.interacting(pya.Region(keep)).is_empty():
-                continue
-            box(cell, name, x, y, x + size, y + size)
-            count += 1
-    return count
-
-
 def plate(cell, name, layers, x1, y1, x2, y2):
     """Metal over one rectangle on each layer named, with every via between neighbours; returns the path up."""
     path = Path(name)
@@ -342,7 +330,7 @@ def crossover(slice_cell, origin_x, origin_y, bar_low, bar_high, vdd_y):
                                                                                low + CROSS_LENGTH))))
             cell.shapes(layer('Metal1')).insert(sheet - holes)
             path = Path(net).metal('Metal1', abs(bar - inner) + (x2 - x1) / 3, CROSS_LENGTH)
-            path.cuts('Via1', cuts_around(cell, 'Via1', x1, low, x2, low + CROSS_LENGTH, holes))
+            path.cuts('Via1', vias(cell, 'Via1', x1, low, x2, low + CROSS_LENGTH, holes))
             path.add(plate(cell, net, layers, x1, low, x2, low + CROSS_LENGTH))
             sources[(net, low)] = (path, (x1 + x2) / 2, low + CROSS_LENGTH / 2)
         if net == 'inn':

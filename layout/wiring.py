@@ -60,9 +60,6 @@ class Path:
     def at(self, wire_corner, temp):
         return self.ohms[CORNER_INDEX[wire_corner]] * (1 + TEMPCO * (temp - 27))
 
-    def spice_value(self):
-        return spice_value(self.ohms)
-
     def cut_counts(self):
         """Cuts at each via level, added over the path's pieces."""
         counts = {}
