@@ -112,12 +112,9 @@ def block_admittance(name, subckt, size, includes, header, frequencies, folder, 
     return read_matrices(text, "Y", size, 0, len(frequencies))[()]
 
 
-def core_admittances(settings, header, netlist, frequencies, folder):
-    """{(flip, code): Y[f, 13, 13]} of the core with every slice at that crossover state and code.
-
-    The copies share one set of kit buffers, as the top has one per control line, so the other copies'
-    gate currents reach a copy only through a buffer's output and the gate feeds."""
-    body = deck_head("core admittance, every slice at one crossover state and code", header, netlist)
+def core_head(title, header, netlist):
+    """One kit buffer for each control line of the core, as the top has, driven from one source a line."""
+    body = deck_head(title, header, netlist)
     body += ["Vvdd vdd 0 dc {vdd}", "Vflip flip_in 0 dc 0", *(f"Vcode{b} code{b}_in 0 dc 0" for b in range(BITS))]
     for element in range(1, ELEMENTS + 1):
         body.append(f"Xbuf_flip{element} flip{element} flip_in vdd 0 sg13g2_buf_4")
@@ -125,25 +122,34 @@ def core_admittances(settings, header, netlist, frequencies, folder):
         body += [f"Xbuf_code{element}_{b} code{element}_{b} code{b}_in vdd 0 sg13g2_buf_4" for b in range(BITS)]
     controls = [f"flip{e}" for e in range(1, 5)] + [f"flip_b{e}" for e in range(1, 5)]
     controls += [f"code{e}_{b}" for e in range(1, 5) for b in range(BITS)]
-    body += port_copies("p", len(CORE_PORTS), lambda j, nodes: f"Xcore{j} {' '.join(nodes + controls)} vdd 0 shifter_array")
+    return body, controls
 
-    # KLU: with the default solver, reordering the thirteen copies of the extracted core took two thirds of
-    # each operating point (12 of 19 s), and the results agree to the printed digit
-    body.append(".options klu")
+
+def core_admittances(settings, header, netlist, frequencies, folder):
+    """{(flip, code): Y[f, 13, 13]} of the core with every slice at that crossover state and code.
+
+    One copy of the core behind one kit buffer for each control line, as the top has; each column of Y is
+    an AC run with that port driven and the others held at 0 V."""
+    body, controls = core_head("core admittance, every slice at one crossover state and code", header, netlist)
+    ports = len(CORE_PORTS)
+    body.append(f"Xcore {' '.join(f'p{i}' for i in range(ports))} {' '.join(controls)} vdd 0 shifter_array")
+    body += [f"Vp{i} p{i} 0 dc 0 ac 0" for i in range(ports)]
     level = float(os.environ["SIGNOFF_VDD"])
     # Only the port currents are kept, since every vector lookup of the echo lines searches the whole plot.
-    control = [".control", "set num_threads=1",
-               "save " + " ".join(f"vp{j}_{i}#branch" for j in range(len(CORE_PORTS)) for i in range(len(CORE_PORTS)))]
+    control = [".control", "set num_threads=1", "save " + " ".join(f"vp{i}#branch" for i in range(ports))]
     for flip, code in settings:
         control.append(f"alter vflip dc={level * flip}")
         control += [f"alter vcode{b} dc={level * ((code >> b) & 1)}" for b in range(BITS)]
-        control.append(sweep_line(frequencies))
-        control += [line.replace("echo Y", f"echo Y {flip} {code}")
-                    for line in echo_matrix("Y", len(CORE_PORTS), lambda j, i: f"vp{j}_{i}")]
-        control.append("destroy all")
+        for j in range(ports):
+            control.append(f"alter @vp{j}[acmag]=1")
+            control.append(sweep_line(frequencies))
+            for i in range(ports):
+                control += [f"let yr = -real(vp{i}#branch)", f"let yi = -imag(vp{i}#branch)",
+                            f"echo Y {flip} {code} {i} {j} $&yr $&yi"]
+            control += [f"alter @vp{j}[acmag]=0", "destroy all"]
     control += [".endc", ".end"]
     text = spicerun.run("\n".join(body + control) + "\n", folder, "core")
-    found = read_matrices(text, "Y", len(CORE_PORTS), 2, len(frequencies))
+    found = read_matrices(text, "Y", ports, 2, len(frequencies))
     if set(found) != set(settings):
         raise ValueError(f"core run gave {len(found)} of {len(settings)} settings")
     return found

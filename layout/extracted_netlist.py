@@ -135,6 +135,22 @@ def isolbox_lines(body, switch_sides, sizes):
     return lines
 
 
+def nodeset_lines(isolboxes, ports):
+    """A start for the operating point: each isolbox's ring at vdd and its well at 0 V, as their ties set
+    them, unless the net is a port of the cell.
+
+    From zero volts ngspice's Newton took about 245 iterations to the core's operating point, for the
+    kit's isolbox diodes, and a lone isolbox reached a false point beyond the supplies (doc/failures.md);
+    from these starts it took 13 to 18. A start only seeds the iterations: the point found is the
+    circuit's own."""
+    starts = {}
+    for line in isolboxes:
+        well, ring = line.split()[1:3]
+        starts[ring] = "{vdd}"
+        starts.setdefault(well, "0")
+    return [f".nodeset v({node})={value}" for node, value in sorted(starts.items()) if node not in ports]
+
+
 def read_wiring(path):
     return read_wiring_text(path.read_text())
 
@@ -277,7 +293,8 @@ def main():
 
     text = [f"* {arguments.cell} extracted by Magic from its drawn layout, capacitance only, fingers joined, isolboxes"
             f" added and the RF paths' wiring resistance estimated from the drawn shapes; written by"
-            f" {Path(sys.argv[0]).name}", *header, *devices, *isolboxes, ".ends"]
+            f" {Path(sys.argv[0]).name}", *header, *devices, *isolboxes,
+            *nodeset_lines(isolboxes, {word for line in header for word in line.split()[1:]}), ".ends"]
     arguments.output.write_text("\n".join(text) + "\n")
 
 
