@@ -252,7 +252,7 @@ extracted core with all four slices at each crossover state and code that the ta
 4-port is cut from the core's 13-port admittance), the feed line, summing network and balun, and the LNA
 with its bias as a two-port. It then runs the model in Icarus and the full-chain AC of the eight states,
 which the model does not take as input, and compares the two. The model agrees with the transistors within
-0.031 dB at every corner (limit 0.5 dB).
+0.0002 dB at every corner (limit 0.5 dB; the ``make check`` run of 5c24b53).
 
 The beam patterns and the frequency sweep below come from the model (``make sweeps``). The sweep records
 every state's gain at its own angle, its selectivity over the other states and its beam peak at each

@@ -135,20 +135,22 @@ def isolbox_lines(body, switch_sides, sizes):
     return lines
 
 
-def nodeset_lines(isolboxes, ports):
-    """A start for the operating point: each isolbox's ring at vdd and its well at 0 V, as their ties set
-    them, unless the net is a port of the cell.
+def start_lines(isolboxes, ports):
+    """How ngspice is to find the operating point of a netlist with the kit's isolboxes.
 
-    From zero volts ngspice's Newton took about 245 iterations to the core's operating point, for the
-    kit's isolbox diodes, and a lone isolbox reached a false point beyond the supplies (doc/failures.md);
-    from these starts it took 13 to 18. A start only seeds the iterations: the point found is the
-    circuit's own."""
+    Plain Newton can stop at a false point there: from zero volts the core at ss_hot settled with its
+    rings at 5.7 and 10.3 V, and from the rings at vdd one mismatch sample settled with two bank rings at
+    9.7 V (doc/failures.md). Gmin stepping found the point with every ring at vdd in both, so plain
+    Newton is skipped (noopiter, an option for the whole deck). Each ring starts at vdd and each well
+    that is not a port at 0 V, as their ties set them, which shortened the stepping at ss_hot from 133
+    iterations to 34. A start only seeds the iterations: the point found is the circuit's own."""
     starts = {}
     for line in isolboxes:
         well, ring = line.split()[1:3]
         starts[ring] = "{vdd}"
         starts.setdefault(well, "0")
-    return [f".nodeset v({node})={value}" for node, value in sorted(starts.items()) if node not in ports]
+    return [".options noopiter"] + [f".nodeset v({node})={value}" for node, value in sorted(starts.items())
+                                    if node not in ports]
 
 
 def read_wiring(path):
@@ -294,7 +296,7 @@ def main():
     text = [f"* {arguments.cell} extracted by Magic from its drawn layout, capacitance only, fingers joined, isolboxes"
             f" added and the RF paths' wiring resistance estimated from the drawn shapes; written by"
             f" {Path(sys.argv[0]).name}", *header, *devices, *isolboxes,
-            *nodeset_lines(isolboxes, {word for line in header for word in line.split()[1:]}), ".ends"]
+            *start_lines(isolboxes, {word for line in header for word in line.split()[1:]}), ".ends"]
     arguments.output.write_text("\n".join(text) + "\n")
 
 

@@ -118,7 +118,7 @@ def test_core_banks_take_the_rings_of_their_own_slices(tmp_path):
     assert "XDN3 bottom s_0/bank_well_0.bring vss isolbox" in text
 
 
-def test_each_ring_starts_at_vdd_and_each_inner_well_at_zero(tmp_path):
+def test_no_plain_newton_and_each_ring_starts_at_vdd_and_each_inner_well_at_zero(tmp_path):
     done = run_script(tmp_path, MAGIC)
     assert done.returncode == 0, done.stderr
     lines = (tmp_path / "out.spice").read_text().splitlines()
@@ -126,13 +126,13 @@ def test_each_ring_starts_at_vdd_and_each_inner_well_at_zero(tmp_path):
     # the bank's well is the port sn, which the bench holds, so it gets no start
     assert sorted(starts) == [".nodeset v(slice/bank_well_0.bring)={vdd}", ".nodeset v(slice/crossover_well_0.well)=0",
                               ".nodeset v(slice/crossover_well_0.xring)={vdd}"]
-    assert lines.index(starts[0]) < lines.index(".ends")
+    assert lines.index(".options noopiter") < lines.index(starts[0]) < lines.index(".ends")
 
 
 def test_starts_keep_rings_and_wells_apart():
     lines = ["XDW0 w1 r1 vss isolbox l=1u w=1u", "XDN0 p r2 vss isolbox l=1u w=1u", "XDN1 w2 r2 vss isolbox l=1u w=1u"]
-    assert extracted_netlist.nodeset_lines(lines, {"p"}) == [
-        ".nodeset v(r1)={vdd}", ".nodeset v(r2)={vdd}", ".nodeset v(w1)=0", ".nodeset v(w2)=0"]
+    assert extracted_netlist.start_lines(lines, {"p"}) == [
+        ".options noopiter", ".nodeset v(r1)={vdd}", ".nodeset v(r2)={vdd}", ".nodeset v(w1)=0", ".nodeset v(w2)=0"]
 
 
 # Tied together, a ring's label and the well's name one net, and Magic keeps one of them.

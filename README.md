@@ -38,17 +38,17 @@ worst of tt, ss_cold, ss_hot and ff_cold, or of the 16 mismatch samples at tt. T
 | phase_rms | at most 8 deg | 15.37 deg | ff_cold | out of reach, pending | extracted core, schematic LNA |
 | cascade_gain | at least 3 dB | 8.831 dB | ss_hot | met | extracted core, schematic LNA |
 | noise_figure | at most 12.5 dB | 8.233 dB | ss_hot | met | extracted core, schematic LNA |
-| p1db_stretch | at least -15 dBm | -8.597 dBm | ff_cold | stretch, met | extracted core, schematic LNA |
+| p1db_stretch | at least -15 dBm | -8.596 dBm | ff_cold | stretch, met | extracted core, schematic LNA |
 | wake_time | at most 100 ns | 11 ns | ss_cold | met | extracted core, schematic LNA |
 | steer_time | at most 10 ns | 3.487 ns | ss_cold | met | extracted core, schematic LNA |
 | active_power | at most 20 mW | 12.61 mW | tt | met | extracted core, schematic LNA |
 | function_typical | at least 1 dB | 1.67 dB | tt | met | extracted core, schematic LNA |
 | function | at least 1 dB | 1.54 dB | ss_cold | met | extracted core, schematic LNA |
 | lna_stability | at least 1 | 1.173 | ss_cold | met | schematic LNA |
-| phase_rms_mismatch | at most 8 deg | 12.6 deg | tt sample 2 | out of reach, pending | extracted core, schematic LNA |
+| phase_rms_mismatch | at most 8 deg | 13.43 deg | tt sample 14 | out of reach, pending | extracted core, schematic LNA |
 | passive_loss_mismatch | at most 7 dB | 6.289 dB | tt sample 13 | met | extracted core, schematic LNA |
-| model_agreement | at most 0.5 dB | 0.0293 dB | ff_cold | met | model, from block runs of the extracted core |
-| model_gain | at least 3 dB | 8.828 dB | ss_hot | met | model, from block runs of the extracted core |
+| model_agreement | at most 0.5 dB | 0.0002 dB | tt | met | model, from block runs of the extracted core |
+| model_gain | at least 3 dB | 8.831 dB | ss_hot | met | model, from block runs of the extracted core |
 | sequencer_bench | at most 0 | 0 | model at tt | met | RTL and model in Icarus |
 | sequencer_reset | at most 0 | 0 | no corner | met | RTL in Icarus |
 | flow_setup | at least 0 ns | 6.655 ns | slow and fast Liberty | met | routed sequencer, OpenSTA |
@@ -59,8 +59,8 @@ worst of tt, ss_cold, ss_hot and ff_cold, or of the 16 mismatch samples at tt. T
 | crossover_gate_levels | at most 10 mV | 0.02502 mV | ff_cold | met | extracted core, schematic LNA |
 | hbt_collector_voltage | at most 1.6 V | 1.308 V | ff_cold | met | schematic LNA and bias |
 | core_passive_loss | at most 7 dB | 6.639 dB | ss_hot | met | extracted layout |
-| core_node_a_capacitance | at most 264 fF | 186.9 fF | tt | met | extracted layout |
-| core_node_c_capacitance | at most 264 fF | 186.9 fF | tt | met | extracted layout |
+| core_node_a_capacitance | at most 264 fF | 187.4 fF | ss_hot | met | extracted layout |
+| core_node_c_capacitance | at most 264 fF | 187.4 fF | ss_hot | met | extracted layout |
 | core_pair_phase_spread | at most 2 deg | 0 deg | tt | met | extracted layout |
 | core_pair_gain_spread | at most 0.2 dB | 0 dB | tt | met | extracted layout |
 <!-- end of results -->
@@ -190,7 +190,9 @@ crossover state and code that the table uses, from which each slice's 4-port adm
 C each take half from the two slices that share them), the feed line, summing network and balun, and the
 LNA with its bias as a two-port. It runs the model in Icarus (`benches/model_points.sv`) and the
 full-chain AC of the eight states (the cascade bench's deck), which the model does not take as input.
-The coupling between slices that the cut leaves out is 0.21 mS at most (the `make signoff` run of 9bf5412). `tests/test_model.py` checks the
+The core run holds one copy of the core behind one kit buffer for each control line, as the top has, and
+drives one port in each AC run; no coupling between slices is left out by the cut there (0.000 mS at
+every corner in the `make check` run of 5c24b53). `tests/test_model.py` checks the
 SystemVerilog model against a nodal solution of the whole chain in numpy with made-up parameters.
 
 ## Sequencer
@@ -261,38 +263,36 @@ beam bench at ss_cold on the schematic with the crossover feeds at 2, 3.3, 6.5 a
 
 ## CPU time
 
-CPU time of each bench at ss_hot, from `signoff sim BENCH --corner ss_hot` with the thirteen circuit
-benches started at once on 8 cores, against its `minutes` budget; the model, sequencer and flow benches
-were timed alone, the sequencer's and the flow's at their one corner. These times are the released
-design's, except the burst, model and sequencer rows, which were timed again on this revision's core (three
-benches at once, with its wiring resistors). The whole `make check` of this revision (unit tests, then
-both configurations with the five planted faults) took 21.3 minutes of wall time on 8 cores, 4.4 of them
-for the unit tests.
+Wall time of each bench's ngspice or command run in the `make check` run of 5c24b53 on 8 cores, where
+every bench and corner of both configurations ran side by side, against its `minutes` budget (the
+sign-off tool stops a run at its budget); the slowest corner is shown. That whole `make check` (unit
+tests, then both configurations with the five planted faults) took 16.1 minutes of wall time.
 
-| Bench | Budget, min | ss_hot CPU, s |
+| Bench | Budget, min | Slowest corner, s |
 | --- | --- | --- |
-| beam (8 states x 5 drives) | 2 | 24 |
-| cascade | 2 | 11 |
-| noise | 2 | 16 |
+| beam (8 states x 5 drives, each AC run with its own operating point) | 3 | 94 (ss_hot) |
+| cascade | 2 | 33 |
+| noise | 2 | 42 |
 | stability | 1 | 1 |
 | hbt_voltage | 1 | 1 |
-| wake | 4 | 47 |
-| steer (four transients, one antenna each) | 3 | 57 |
-| p1db | 4 | 54 |
-| burst | 12 | 345 |
-| crossover_ron, gate_levels | 1 | 1, 7 |
-| core, core_caps (core configuration) | 2, 1 | 8, 6 |
-| model (block runs, Icarus, full-chain AC) | 2 | 99 |
-| sequencer (model parameters at tt, Icarus), sequencer_reset | 2, 1 | 122, 2 |
-| flow (ORFS to detailed routing on 2 threads, extraction, three timing sessions) | 10 | 174 (144 of wall time) |
+| wake | 4 | 126 |
+| steer (four transients, one antenna each) | 6 | 159 |
+| p1db | 6 | 174 |
+| burst | 12 | 365 |
+| crossover_ron, gate_levels | 1 | 1, 6 |
+| model (block runs, Icarus, full-chain AC) | 2 | 42 |
+| sequencer (model parameters at tt, Icarus), sequencer_reset | 2, 1 | 32, 1 |
+| flow (ORFS to detailed routing on 2 threads, extraction, three timing sessions) | 10 | 147 |
 
-The sequencer bench is 2 s over its 2-minute budget: it builds the model's block parameters first, and
-the extracted core's block run (thirteen copies of the core, one for each driven port) takes about 90 s of
-it with the rebuilt core, even on KLU. The sign-off tool's time-out is longer, and the bench passes.
+Beam, steer and p1db had budgets of 2, 3 and 4 minutes on the released core. The core with its wiring
+costs more at each operating point and each time step (its kit resistors and isolboxes, and away from
+tt the LNA's npn13G2), and the project's CI stopped runs at those budgets, so they are 3, 6 and 6
+minutes now; doc/failures.md ("Benches past their time on the project's CI") has the measurements. The
+model and sequencer benches kept their 2 minutes: their core run now holds one copy of the core instead
+of thirteen.
 
-The burst bench takes about half of its budget (345 s against 12 minutes, three benches running at
-once), against 124 s for the released core: the rebuilt core's wiring resistors and couplings add nodes
-to every time step. Its wake lead is 4 cycles, the record starts at the first state change, its stop time
+The burst bench takes about half of its budget (365 s against 12 minutes in that run), against 124 s
+for the released core: the rebuilt core's wiring resistors and couplings add nodes to every time step. Its wake lead is 4 cycles, the record starts at the first state change, its stop time
 follows the cycle count, and a charge tolerance of 1e-13 lets the 6 ps step limit govern where the XSPICE
 bridges held the step near 3.7 ps.
 

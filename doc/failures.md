@@ -219,5 +219,5 @@ Each step below is the core bench (`tools/spicerun.py` on that revision's extrac
 ## Benches past their time on the project's CI
 
 - **Failed:** the project's CI run of the rebuilt core ended in SIGNOFF FAIL: the model bench at tt and the sequencer bench had not finished after their 2 minutes in the planted-fault runs (slice_perturbed, degeneration_decade, short_wake_lead), where the same benches had taken 100 to 108 s here. In the `make signoff` run here, steer took 173 s of its 3 minutes and beam 99 s of its 2.
-- **Cause:** three. (1) The kit's isolbox diodes: from zero volts ngspice's Newton took about 245 iterations to each operating point of the extracted core at tt (13 to 18 with the isolboxes taken out), and a lone isolbox with its ring tied to 1.2 V through 50 kΩ and its well to ground through 50 kΩ settled at a false point, ring 5.47 V and well -4.27 V. Every AC run of beam redoes that point. (2) The model's core run held thirteen copies of the core, one per driven port, which cost thirteen times the parse and the Newton work of one copy at each of the eleven settings (79 s of ngspice at tt). (3) Steer and p1db are long transients of the whole chain, and the rebuilt core's kit resistors (172 r3_cmc instances) and isolboxes load every time step: without the isolboxes a steer transient ran 15% faster, with the resistors made ideal 27% faster (test copies only).
-- **Fix:** (1) The extraction step writes a start for each isolbox's ring (vdd) and inner well (0 V) into the netlist, as `.nodeset` lines inside the subcircuit; the point found is the circuit's own (one copy of the core at tt, three settings: every node voltage within 1e-10 V of the point found from zero), and the iterations fell to 13 to 18. Beam at tt took 16 s instead of 67. (2) The core run holds one copy and drives one port per AC run: 12 s instead of 79. The thirteen copies had shared one set of buffers, a path that one core in the top does not have; with one copy, the model and the transistor-level chain agree to 0.0002 dB at tt instead of 0.012 dB, and no coupling between slices is left out of the model (0.207 mS before). The model bench takes 29 s at tt, the sequencer bench 49 s. (3) Steer's and p1db's budgets are raised from 3 and 4 minutes to 6, the time they cost on this core with a margin for a slower machine; their step and record stay as they were, since an 8 ps step moved the final output phase of a steer record by 7 degrees.
+- **Cause:** three. (1) The kit's isolbox diodes: from zero volts ngspice's Newton took about 245 iterations to each operating point of one copy of the extracted core at tt (4 with the isolboxes taken out of a test copy), and a lone isolbox with its ring tied to 1.2 V through 50 kΩ and its well to ground through 50 kΩ settled at a false point, ring 5.47 V and well -4.27 V. Every AC run of beam redoes that point. (2) The model's core run held thirteen copies of the core, one per driven port, which cost thirteen times the parse and the Newton work of one copy at each of the eleven settings (79 s of ngspice at tt). (3) Steer and p1db are long transients of the whole chain, and the rebuilt core's kit resistors (172 r3_cmc instances) and isolboxes load every time step: without the isolboxes a steer transient ran 15% faster, with the resistors made ideal 27% faster (test copies only).
+- **Fix:** (1) The extraction step writes a start for each isolbox's ring (vdd) and inner well (0 V) into the netlist, as `.nodeset` lines inside the subcircuit; the point found is the circuit's own (one copy of the core at tt, three settings: every node voltage within 1e-10 V of the point found from zero), and the iterations fell to 13 to 18. Beam at tt took 24 s instead of 67 in the `make check` runs of 5c24b53 and 9bf5412. (2) The core run holds one copy and drives one port per AC run: 12 s instead of 79. The thirteen copies had shared one set of buffers, a path that one core in the top does not have; with one copy, the model and the transistor-level chain agree to 0.0002 dB at tt instead of 0.012 dB, and no coupling between slices is left out of the model (0.207 mS before). In the `make check` run of 5c24b53 the model bench took 42 s at its slowest corner and the sequencer bench 32 s. Away from tt, beam still spent its time on operating points: there the kit's npn13G2 in the LNA and its bias took Newton about 500 iterations to each point at ss_hot (19 with both left out of a test copy), and starting every node at the point itself still took 284, so beam's budget is raised from 2 minutes to 3 (94 s at ss_hot in the `make check` run of 5c24b53). (3) Steer's and p1db's budgets are raised from 3 and 4 minutes to 6, the time they cost on this core with a margin for a slower machine; their step and record stay as they were, since an 8 ps step moved the final output phase of a steer record by 7 degrees.
