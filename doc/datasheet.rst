@@ -196,7 +196,7 @@ Results
 
 The table below holds every row of both sign-off configurations (``signoff/pewsteer.toml``, kind models,
 and ``signoff/shifter_array.toml``, the drawn core, kind analog) with the worst value over the corners,
-or over the 16 mismatch samples, from the ``make signoff`` run of revision 9bf5412. "From" says what was simulated. The full-chain rows use
+or over the 16 mismatch samples, from the ``make check`` run of revision 036cf47. "From" says what was simulated. The full-chain rows use
 the drawn core from its own extraction (capacitance only, with the wiring resistance of its RF paths
 estimated from the drawn shapes) with the schematic LNA, bias and kit buffers and the lumped passives. The model rows come from the real-number model. Stretch rows gate nothing.
 
@@ -252,7 +252,7 @@ extracted core with all four slices at each crossover state and code that the ta
 4-port is cut from the core's 13-port admittance), the feed line, summing network and balun, and the LNA
 with its bias as a two-port. It then runs the model in Icarus and the full-chain AC of the eight states,
 which the model does not take as input, and compares the two. The model agrees with the transistors within
-0.0002 dB at every corner (limit 0.5 dB; the ``make check`` run of 5c24b53).
+0.0002 dB at every corner (limit 0.5 dB; the ``make check`` run of 036cf47).
 
 The beam patterns and the frequency sweep below come from the model (``make sweeps``). The sweep records
 every state's gain at its own angle, its selectivity over the other states and its beam peak at each
@@ -299,7 +299,7 @@ Curves
 .. image:: state_loss_gain.png
 
 Passive loss and cascade gain of each beam state at every corner, from the beam and cascade benches of
-the ``make signoff`` run of revision 9bf5412 (``tools/bench_plots.py``).
+the ``make check`` run of revision 036cf47 (``tools/bench_plots.py``).
 
 .. image:: noise_figure.png
 
@@ -310,12 +310,12 @@ Cascade noise figure of the worst state from 10 to 14 GHz at tt and ss_hot, from
 .. image:: wake.png
 
 Output amplitude against its final value, and the vcc current, after ``lna_en`` rises, from the wake bench
-of the ``make signoff`` run of revision 9bf5412 at every corner (``tools/bench_plots.py``).
+of the ``make check`` run of revision 036cf47 at every corner (``tools/bench_plots.py``).
 
 .. image:: steer_tt.png
 
 Output phase after the table's largest control change, one antenna at a time, from the steering bench of
-the ``make signoff`` run of revision 9bf5412 at tt (``tools/plots.py``).
+the ``make check`` run of revision 036cf47 at tt (``tools/plots.py``).
 
 Layout
 ------

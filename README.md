@@ -22,8 +22,8 @@ table of eight beam states over ±45° per burst and wakes the LNA four cycles a
 
 ## Results
 
-Every figure below comes from one run of `make signoff` (both configurations, `signoff run` on each) on
-revision 9bf5412, whose design this revision keeps. Every full-chain bench simulates the drawn core from its own extraction
+Every figure below comes from the `make check` run (both configurations, `signoff run` on each) of
+revision 036cf47. Every full-chain bench simulates the drawn core from its own extraction
 (capacitance only, with the wiring resistance of its RF paths estimated from the drawn shapes) with the
 schematic LNA, bias and kit buffers and the lumped passives. "Worst" is the
 worst of tt, ss_cold, ss_hot and ff_cold, or of the 16 mismatch samples at tt. The table is written by
@@ -38,14 +38,14 @@ worst of tt, ss_cold, ss_hot and ff_cold, or of the 16 mismatch samples at tt. T
 | phase_rms | at most 8 deg | 15.37 deg | ff_cold | out of reach, pending | extracted core, schematic LNA |
 | cascade_gain | at least 3 dB | 8.831 dB | ss_hot | met | extracted core, schematic LNA |
 | noise_figure | at most 12.5 dB | 8.233 dB | ss_hot | met | extracted core, schematic LNA |
-| p1db_stretch | at least -15 dBm | -8.596 dBm | ff_cold | stretch, met | extracted core, schematic LNA |
+| p1db_stretch | at least -15 dBm | -8.597 dBm | ff_cold | stretch, met | extracted core, schematic LNA |
 | wake_time | at most 100 ns | 11 ns | ss_cold | met | extracted core, schematic LNA |
 | steer_time | at most 10 ns | 3.487 ns | ss_cold | met | extracted core, schematic LNA |
 | active_power | at most 20 mW | 12.61 mW | tt | met | extracted core, schematic LNA |
 | function_typical | at least 1 dB | 1.67 dB | tt | met | extracted core, schematic LNA |
 | function | at least 1 dB | 1.54 dB | ss_cold | met | extracted core, schematic LNA |
 | lna_stability | at least 1 | 1.173 | ss_cold | met | schematic LNA |
-| phase_rms_mismatch | at most 8 deg | 13.43 deg | tt sample 14 | out of reach, pending | extracted core, schematic LNA |
+| phase_rms_mismatch | at most 8 deg | 12.6 deg | tt sample 2 | out of reach, pending | extracted core, schematic LNA |
 | passive_loss_mismatch | at most 7 dB | 6.289 dB | tt sample 13 | met | extracted core, schematic LNA |
 | model_agreement | at most 0.5 dB | 0.0002 dB | tt | met | model, from block runs of the extracted core |
 | model_gain | at least 3 dB | 8.831 dB | ss_hot | met | model, from block runs of the extracted core |
@@ -192,7 +192,7 @@ LNA with its bias as a two-port. It runs the model in Icarus (`benches/model_poi
 full-chain AC of the eight states (the cascade bench's deck), which the model does not take as input.
 The core run holds one copy of the core behind one kit buffer for each control line, as the top has, and
 drives one port in each AC run; no coupling between slices is left out by the cut there (0.000 mS at
-every corner in the `make check` run of 5c24b53). `tests/test_model.py` checks the
+every corner in the `make check` run of 036cf47). `tests/test_model.py` checks the
 SystemVerilog model against a nodal solution of the whole chain in numpy with made-up parameters.
 
 ## Sequencer
@@ -263,26 +263,26 @@ beam bench at ss_cold on the schematic with the crossover feeds at 2, 3.3, 6.5 a
 
 ## CPU time
 
-Wall time of each bench's ngspice or command run in the `make check` run of 5c24b53 on 8 cores, where
+Wall time of each bench's ngspice or command run in the `make check` run of 036cf47 on 8 cores, where
 every bench and corner of both configurations ran side by side, against its `minutes` budget (the
 sign-off tool stops a run at its budget); the slowest corner is shown. That whole `make check` (unit
-tests, then both configurations with the five planted faults) took 16.1 minutes of wall time.
+tests, then both configurations with the five planted faults) took 16.6 minutes of wall time.
 
 | Bench | Budget, min | Slowest corner, s |
 | --- | --- | --- |
-| beam (8 states x 5 drives, each AC run with its own operating point) | 3 | 94 (ss_hot) |
-| cascade | 2 | 33 |
-| noise | 2 | 42 |
+| beam (8 states x 5 drives, each AC run with its own operating point) | 3 | 80 (ss_hot) |
+| cascade | 2 | 32 |
+| noise | 2 | 34 |
 | stability | 1 | 1 |
 | hbt_voltage | 1 | 1 |
-| wake | 4 | 126 |
-| steer (four transients, one antenna each) | 6 | 159 |
-| p1db | 6 | 174 |
-| burst | 12 | 365 |
-| crossover_ron, gate_levels | 1 | 1, 6 |
-| model (block runs, Icarus, full-chain AC) | 2 | 42 |
-| sequencer (model parameters at tt, Icarus), sequencer_reset | 2, 1 | 32, 1 |
-| flow (ORFS to detailed routing on 2 threads, extraction, three timing sessions) | 10 | 147 |
+| wake | 4 | 143 |
+| steer (four transients, one antenna each) | 6 | 183 |
+| p1db | 6 | 188 |
+| burst | 12 | 363 |
+| crossover_ron, gate_levels | 1 | 1, 5 |
+| model (block runs, Icarus, full-chain AC) | 2 | 41 |
+| sequencer (model parameters at tt, Icarus), sequencer_reset | 2, 1 | 38, 1 |
+| flow (ORFS to detailed routing on 2 threads, extraction, three timing sessions) | 10 | 139 |
 
 Beam, steer and p1db had budgets of 2, 3 and 4 minutes on the released core. The core with its wiring
 costs more at each operating point and each time step (its kit resistors and isolboxes, and away from
@@ -291,7 +291,7 @@ minutes now; doc/failures.md ("Benches past their time on the project's CI") has
 model and sequencer benches kept their 2 minutes: their core run now holds one copy of the core instead
 of thirteen.
 
-The burst bench takes about half of its budget (365 s against 12 minutes in that run), against 124 s
+The burst bench takes about half of its budget (363 s against 12 minutes in that run), against 124 s
 for the released core: the rebuilt core's wiring resistors and couplings add nodes to every time step. Its wake lead is 4 cycles, the record starts at the first state change, its stop time
 follows the cycle count, and a charge tolerance of 1e-13 lets the 6 ps step limit govern where the XSPICE
 bridges held the step near 3.7 ps.

@@ -219,5 +219,11 @@ Each step below is the core bench (`tools/spicerun.py` on that revision's extrac
 ## Benches past their time on the project's CI
 
 - **Failed:** the project's CI run of the rebuilt core ended in SIGNOFF FAIL: the model bench at tt and the sequencer bench had not finished after their 2 minutes in the planted-fault runs (slice_perturbed, degeneration_decade, short_wake_lead), where the same benches had taken 100 to 108 s here. In the `make signoff` run here, steer took 173 s of its 3 minutes and beam 99 s of its 2.
-- **Cause:** three. (1) The kit's isolbox diodes: from zero volts ngspice's Newton took about 245 iterations to each operating point of one copy of the extracted core at tt (4 with the isolboxes taken out of a test copy), and a lone isolbox with its ring tied to 1.2 V through 50 kΩ and its well to ground through 50 kΩ settled at a false point, ring 5.47 V and well -4.27 V. Every AC run of beam redoes that point. (2) The model's core run held thirteen copies of the core, one per driven port, which cost thirteen times the parse and the Newton work of one copy at each of the eleven settings (79 s of ngspice at tt). (3) Steer and p1db are long transients of the whole chain, and the rebuilt core's kit resistors (172 r3_cmc instances) and isolboxes load every time step: without the isolboxes a steer transient ran 15% faster, with the resistors made ideal 27% faster (test copies only).
-- **Fix:** (1) The extraction step writes a start for each isolbox's ring (vdd) and inner well (0 V) into the netlist, as `.nodeset` lines inside the subcircuit; the point found is the circuit's own (one copy of the core at tt, three settings: every node voltage within 1e-10 V of the point found from zero), and the iterations fell to 13 to 18. Beam at tt took 24 s instead of 67 in the `make check` runs of 5c24b53 and 9bf5412. (2) The core run holds one copy and drives one port per AC run: 12 s instead of 79. The thirteen copies had shared one set of buffers, a path that one core in the top does not have; with one copy, the model and the transistor-level chain agree to 0.0002 dB at tt instead of 0.012 dB, and no coupling between slices is left out of the model (0.207 mS before). In the `make check` run of 5c24b53 the model bench took 42 s at its slowest corner and the sequencer bench 32 s. Away from tt, beam still spent its time on operating points: there the kit's npn13G2 in the LNA and its bias took Newton about 500 iterations to each point at ss_hot (19 with both left out of a test copy), and starting every node at the point itself still took 284, so beam's budget is raised from 2 minutes to 3 (94 s at ss_hot in the `make check` run of 5c24b53). (3) Steer's and p1db's budgets are raised from 3 and 4 minutes to 6, the time they cost on this core with a margin for a slower machine; their step and record stay as they were, since an 8 ps step moved the final output phase of a steer record by 7 degrees.
+- **Cause:** three. (1) The kit's isolbox diodes: from zero volts ngspice's Newton took about 245 iterations to each operating point of one copy of the extracted core at tt (4 with the isolboxes taken out of a test copy). Every AC run of beam redoes that point. (2) The model's core run held thirteen copies of the core, one per driven port, which cost thirteen times the parse and the Newton work of one copy at each of the eleven settings (79 s of ngspice at tt). (3) Steer and p1db are long transients of the whole chain, and the rebuilt core's kit resistors (172 r3_cmc instances) and isolboxes load every time step: without the isolboxes a steer transient ran 15% faster, with the resistors made ideal 27% faster (test copies only).
+- **Fix:** (1) The extraction step writes a start for each isolbox's ring (vdd) and inner well (0 V) into the netlist, as `.nodeset` lines inside the subcircuit. Beam at tt took 24 s instead of 67 in the `make check` runs of 5c24b53 and 9bf5412. (2) The core run holds one copy and drives one port per AC run: 12 s instead of 79. The thirteen copies had shared one set of buffers, a path that one core in the top does not have; with one copy, the model and the transistor-level chain agree to 0.0002 dB at tt instead of 0.012 dB, and no coupling between slices is left out of the model (0.207 mS before). In the `make check` run of 5c24b53 the model bench took 42 s at its slowest corner and the sequencer bench 32 s. Away from tt, beam still spent its time on operating points: there the kit's npn13G2 in the LNA and its bias took Newton about 500 iterations to each point at ss_hot (19 with both left out of a test copy), and starting every node at the point itself still took 284, so beam's budget is raised from 2 minutes to 3 (94 s at ss_hot in the `make check` run of 5c24b53). (3) Steer's and p1db's budgets are raised from 3 and 4 minutes to 6, the time they cost on this core with a margin for a slower machine; their step and record stay as they were, since an 8 ps step moved the final output phase of a steer record by 7 degrees.
+
+## False operating points of the isolboxes
+
+- **Failed:** the `make check` run of 5c24b53 read 13.43 degrees for the pair error of mismatch sample 14 at tt, against 12.57 in the run before. Its state 3 had lost the mirror symmetry of state 4 (pair errors +2.5, -12.3, +26.9 against -14.8, -10.8, -2.6).
+- **Cause:** ngspice's plain Newton stops at false points of the kit's isolbox. From the rings started at vdd, that sample's state 3 settled with the bank rings of slices 1 and 2 at 9.74 V, near the 9.7 V breakdown of the p-well junction, with 0.3 mA drawn from vdd. From zero volts, the core_caps deck at ss_hot settled with the crossover rings at 5.69 V, the bank rings at 10.33 V and the crossover wells at -4.61 V, so the A and C capacitance of the released core at ss_hot came from that point; a lone isolbox with its ring tied to 1.2 V through 50 kΩ and its well to ground through 50 kΩ settled with the ring at 5.47 V and the well at -4.27 V. A passive circuit cannot hold a node 8 V above its highest supply, so these are not operating points of the circuit.
+- **Fix:** the extracted netlists carry `.options noopiter`, so ngspice goes straight to gmin stepping, which found every ring at vdd (within 0.2 mV) in both cases, with and without the starts; the starts stay, as they shortened the stepping at ss_hot from 133 iterations to 34. In the `make check` run of 036cf47 the mismatch pair error is 12.60 degrees again (sample 2, as released), the core row at ss_hot 6.64 dB and the full chain at ss_hot 6.46 dB, both as released, and the model bench took 41 s at its slowest corner, the sequencer bench 38 s and beam 80 s. The leaf schematics, which hand-run tools still simulate, have no such option, and a run of them can still stop at a false point.
