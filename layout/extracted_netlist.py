@@ -142,8 +142,8 @@ def start_lines(isolboxes, ports):
     rings at 5.7 and 10.3 V, and from the rings at vdd one mismatch sample settled with two bank rings at
     9.7 V (doc/failures.md). Gmin stepping found the point with every ring at vdd in both, so plain
     Newton is skipped (noopiter, an option for the whole deck). Each ring starts at vdd and each well
-    that is not a port at 0 V, as their ties set them, which shortened the stepping at ss_hot from 133
-    iterations to 34. A start only seeds the iterations: the point found is the circuit's own."""
+    that is not a port at 0 V, as their ties set them, which shortened the stepping of the core_caps deck
+    at ss_hot from 133 iterations to 34. A start only seeds the iterations: the point found is the circuit's own."""
     starts = {}
     for line in isolboxes:
         well, ring = line.split()[1:3]

@@ -286,10 +286,11 @@ tests, then both configurations with the five planted faults) took 16.6 minutes 
 
 Beam, steer and p1db had budgets of 2, 3 and 4 minutes on the released core. The core with its wiring
 costs more at each operating point and each time step (its kit resistors and isolboxes, and away from
-tt the LNA's npn13G2), and the project's CI stopped runs at those budgets, so they are 3, 6 and 6
-minutes now; doc/failures.md ("Benches past their time on the project's CI") has the measurements. The
-model and sequencer benches kept their 2 minutes: their core run now holds one copy of the core instead
-of thirteen.
+tt the LNA's npn13G2): the project's CI stopped the model and sequencer benches at their 2 minutes, and
+beam, steer and p1db took 72 to 96% of their budgets in the `make signoff` run of 9bf5412 here, so those
+three are 3, 6 and 6 minutes now; doc/failures.md ("Benches past their time on the project's CI") has
+the measurements. The model and sequencer benches kept their 2 minutes: their core run now holds one
+copy of the core instead of thirteen.
 
 The burst bench takes about half of its budget (363 s against 12 minutes in that run), against 124 s
 for the released core: the rebuilt core's wiring resistors and couplings add nodes to every time step. Its wake lead is 4 cycles, the record starts at the first state change, its stop time
