@@ -280,6 +280,7 @@ tests, then both configurations with the five planted faults) took 16.6 minutes 
 | p1db | 6 | 188 |
 | burst | 12 | 363 |
 | crossover_ron, gate_levels | 1 | 1, 5 |
+| core, core_caps (core configuration) | 2, 1 | 26, 23 |
 | model (block runs, Icarus, full-chain AC) | 2 | 41 |
 | sequencer (model parameters at tt, Icarus), sequencer_reset | 2, 1 | 38, 1 |
 | flow (ORFS to detailed routing on 2 threads, extraction, three timing sessions) | 10 | 139 |
