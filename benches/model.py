@@ -61,14 +61,18 @@ def sweep_line(frequencies):
     return f"ac lin {len(frequencies)} {frequencies[0]:g} {frequencies[-1]:g}"
 
 
-def echo_matrix(label, size, sources):
-    """Control lines printing 'label i j re... im...': current into port i with port j driven."""
+def echo_column(label, j, size, source):
+    """Control lines printing 'label i j re... im...' for each port i, with port j driven: current into i."""
     lines = []
-    for j in range(size):
-        for i in range(size):
-            lines += [f"let yr = -real({sources(j, i)}#branch)", f"let yi = -imag({sources(j, i)}#branch)",
-                      f"echo {label} {i} {j} $&yr $&yi"]
+    for i in range(size):
+        lines += [f"let yr = -real({source(i)}#branch)", f"let yi = -imag({source(i)}#branch)",
+                  f"echo {label} {i} {j} $&yr $&yi"]
     return lines
+
+
+def echo_matrix(label, size, sources):
+    """echo_column for every driven port j, where sources(j, i) names port i's source in copy j."""
+    return [line for j in range(size) for line in echo_column(label, j, size, lambda i: sources(j, i))]
 
 
 def read_matrices(text, label, size, keys, points):
@@ -112,9 +116,12 @@ def block_admittance(name, subckt, size, includes, header, frequencies, folder, 
     return read_matrices(text, "Y", size, 0, len(frequencies))[()]
 
 
-def core_head(title, header, netlist):
-    """One kit buffer for each control line of the core, as the top has, driven from one source a line."""
-    body = deck_head(title, header, netlist)
+def core_admittances(settings, header, netlist, frequencies, folder):
+    """{(flip, code): Y[f, 13, 13]} of the core with every slice at that crossover state and code.
+
+    One copy of the core behind one kit buffer for each control line, as the top has; each column of Y is
+    an AC run with that port driven and the others held at 0 V."""
+    body = deck_head("core admittance, every slice at one crossover state and code", header, netlist)
     body += ["Vvdd vdd 0 dc {vdd}", "Vflip flip_in 0 dc 0", *(f"Vcode{b} code{b}_in 0 dc 0" for b in range(BITS))]
     for element in range(1, ELEMENTS + 1):
         body.append(f"Xbuf_flip{element} flip{element} flip_in vdd 0 sg13g2_buf_4")
@@ -122,15 +129,6 @@ def core_head(title, header, netlist):
         body += [f"Xbuf_code{element}_{b} code{element}_{b} code{b}_in vdd 0 sg13g2_buf_4" for b in range(BITS)]
     controls = [f"flip{e}" for e in range(1, 5)] + [f"flip_b{e}" for e in range(1, 5)]
     controls += [f"code{e}_{b}" for e in range(1, 5) for b in range(BITS)]
-    return body, controls
-
-
-def core_admittances(settings, header, netlist, frequencies, folder):
-    """{(flip, code): Y[f, 13, 13]} of the core with every slice at that crossover state and code.
-
-    One copy of the core behind one kit buffer for each control line, as the top has; each column of Y is
-    an AC run with that port driven and the others held at 0 V."""
-    body, controls = core_head("core admittance, every slice at one crossover state and code", header, netlist)
     ports = len(CORE_PORTS)
     body.append(f"Xcore {' '.join(f'p{i}' for i in range(ports))} {' '.join(controls)} vdd 0 shifter_array")
     body += [f"Vp{i} p{i} 0 dc 0 ac 0" for i in range(ports)]
@@ -143,9 +141,7 @@ def core_admittances(settings, header, netlist, frequencies, folder):
         for j in range(ports):
             control.append(f"alter @vp{j}[acmag]=1")
             control.append(sweep_line(frequencies))
-            for i in range(ports):
-                control += [f"let yr = -real(vp{i}#branch)", f"let yi = -imag(vp{i}#branch)",
-                            f"echo Y {flip} {code} {i} {j} $&yr $&yi"]
+            control += echo_column(f"Y {flip} {code}", j, ports, lambda i: f"vp{i}")
             control += [f"alter @vp{j}[acmag]=0", "destroy all"]
     control += [".endc", ".end"]
     text = spicerun.run("\n".join(body + control) + "\n", folder, "core")

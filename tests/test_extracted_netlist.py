@@ -155,7 +155,6 @@ def test_two_wells_of_one_element_fail(tmp_path):
 
 
 
-
 # WIRING RESISTANCE
 PORTS = {0: {"ap": "ap", "an": "an", "sp": "sp", "sn": "sn", "codes": [f"code{bit}" for bit in range(5)]}}
 
