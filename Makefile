@@ -40,7 +40,8 @@ $(GDS) build/gds/phase_shifter.gds build/gds/shifter_array_wiring.txt &: layout/
 # OWN EXTRACTION FOR PEX
 # Magic extracts no isolbox, so the script adds each one drawn. It also joins the fingers of each device,
 # which Magic writes one by one and which would slow every transient of the top many times over. The
-# slice alone is extracted too, for the beam table.
+# slice alone is extracted too, for the beam table. Each netlist also comes as _rc.spice with its wiring
+# inductors shorted, since signoff's check of a project extraction takes resistors and capacitors only.
 extracted: build/pex/shifter_array.spice build/pex/phase_shifter.spice
 
 build/pex/%_magic.spice: build/gds/%.gds layout/extract.tcl
@@ -51,7 +52,8 @@ build/pex/%_magic.spice: build/gds/%.gds layout/extract.tcl
 
 build/pex/%.spice: build/pex/%_magic.spice build/netlist/shifter_array.spice layout/extracted_netlist.py \
   build/gds/shifter_array_wiring.txt layout/wiring.py
-	$(PYTHON) layout/extracted_netlist.py $* $< build/netlist/shifter_array.spice build/gds/shifter_array_wiring.txt $@
+	$(PYTHON) layout/extracted_netlist.py $* $< build/netlist/shifter_array.spice build/gds/shifter_array_wiring.txt $@ \
+	  --without-inductance build/pex/$*_rc.spice
 
 # STAND-IN LVS WITH THE KIT'S KLAYOUT DECK
 # The deck reads kit devices by their SPICE letter, so the source's X lines for them are renamed. It

@@ -32,6 +32,7 @@ set num_threads=1
 let worst_a = 0
 let worst_b = 0
 let worst_c = 0
+let worst_balance = 0
 let state = 0
 while state < 8
   alterparam state = $&state
@@ -50,11 +51,39 @@ while state < 8
   if cap_c > worst_c
     let worst_c = cap_c
   end
+
+  * ANTENNA PORTS
+  let c1p = -imag(va1p#branch)/(2*pi*12e9)*1e15
+  let c1n = -imag(va1n#branch)/(2*pi*12e9)*1e15
+  let c2p = -imag(va2p#branch)/(2*pi*12e9)*1e15
+  let c2n = -imag(va2n#branch)/(2*pi*12e9)*1e15
+  let c3p = -imag(va3p#branch)/(2*pi*12e9)*1e15
+  let c3n = -imag(va3n#branch)/(2*pi*12e9)*1e15
+  let c4p = -imag(va4p#branch)/(2*pi*12e9)*1e15
+  let c4n = -imag(va4n#branch)/(2*pi*12e9)*1e15
+  echo ANTENNAS $&state $&c1p $&c1n $&c2p $&c2n $&c3p $&c3n $&c4p $&c4n
+  let balance = 100*abs(c1p - c1n)/((c1p + c1n)/2)
+  if balance > worst_balance
+    let worst_balance = balance
+  end
+  let balance = 100*abs(c2p - c2n)/((c2p + c2n)/2)
+  if balance > worst_balance
+    let worst_balance = balance
+  end
+  let balance = 100*abs(c3p - c3n)/((c3p + c3n)/2)
+  if balance > worst_balance
+    let worst_balance = balance
+  end
+  let balance = 100*abs(c4p - c4n)/((c4p + c4n)/2)
+  if balance > worst_balance
+    let worst_balance = balance
+  end
   destroy all
   let state = state + 1
 end
 echo node_a_ff = $&worst_a
 echo node_b_ff = $&worst_b
 echo node_c_ff = $&worst_c
+echo antenna_balance_pct = $&worst_balance
 .endc
 .end

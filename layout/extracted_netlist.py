@@ -157,32 +157,59 @@ def read_wiring(path):
     return read_wiring_text(path.read_text())
 
 
+CROSS_PATHS = [(drain, source, side) for drain in ("sp", "sn") for source in ("ap", "an") for side in ("antenna", "bar")]
+BRANCHES = [f"bank{bit}" for bit in range(5)] + [f"cross_{net}" for net in ("ap", "an", "sp", "sn")]
+
+
 def read_wiring_text(text):
-    """The layout script's wiring paths: {(kind, first, second, side): (typical, high, low) ohm}."""
+    """The layout script's wiring of one slice.
+
+    Paths: {(kind, first, second, side): (typical, high, low) ohm}, with ("shared", side, None, None) for the bank's
+    conductors that every bit shares; ("L", branch, None, None): henry of each branch's loop; ("K", first, second,
+    None): coupling of two branches."""
     wiring = {}
     for line in text.splitlines():
         if not line.strip() or line.startswith("#"):
             continue
         words = line.split()
+        count = 1
         if words[0] == "cross" and len(words) == 7:
             key = ("cross", words[1], words[2], words[3])
+            count = 3
         elif words[0] == "bank" and len(words) == 6:
             key = ("bank", int(words[1]), words[2], None)
+            count = 3
+        elif words[0] == "shared" and len(words) == 5:
+            key = ("shared", words[1], None, None)
+            count = 3
+        elif words[0] == "inductance" and len(words) == 3:
+            key = ("L", words[1], None, None)
+        elif words[0] == "coupling" and len(words) == 4:
+            key = ("K",) + tuple(sorted(words[1:3])) + (None,)
         else:
-            raise ValueError(f"not a wiring path: {line!r}")
+            raise ValueError(f"not a wiring line: {line!r}")
         try:
-            values = tuple(float(word) for word in words[-3:])
+            values = tuple(float(word) for word in words[-count:])
         except ValueError:
-            raise ValueError(f"not a wiring path: {line!r}") from None
-        if key in wiring or min(values) <= 0:
-            raise ValueError(f"repeated or non-positive wiring path: {line!r}")
-        wiring[key] = values
-    expected = {("cross", drain, source, side) for drain in ("sp", "sn") for source in ("ap", "an")
-                for side in ("antenna", "bar")}
+            raise ValueError(f"not a wiring line: {line!r}") from None
+        if key in wiring:
+            raise ValueError(f"repeated wiring line: {line!r}")
+        if key[0] == "K":
+            if key[1] == key[2] or key[1] not in BRANCHES or key[2] not in BRANCHES or not -1 < values[0] < 1:
+                raise ValueError(f"not a coupling of two branches: {line!r}")
+            wiring[key] = values[0]
+            continue
+        if min(values) <= 0:
+            raise ValueError(f"non-positive wiring value: {line!r}")
+        wiring[key] = values if count == 3 else values[0]
+    expected = {("cross", drain, source, side) for drain, source, side in CROSS_PATHS}
     expected |= {("bank", bit, side, None) for bit in range(5) for side in ("plate", "drain", "source")}
-    if set(wiring) != expected:
-        raise ValueError(f"wiring paths missing: {sorted(expected - set(wiring))[:4]}, "
-                         f"unexpected: {sorted(set(wiring) - expected)[:4]}")
+    expected |= {("L", branch, None, None) for branch in BRANCHES}
+    found = {key for key in wiring if key[0] not in ("K", "shared")}
+    shared = {key[1] for key in wiring if key[0] == "shared"}
+    if found != expected or not shared <= {"sp", "sn"}:
+        raise ValueError(f"wiring lines missing: {sorted(expected - found)[:4]}, "
+                         f"unexpected: {sorted(found - expected)[:4]} {sorted(shared - {'sp', 'sn'})}")
     return wiring
 
 
@@ -199,8 +226,20 @@ def slice_ports(text, cell):
     return ports
 
 
+def inductor_value(henry):
+    """An estimated wiring inductance, scaled by the deck's wire_l_scale for the sensitivity runs."""
+    return f"{{wire_l_scale*{henry:.6g}}}"
+
+
 def insert_wiring(devices, ports, wiring):
-    """Put each path's resistor between its device terminal, or its capacitors' top plates, and the net."""
+    """Put each path's resistor between its device terminal, or its capacitors' top plates, and the net, with the
+    loop inductance of each branch and the couplings of each slice's branches.
+
+    A bank's shared conductors carry the current of every bit that is on, so the bits' own paths meet at an inner
+    node of the slice, and one resistor per side joins it to the port. A bit's inductance is the loop of its own
+    current from the port, so the couplings carry what the bits share. The crossover's two devices on each net
+    share their plate and strap, so their paths meet at an inner node and one inductor per net joins it to the
+    net."""
     code_of = {net: (number, bit) for number, nets in ports.items() for bit, net in enumerate(nets["codes"])}
     feeds = {}
     for line in devices:
@@ -210,7 +249,23 @@ def insert_wiring(devices, ports, wiring):
                 if far in code_of:
                     feeds[near] = code_of[far]
 
-    out, resistors, plates = [], [], {}
+    def bank_side(number, side):
+        net = ports[number][side]
+        return f"{net}_bank{number}" if ("shared", side, None, None) in wiring else net
+
+    out, resistors, plates, branches, crossed = [], [], {}, {}, set()
+
+    def series(inner, net, ohms, number=None, branch=None):
+        """Resistor from inner to net, with the branch's inductor in front of it."""
+        if branch is not None:
+            name = f"L{number}_{branch}"
+            if name in branches:
+                raise ValueError(f"two paths of one branch in slice {number}: {branch}")
+            branches[name] = (number, branch)
+            resistors.append(f"{name} {inner} {inner}_l {inductor_value(wiring[('L', branch, None, None)])}")
+            inner = f"{inner}_l"
+        resistors.append(f"RW{len(resistors)} {inner} {net} {spice_value(ohms)}")
+
     for line in devices:
         words = line.split()
         if not (len(words) >= 6 and words[5] == "sg13_lv_nmos"):
@@ -222,39 +277,72 @@ def insert_wiring(devices, ports, wiring):
             (number, nets), = cross
             names = {nets[name]: name for name in ("ap", "an", "sp", "sn")}
             antenna, bar = (drain, source) if names[drain] in ("ap", "an") else (source, drain)
-            sides = {antenna: ("antenna", wiring[("cross", names[bar], names[antenna], "antenna")]),
-                     bar: ("bar", wiring[("cross", names[bar], names[antenna], "bar")])}
+            path = (names[bar], names[antenna])
+            sides = {antenna: ("antenna", wiring[("cross", *path, "antenna")], f"{antenna}_cross{number}", None),
+                     bar: ("bar", wiring[("cross", *path, "bar")], f"{bar}_cross{number}", None)}
+            crossed.add(number)
         elif gate in feeds:
             number, bit = feeds[gate]
             if body not in (drain, source):
                 raise ValueError(f"bank switch with its body apart from its source: {line}")
             plate = drain if source == body else source
-            sides = {plate: ("drain", wiring[("bank", bit, "drain", None)]),
-                     body: ("source", wiring[("bank", bit, "source", None)])}
-            plates[plate] = (ports[number]["sp"], wiring[("bank", bit, "plate", None)])
+            sides = {plate: ("drain", wiring[("bank", bit, "drain", None)], plate, None),
+                     body: ("source", wiring[("bank", bit, "source", None)], bank_side(number, "sn"), None)}
+            plates[plate] = (number, bit)
         else:
             raise ValueError(f"a transistor that is neither a crossover device nor a bank switch: {line}")
         for position in (1, 3):
             net = words[position]
-            inner = f"{words[0]}_{sides[net][0]}"
-            resistors.append(f"RW{len(resistors)} {inner} {net} {spice_value(sides[net][1])}")
+            side, ohms, far, branch = sides[net]
+            inner = f"{words[0]}_{side}"
+            series(inner, far, ohms, number, branch)
             words[position] = inner
         out.append(" ".join(words))
 
-    # top plates of each bit's capacitors meet the sp strips through the plate path
+    # top plates of each bit's capacitors meet the sp strips through the plate path, which carries the bit's loop
     result = []
     for line in out:
         words = line.split()
         if len(words) >= 4 and words[3] == "cap_cmim" and words[2] in plates:
-            sp, ohms = plates[words[2]]
-            if words[1] != sp:
+            number, _ = plates[words[2]]
+            if words[1] != ports[number]["sp"]:
                 raise ValueError(f"a bank capacitor off the slice's sp net: {line}")
             words[1] = f"{words[2]}_plates"
             line = " ".join(words)
         result.append(line)
-    for net, (sp, ohms) in plates.items():
-        resistors.append(f"RW{len(resistors)} {net}_plates {sp} {spice_value(ohms)}")
-    return result + resistors
+    for net, (number, bit) in plates.items():
+        series(f"{net}_plates", bank_side(number, "sp"), wiring[("bank", bit, "plate", None)], number, f"bank{bit}")
+    for number in sorted(ports):
+        for side in ("sp", "sn"):
+            if ("shared", side, None, None) in wiring:
+                series(bank_side(number, side), ports[number][side], wiring[("shared", side, None, None)])
+
+    # the crossover's devices meet on their plates and straps, which carry the loop of each net
+    for number in sorted(crossed):
+        for name in ("ap", "an", "sp", "sn"):
+            net = ports[number][name]
+            branches[f"L{number}_cross_{name}"] = (number, f"cross_{name}")
+            resistors.append(f"L{number}_cross_{name} {net}_cross{number} {net} "
+                             f"{inductor_value(wiring[('L', f'cross_{name}', None, None)])}")
+
+    # couplings within each slice; a pair whose branches are not both present is left out
+    couplings = []
+    for (kind, first, second, _), value in sorted(wiring.items(), key=lambda item: str(item[0])):
+        if kind != "K":
+            continue
+        for number in sorted(ports):
+            names = (f"L{number}_{first}", f"L{number}_{second}")
+            if all(name in branches for name in names):
+                couplings.append(f"K{number}_{first}_{second} {names[0]} {names[1]} {value:.6g}")
+    return result + resistors + couplings
+
+
+def without_inductance(lines):
+    """The netlist with every wiring inductor shorted: its inner node takes the name of its other end."""
+    inductors = [line.split() for line in lines if line.startswith("L")]
+    merge = {inner: outer for _, inner, outer, _ in inductors}
+    kept = [line for line in lines if not line.startswith(("L", "K"))]
+    return [" ".join(merge.get(word, word) for word in line.split()) for line in kept]
 
 
 def main():
@@ -264,6 +352,9 @@ def main():
     parser.add_argument("schematic", type=Path)
     parser.add_argument("wiring", type=Path, help="the layout script's wiring paths")
     parser.add_argument("output", type=Path)
+    parser.add_argument("--without-inductance", type=Path, metavar="OUTPUT",
+                        help="also the same netlist with resistors and capacitors only, which signoff's check of a "
+                             "project extraction requires")
     arguments = parser.parse_args()
 
     source_text = arguments.schematic.read_text()
@@ -288,16 +379,22 @@ def main():
     if pieces and max(pieces.values()) > 10e-15:
         raise ValueError(f"a floating piece holds {max(pieces.values()) * 1e15:.3g} fF, more than a resistor body")
     devices = [line for line in devices if line not in floating]
-    devices = insert_wiring(devices, slice_ports(source_text, arguments.cell), read_wiring(arguments.wiring))
+    wired = insert_wiring(devices, slice_ports(source_text, arguments.cell), read_wiring(arguments.wiring))
 
     # Magic extracts no isolbox: one per crossover well and one per bank, each on its slice's ring
     isolboxes = isolbox_lines(body, switch_sides, sizes)
-
-    text = [f"* {arguments.cell} extracted by Magic from its drawn layout, capacitance only, fingers joined, isolboxes"
-            f" added and the RF paths' wiring resistance estimated from the drawn shapes; written by"
-            f" {Path(sys.argv[0]).name}", *header, *devices, *isolboxes,
-            *start_lines(isolboxes, {word for line in header for word in line.split()[1:]}), ".ends"]
-    arguments.output.write_text("\n".join(text) + "\n")
+    ports = {word for line in header for word in line.split()[1:]}
+    tail = [*isolboxes, *start_lines(isolboxes, ports), ".ends"]
+    name = Path(sys.argv[0]).name
+    arguments.output.write_text("\n".join(
+        [f"* {arguments.cell} extracted by Magic from its drawn layout, capacitance only, fingers joined, isolboxes"
+         f" added and the RF paths' wiring resistance and loop inductance estimated from the drawn shapes; written by"
+         f" {name}", ".param wire_l_scale=1", *header, *wired, *tail]) + "\n")
+    if arguments.without_inductance:
+        shorted = without_inductance(wired)
+        arguments.without_inductance.write_text("\n".join(
+            [f"* {arguments.cell} as above with its wiring inductors shorted and their couplings left out, for"
+             f" signoff's check of an extraction; written by {name}", *header, *shorted, *tail]) + "\n")
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import inductance  # noqa: E402
 from wiring import VIA_RULES, Network, Path, via_grid  # noqa: E402
 
 # BANK SIZES
@@ -13,6 +14,8 @@ SWITCH_FINGER = 6.0                   # um, one unit's switch under its capacito
 SWITCH_FINGERS_PER_UNIT = 8
 GATE_FEED_LENGTH = [34.5, 17.2, 8.5, 4.2, 2.0]   # rppd, 0.5 um wide
 DRAIN_BIAS_LENGTH = 13.0              # rhigh, 0.5 um wide, one per unit
+
+SLICE_NETS = {'outp': 'sp', 'outn': 'sn', 'inp': 'ap', 'inn': 'an'}
 
 # CROSSOVER SIZES
 CROSS_FINGER = 6.0
@@ -647,7 +650,7 @@ def bank(slice_cell, array_x, array_y, bar_low, bar_high):
     # WIRING OF EACH BIT
     # Every unit of a bit sees the same drain and source wiring, and the units' lanes and strips carry their
     # share of the bit's current. The ties between a bit's bottom plates carry none while the units are alike.
-    paths = {}
+    paths, loops = {}, {bit: [] for bit in range(5)}
     for bit in range(5):
         units = [position for position, value in plan.items() if value == bit]
         total = len(units)
@@ -681,7 +684,22 @@ def bank(slice_cell, array_x, array_y, bar_low, bar_high):
             sources.piece(Path('lane strap').metal('TopMetal2', sheet_low - mean_y, strap[1] - strap[0]), carried)
             sources.piece(Path('sheet').metal('TopMetal2', sum(strap) / 2 - PIN_X, bar_high - sheet_low), carried)
         paths[bit] = {'plate': plate.path(), 'drain': drains.path(), 'source': sources.path()}
-    return pins, paths, right_edge
+
+        # LOOP OF THE BIT
+        # Current out of the top plates: down the strip and left along the sp bar on both top metals, and from the
+        # sn pin right along the sheet and down the lane's strap to the unit.
+        share = 1 / total
+        for i, j in units:
+            x, y = unit_origin(array_x, array_y, i, j)
+            centre_y = y + UNIT_SIDE / 2
+            strap = lane_straps[i]
+            loops[bit] += [
+                (inductance.bar('TopMetal1', x + 0.25, bar_low + SP_BAR_HEIGHT / 2, x + 6.55, centre_y, 'y'), -share),
+                (inductance.bar('TopMetal1', PIN_X, bar_low, x + 3.4, bar_low + SP_BAR_HEIGHT, 'x'), -share / 2),
+                (inductance.bar('TopMetal2', PIN_X, bar_low, x + 3.4, bar_low + SP_BAR_HEIGHT, 'x'), -share / 2),
+                (inductance.bar('TopMetal2', PIN_X, sheet_low, sum(strap) / 2, bar_high, 'x'), share),
+                (inductance.bar('TopMetal2', strap[0], centre_y, strap[1], sheet_low, 'y'), -share)]
+    return pins, paths, loops, right_edge
 
 
 # SLICE PLAN
@@ -703,7 +721,7 @@ def draw_slice():
     pins = {}
 
     gates, cross_rows, vss_end = crossover(cell, cross_x, cross_y, 0.0, SLICE_HEIGHT, VDD_Y)
-    bank_pins, bank_paths, bank_right = bank(cell, array_x, array_y, 0.0, SLICE_HEIGHT)
+    bank_pins, bank_paths, bank_loops, bank_right = bank(cell, array_x, array_y, 0.0, SLICE_HEIGHT)
     pins.update(bank_pins)
 
     # summing bars
@@ -740,7 +758,7 @@ def draw_slice():
     pins['an'] = ('TopMetal2', 0.0, an_y - 1.0, 2.0, an_y + 1.0)
 
     # crossover paths: antenna pin to the device, device to the bar's pin
-    cross_paths = {}
+    cross_paths, cross_loops = {}, {}
     strap_x = cross_x + sum(cross_strap) / 2
     for (drain_net, source_net), (antenna, bar, (plate_x, plate_y)) in cross_rows.items():
         feed = Path('feed')
@@ -752,6 +770,22 @@ def draw_slice():
         along = Path('bar').metal('TopMetal2', STRAP_END - strap_x, cross_y - BUS_WIDTH)
         along.metal('TopMetal2', bar_pin_x - STRAP_END, BUS_WIDTH)
         cross_paths[(drain_net, source_net)] = (Path('antenna').add(feed).add(antenna), Path('bar').add(bar).add(along))
+
+        # loops: the antenna side from the device out to its pin, the bar side from the device down or up its
+        # strap and along the bar to the pin
+        row_y = plate_y
+        if source_net == 'inp':
+            feed_bar = inductance.bar('TopMetal1', 0.0, cross_y + cross_bottom, plate_x, block_top, 'x')
+        else:
+            feed_bar = inductance.bar('TopMetal2', 0.0, cross_y + cross_band[0], plate_x, cross_y + cross_band[1], 'x')
+        edge = 0.0 if drain_net == 'outp' else SLICE_HEIGHT
+        strap_bar = inductance.bar('TopMetal2', cross_x + cross_strap[0], min(row_y, edge), cross_x + cross_strap[1],
+                                   max(row_y, edge), 'y')
+        along_bar = inductance.bar('TopMetal2', strap_x, min(edge, SLICE_HEIGHT - BUS_WIDTH), bar_pin_x,
+                                   min(edge, SLICE_HEIGHT - BUS_WIDTH) + BUS_WIDTH, 'x')
+        cross_loops[f'cross_{SLICE_NETS[source_net]}'] = [(feed_bar, -1.0)]
+        cross_loops[f'cross_{SLICE_NETS[drain_net]}'] = [(strap_bar, -1.0 if drain_net == 'outp' else 1.0),
+                                                          (along_bar, 1.0)]
 
     # vdd line along the top edge on Metal2, where the bank's ring reaches it too, and down the left edge on
     # Metal4; it stops short of the bank's stack to the sn bar, which fills every layer near the right edge
@@ -769,11 +803,11 @@ def draw_slice():
     vias(cell, 'Via1', vss[0] + 0.58, tie_y - 0.42, vss[0] + 1.42, tie_y + 0.42)
     box(cell, 'Metal2', vss[0], 0.0, vss[1], SLICE_HEIGHT)
     pins['vss'] = ('Metal2', vss[0], tie_y - 1.0, vss[1], tie_y + 1.0)
-    return cell, pins, (bar_left, bar_right), cross_paths, bank_paths
+    return cell, pins, (bar_left, bar_right), cross_paths, bank_paths, {**{f'bank{bit}': loop for bit, loop in bank_loops.items()}, **cross_loops}
 
 
 # CORE: FOUR SLICES MIRRORED ABOUT B
-slice_cell, slice_pins, (bar_left, bar_right), cross_paths, bank_paths = draw_slice()
+slice_cell, slice_pins, (bar_left, bar_right), cross_paths, bank_paths, slice_loops = draw_slice()
 top = layout.create_cell('shifter_array')
 # slice k: (bottom of its place, mirrored); slices 2 and 4 have sp at the top
 PLACES = {1: (3, False), 2: (2, True), 3: (1, False), 4: (0, True)}
@@ -823,7 +857,6 @@ layout.write(SLICE_GDS, options)
 # path in series with the device terminal or capacitor plates that it feeds.
 RON_WIDTH = 880.0       # ohm um of sg13_lv_nmos at ss_hot: crossover_ron reads 6.665 ohm for two 264 um in series
 WIRING = os.path.join(ROOT, 'build', 'gds', 'shifter_array_wiring.txt')
-SLICE_NETS = {'outp': 'sp', 'outn': 'sn', 'inp': 'ap', 'inn': 'an'}
 
 
 def budget_line(name, paths, on_resistance):
@@ -848,6 +881,26 @@ for bit, sides in bank_paths.items():
     print(f'  {sides["plate"].describe()}')
     for side, path in sides.items():
         records.append(f'bank {bit} {side} ' + ' '.join(f'{value:.6g}' for value in path.ohms))
+
+# LOOP INDUCTANCE OF THE RF PATHS
+# Partial self and mutual inductances of the drawn segments, each weighted by the share of its branch's current
+names = [f'bank{bit}' for bit in range(5)] + sorted(name for name in slice_loops if name.startswith('cross'))
+loop_matrix = inductance.matrix([slice_loops[name] for name in names])
+coupling = inductance.couplings(loop_matrix)
+for index, name in enumerate(names):
+    records.append(f'inductance {name} {loop_matrix[index, index]:.6g}')
+    for other in range(index + 1, len(names)):
+        if abs(coupling[index, other]) >= 1e-4:
+            records.append(f'coupling {name} {names[other]} {coupling[index, other]:.6g}')
+print('series loop of each bit from its units to the port, weighted by the units\' current:')
+for bit in range(5):
+    print(f'  bank bit {bit}: {loop_matrix[bit, bit] * 1e12:.2f} pH')
+on = loop_matrix[:5, :5]
+weights = [UNITS_PER_BIT[bit] / sum(UNITS_PER_BIT) for bit in range(5)]
+bank_loop = sum(weights[a] * weights[b] * on[a, b] for a in range(5) for b in range(5))
+print(f'bank, every unit carrying its share: {bank_loop * 1e12:.2f} pH (budget 3 pH)')
+for index, name in enumerate(names[5:], start=5):
+    print(f'  {name}: {loop_matrix[index, index] * 1e12:.1f} pH')
 with open(WIRING, 'w') as handle:
     handle.write('\n'.join(records) + '\n')
 

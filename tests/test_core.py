@@ -18,7 +18,8 @@ UPSIDE_DOWN = (-1, 1, -1, 1)  # slices 1 and 3
 
 
 def beam_lines(amplitude=0.05, skip=None):
-    """Four coherent element transfers of equal size into 50 ohm, at every state's angle."""
+    """Four coherent element transfers of equal size into 50 ohm at every state's angle, one amplitude or one per state."""
+    amplitudes = amplitude if isinstance(amplitude, (list, tuple)) else [amplitude] * 8
     lines = []
     for state in range(8):
         psi = math.radians(phase.state_psi(state))
@@ -26,7 +27,8 @@ def beam_lines(amplitude=0.05, skip=None):
             if (state, drive) == skip:
                 continue
             elements = range(4) if drive == 0 else [drive - 1]
-            voltage = sum(amplitude * cmath.exp(1j * (0.4 + k * psi)) * cmath.exp(-1j * k * psi) for k in elements)
+            voltage = sum(amplitudes[state] * cmath.exp(1j * (0.4 + k * psi)) * cmath.exp(-1j * k * psi)
+                          for k in elements)
             current = voltage / 50
             lines.append(f"BEAM {state} {drive} {voltage.real:.9g} {voltage.imag:.9g} {current.real:.9g} {current.imag:.9g}")
     return lines
@@ -64,6 +66,22 @@ def test_equal_slices_and_known_loss(tmp_path):
     assert figures["loss_db"] == pytest.approx(10 * math.log10(10e-3 / 0.4e-3), abs=1e-3)
     assert figures["pair_phase_spread_deg"] == pytest.approx(0, abs=1e-4)
     assert figures["pair_gain_spread_db"] == pytest.approx(0, abs=1e-4)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_beam_state_in_both_orders(tmp_path, order):
+    # the weakest state comes first, then last, and the best state and the mean both read lower
+    amplitudes = [0.02, 0.07, 0.05, 0.06, 0.045, 0.065, 0.055, 0.04][::order]
+    code, figures = run(tmp_path, beam_lines(amplitudes) + slice_lines())
+    assert code == 0
+    assert figures["loss_db"] == pytest.approx(10 * math.log10(10e-3 / (0.5 * (4 * 0.02) ** 2 / 50)), abs=1e-3)
+
+
+def test_worst_beam_state_in_the_middle(tmp_path):
+    amplitudes = [0.05, 0.06, 0.055, 0.045, 0.03, 0.07, 0.065, 0.04]
+    code, figures = run(tmp_path, beam_lines(amplitudes) + slice_lines())
+    assert code == 0
+    assert figures["loss_db"] == pytest.approx(10 * math.log10(10e-3 / (0.5 * (4 * 0.03) ** 2 / 50)), abs=1e-3)
 
 
 @pytest.mark.parametrize("element", [1, 2, 3, 4])

@@ -227,3 +227,17 @@ Each step below is the core bench (`tools/spicerun.py` on that revision's extrac
 - **Failed:** the `make check` run of 5c24b53 read 13.43 degrees for the pair error of mismatch sample 14 at tt, against 12.57 in the run before. Its state 3 had lost the mirror symmetry of state 4 (pair errors +2.5, -12.3, +26.9 against -14.8, -10.8, -2.6).
 - **Cause:** ngspice's plain Newton stops at false points of the kit's isolbox. From the rings started at vdd, that sample's state 3 settled with the bank rings of slices 1 and 2 at 9.74 V, near the 9.7 V breakdown of the p-well junction, with 0.3 mA drawn from vdd. From zero volts, the core_caps deck at ss_hot settled with the crossover rings at 5.69 V, the bank rings at 10.33 V and the crossover wells at -4.61 V, so the A and C capacitance of the released core at ss_hot came from that point; a lone isolbox with its ring tied to 1.2 V through 50 kΩ and its well to ground through 50 kΩ settled with the ring at 5.47 V and the well at -4.27 V. A passive circuit cannot hold a node 8 V above its highest supply, so these are not operating points of the circuit.
 - **Fix:** the extracted netlists carry `.options noopiter`, so ngspice goes straight to gmin stepping, which found every ring at vdd (within 0.2 mV) in both cases, with and without the starts; the starts stay, as they shortened the stepping at ss_hot from 133 iterations to 34. In the `make check` run of 036cf47 the mismatch pair error is 12.60 degrees again (sample 2, as released), the core row at ss_hot 6.64 dB and the full chain at ss_hot 6.46 dB, both as released, and the model bench took 41 s at its slowest corner, the sequencer bench 38 s and beam 80 s. The leaf schematics, which hand-run tools still simulate, have no such option, and a run of them can still stop at a false point.
+
+## Resonator loop of the released slice
+
+- **Failed:** with the loop inductance of its drawn wiring in the netlist, the released slice lost 9.03 dB on the core bench at ss_hot (limit 7) and the full chain 8.33 dB, with a pair RMS of 41.2°. The 6.64 dB it had read held only because the extraction carried no inductance.
+- **Cause:** each bank was fed from the left end of its array, with sp along the bottom of the slice and sn along the top, so every unit's loop spanned the slice's height and up to 130 µm of its length. The layout script's first estimate (partial self and mutual inductances of the sp bar, the strips, the lane straps and the sn sheet, each unit weighted by its current) put 56 pH between the units and the pins, in series with the bank, against 82 to 94 pH for the whole resonator. The crossover's paths read 31 and 32 pH on the bar side.
+- **Figures:** `signoff sim signoff/pewsteer.toml core beam --corner tt,ss_cold,ss_hot,ff_cold --samples 0` on the released layout with the estimate inserted, the inductors not tuned again and the shunt inductors already carrying their leads and substrate capacitance (extracted core, schematic LNA):
+
+| Bench | tt | ss_cold | ss_hot | ff_cold |
+| --- | --- | --- | --- | --- |
+| core loss into 50 Ω, dB | 8.09 | 8.65 | 9.03 | 7.15 |
+| full-chain loss, dB | 7.83 | 8.21 | 8.33 | 7.78 |
+| pair RMS, deg | 33.1 | 38.9 | 41.2 | 27.9 |
+
+- **Fix:** the bank is drawn again for a short loop (next entry).
