@@ -106,7 +106,8 @@ def element(body, well):
 
 
 def slice_path(cell_path):
-    return cell_path.rpartition("/")[0]
+    """The slice instance that holds a flattened net: the first cell on its path."""
+    return cell_path.partition("/")[0]
 
 
 def isolbox_lines(body, switch_sides, sizes):

@@ -1,6 +1,7 @@
 import os
 import sys
 
+import numpy as np
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -407,6 +408,11 @@ GATE_BAND = (-1.2, -2.9)             # gate lines between the rows, Metal2, 0.3 
 RISER_PITCH = 0.9
 
 
+def landing_point(x):
+    """Where current along the manifold at x enters the landing."""
+    return min(max(x, LANDING[0]), LANDING[1])
+
+
 def unit_origin(array_x, array_y, i, j):
     extra = RISER_GAP if i == COLUMNS - 1 else 0.0
     return array_x + PITCH_X * i + extra + 0.6, array_y + PITCH_Y * j + 0.6
@@ -474,7 +480,10 @@ def lane(cell, x, y):
     return path.cuts('Via2', vias(cell, 'Via2', x + LANE['Metal3'][0], low, x + LANE['Metal3'][1], high))
 
 
-def bank(slice_cell, array_x, array_y, bar_low, bar_high):
+def bank(slice_cell, vdd_x):
+    """The bank in its own frame: the array from (0, 0) up, the port's manifold below it, the ties, drain bias and
+    gate feeds above it. vdd_x is the vdd line, a Metal2 column left of the array."""
+    array_x = array_y = 0.0
     plan = centroid_plan()
     for bit in range(5):
         units = [position for position, value in plan.items() if value == bit]
@@ -515,22 +524,33 @@ def bank(slice_cell, array_x, array_y, bar_low, bar_high):
                 tap(slice_cell, x + 2.9, y + 2.9)
                 stack(slice_cell, 'Metal1', 'Metal5', x + 2.98, y + 2.93, x + 3.82, y + 3.87)
 
-    # TOP PLATES TO THE SP BAR
-    # The strips join a TopMetal1 bar under the TopMetal2 one, and the two bars carry the plates' current to
-    # the pin together.
+    # TOP PLATES TO THE MANIFOLD
+    # TopMetal1 strips over the columns carry the top plates' current down to a TopMetal1 manifold under the
+    # array, which feeds the landing; a bar across the strips' other ends takes the crossover's current in.
     top_y = unit_origin(array_x, array_y, 0, ROWS - 1)[1] + 6.55
+    strips = {}
     for i in core_columns:
         x = unit_origin(array_x, array_y, i, 0)[0]
-        box(slice_cell, 'TopMetal1', x + 0.25, bar_low, x + 6.55, top_y)
-    sp_right = unit_origin(array_x, array_y, core_columns[-1], 0)[0] + 6.55
-    box(slice_cell, 'TopMetal1', PIN_X, bar_low, sp_right, bar_low + SP_BAR_HEIGHT)
-    box(slice_cell, 'TopMetal2', PIN_X, bar_low, sp_right, bar_low + SP_BAR_HEIGHT)
-    sp_cuts = vias(slice_cell, 'TopVia2', PIN_X, bar_low, sp_right, bar_low + SP_BAR_HEIGHT)
+        strips[i] = (x + 0.25, x + 6.55)
+        box(slice_cell, 'TopMetal1', x + 0.25, -MANIFOLD, x + 6.55, top_y)
+    strip_left, strip_right = strips[core_columns[0]][0], strips[core_columns[-1]][1]
+    box(slice_cell, 'TopMetal1', SP_EDGE, -MANIFOLD, strip_right, 0.0)
+    top_bar = (unit_origin(array_x, array_y, 0, core_rows[-1])[1] + UNIT_SIDE + 0.5 + 1.7, top_y)
+    box(slice_cell, 'TopMetal1', strip_left, top_bar[0], strip_right, top_bar[1])
 
     # LANES TO THE SN SHEET
     # Metal3 to TopMetal1 run the length of each lane; TopMetal2 covers the array up to the sn bar.
     lane_low = unit_origin(array_x, array_y, 0, core_rows[0])[1] + SEGMENT[1] - 0.1
     lane_high = unit_origin(array_x, array_y, 0, core_rows[-1])[1] + UNIT_SIDE + 0.5
+    # The sn sheet over the array needs slits (Slt.c), which may lie neither over a MIM nor within 1 um of a
+    # TopVia2, so every other lane gives up its TopVia2 under a column of slits along the current.
+    sheet_top = BANK_OX - FEEDER_X
+    slit_pieces = [(grid(y), grid(min(y + 14.0, sheet_top - 2.0))) for y in np.arange(2.0, sheet_top - 10.0, 21.0)]
+    lane_slit_x = [grid(unit_origin(array_x, array_y, i, 0)[0] + sum(LANE['top']) / 2 - 1.4) for i in core_columns[::2]]
+    slits = [(x, low, x + 2.8, high) for x in lane_slit_x for low, high in slit_pieces]
+    lane_slits = pya.Region()
+    for x1, y1, x2, y2 in slits:
+        lane_slits.insert(pya.DBox(x1 - 0.5, y1 - 0.5, x2 + 0.5, y2 + 0.5).to_itype(layout.dbu))
     lane_stacks = {}
     for i in core_columns:
         x = unit_origin(array_x, array_y, i, 0)[0]
@@ -542,29 +562,8 @@ def bank(slice_cell, array_x, array_y, bar_low, bar_high):
         top = (x + LANE['top'][0], x + LANE['top'][1])
         box(slice_cell, 'TopMetal1', top[0], lane_low, top[1], lane_high)
         path.cuts('TopVia1', vias(slice_cell, 'TopVia1', top[0], lane_low, top[1], lane_high))
-        path.cuts('TopVia2', vias(slice_cell, 'TopVia2', top[0], lane_low, top[1], lane_high))
+        path.cuts('TopVia2', vias(slice_cell, 'TopVia2', top[0], lane_low, top[1], lane_high, lane_slits))
         lane_stacks[i] = path.parallel(1)
-    # TopMetal2 over each lane up to a sheet above the array, which joins the sn bar. Nothing on sn lies over
-    # the sp strips, which would add to the port's capacitance.
-    sheet_left = PIN_X - 1.0
-    sheet_right = unit_origin(array_x, array_y, core_columns[-1], 0)[0] + PITCH_X - 0.2
-    sheet_low = unit_origin(array_x, array_y, 0, ROWS - 1)[1] + UNIT_SIDE + 1.0
-    lane_straps = {}
-    for i in core_columns:
-        x = unit_origin(array_x, array_y, i, 0)[0]
-        lane_straps[i] = (x + 7.2, x + PITCH_X - 0.4)
-        box(slice_cell, 'TopMetal2', lane_straps[i][0], lane_low, lane_straps[i][1], sheet_low)
-    box(slice_cell, 'TopMetal2', sheet_left, sheet_low, sheet_right, bar_high)
-
-    # The sheet is wider than TopMetal2 may run without slits, and none may lie over a MIM, so two rows of
-    # slits cross it above the array.
-    for y in (sheet_low + 16.0, bar_high - BUS_WIDTH - 1.5):
-        x = sheet_left + 3.0
-        while x + 10.0 < sheet_right - 3.0:
-            right = min(x + 18.0, sheet_right - 3.0)
-            slice_cell.shapes(layout.layer(134, 24)).insert(pya.DBox(x, y - 1.4, right, y + 1.4))
-            x = right + 3.0
-
     # GATE LINES AND TIES TO THE RISERS
     # Gate risers (Metal3) stand left of the tie risers (Metal4), so the tie lines above the array never cross
     # a gate riser.
@@ -606,13 +605,11 @@ def bank(slice_cell, array_x, array_y, bar_low, bar_high):
 
     # ring to vdd through an rhigh in the channel left of the isolbox
     ring_tie_x = box_x - 1.05 - 2.2
-    (vdd_x, vdd_y), (ring_x, ring_y) = resistor_up(slice_cell, 'rhigh', ring_tie_x, box_y + 2.0, WELL_TIE_LENGTH)
+    (tie_bottom_x, tie_bottom_y), (ring_x, ring_y) = resistor_up(slice_cell, 'rhigh', ring_tie_x, box_y + 2.0,
+                                                                 WELL_TIE_LENGTH)
     box(slice_cell, 'Metal1', ring_x - 0.2, ring_y - 0.2, box_x - 0.5, ring_y + 0.2)
-    via1_at(slice_cell, vdd_x, vdd_y)
-    box(slice_cell, 'Metal2', vdd_x - 0.3, vdd_y - 0.3, vdd_x + 0.3, vdd_y + 0.3)
-    box(slice_cell, 'Metal3', vdd_x - 0.3, vdd_y - 0.3, vdd_x + 0.3, VDD_Y + 0.5)
-    vias(slice_cell, 'Via2', vdd_x - 0.3, vdd_y - 0.3, vdd_x + 0.3, vdd_y + 0.3)
-    vias(slice_cell, 'Via2', vdd_x - 0.3, VDD_Y - 0.5, vdd_x + 0.3, VDD_Y + 0.5)
+    via1_at(slice_cell, tie_bottom_x, tie_bottom_y)
+    box(slice_cell, 'Metal2', vdd_x - 0.5, tie_bottom_y - 0.3, tie_bottom_x + 0.3, tie_bottom_y + 0.3)
     print(f'bank isolbox: l={box_right - box_x + 2.1:.2f}u w={box_top - box_y + 2.1:.2f}u')
 
     # DRAIN BIAS ABOVE THE ARRAY, EACH BIT ON ITS TIE LINE
@@ -631,7 +628,7 @@ def bank(slice_cell, array_x, array_y, bar_low, bar_high):
     bias_right = bias_x + 1.6 * (unit - 1) + 0.6
     top_contact = bias_y + DRAIN_BIAS_LENGTH + 0.28
     box(slice_cell, 'Metal1', bias_x - 0.2, top_contact - 0.15, bias_right + 2.0, top_contact + 0.15)
-    stack(slice_cell, 'Metal1', 'TopMetal2', bias_right - 1.0, top_contact - 0.15, bias_right + 2.0, bar_high - 1.0)
+    stack(slice_cell, 'Metal1', 'TopMetal2', bias_right - 1.0, top_contact - 0.15, bias_right + 2.0, top_contact + 2.5)
 
     # GATE FEEDS RIGHT OF THE DRAIN BIAS, OUT TO THE CODE PINS ON METAL4
     pins = {}
@@ -647,88 +644,162 @@ def bank(slice_cell, array_x, array_y, bar_low, bar_high):
         box(slice_cell, 'Metal4', right_x - 0.2, y - 0.2, right_edge, y + 0.2)
         pins[f'code{bit}'] = ('Metal4', right_edge - 1.0, y - 0.2, right_edge, y + 0.2)
 
+    # SN SHEET OVER THE BANK
+    # TopMetal2 covers the array, the manifold and the band, so that sn runs over sp everywhere, and reaches the
+    # slice's sn edge for the stack. The landing takes both top metals out to the core's edge.
+    sn_edge = right_edge + EDGE_MARGIN
+    box(slice_cell, 'TopMetal2', SP_EDGE + 2.5, -MANIFOLD, sn_edge, sheet_top)
+    for metal in ('TopMetal1', 'TopMetal2'):
+        box(slice_cell, metal, LANDING[0], -MANIFOLD - LANDING_DEPTH, LANDING[1], -MANIFOLD)
+
+    # more columns of slits across the band and the risers, clear of the drain bias's TopVia2
+    topvia2 = pya.Region(slice_cell.begin_shapes_rec(layer('TopVia2'))).sized(1000)
+    step = (sn_edge - 6.0 - lane_slit_x[-1]) / max(1, round((sn_edge - 6.0 - lane_slit_x[-1]) / 27.0))
+    for x in [SP_EDGE + 4.5, *np.arange(lane_slit_x[-1] + step, sn_edge - 5.9, step)]:
+        for low, high in slit_pieces:
+            x = grid(x)
+            slit = pya.DBox(x, low, x + 2.8, high)
+            if topvia2.interacting(pya.Region(slit.to_itype(layout.dbu))).is_empty():
+                slits.append((x, low, x + 2.8, high))
+    for slit in slits:
+        slice_cell.shapes(layout.layer(134, 24)).insert(pya.DBox(*slit))
+
     # WIRING OF EACH BIT
-    # Every unit of a bit sees the same drain and source wiring, and the units' lanes and strips carry their
-    # share of the bit's current. The ties between a bit's bottom plates carry none while the units are alike.
+    # A bit's own wiring runs from its units along the strips and the sheet's columns to the manifold, each piece
+    # walked with the units beyond it. The manifold and the landing carry every bit's current, so they are
+    # walked once for the whole bank with every unit at its share.
     paths, loops = {}, {bit: [] for bit in range(5)}
+    column_width = PITCH_X - 0.2
     for bit in range(5):
         units = [position for position, value in plan.items() if value == bit]
         total = len(units)
-        plate = Network(f'bit {bit} plates', total)
+        plate, drains, sources = (Network(f'bit {bit} {name}', total) for name in ('plates', 'drains', 'sources'))
         for i in sorted({i for i, _ in units}):
             rows = sorted(j for column, j in units if column == i)
-            previous = BUS_WIDTH / 2
+            previous = -MANIFOLD / 2
             for index, j in enumerate(rows):
                 y = unit_origin(array_x, array_y, i, j)[1] + UNIT_SIDE / 2
                 plate.piece(Path('strip').metal('TopMetal1', y - previous, 6.3), len(rows) - index)
+                sources.piece(Path('column').metal('TopMetal2', y - previous, column_width), len(rows) - index)
                 previous = y
-        plate.piece(Path('bar vias').cuts('TopVia2', sp_cuts), total)
-        previous = PIN_X
-        for i in sorted({i for i, _ in units}):
-            x = unit_origin(array_x, array_y, i, 0)[0] + UNIT_SIDE / 2
-            carried = sum(1 for column, _ in units if column >= i)
-            plate.piece(Path('sp bar').metal(('TopMetal1', 'TopMetal2'), x - previous, SP_BAR_HEIGHT), carried)
-            previous = x
-        drains = Network(f'bit {bit} drains', total)
-        sources = Network(f'bit {bit} sources', total)
+            sources.piece(lane_stacks[i], len(rows))
         for position in units:
             drain, source = unit_paths[position]
             drains.piece(drain, 1)
             sources.piece(source, 1)
-        for i in sorted({i for i, _ in units}):
-            carried = sum(1 for column, _ in units if column == i)
-            sources.piece(lane_stacks[i], carried)
-            rows = sorted(j for column, j in units if column == i)
-            mean_y = sum(unit_origin(array_x, array_y, i, j)[1] for j in rows) / len(rows) + UNIT_SIDE / 2
-            strap = lane_straps[i]
-            sources.piece(Path('lane strap').metal('TopMetal2', sheet_low - mean_y, strap[1] - strap[0]), carried)
-            sources.piece(Path('sheet').metal('TopMetal2', sum(strap) / 2 - PIN_X, bar_high - sheet_low), carried)
         paths[bit] = {'plate': plate.path(), 'drain': drains.path(), 'source': sources.path()}
 
         # LOOP OF THE BIT
-        # Current out of the top plates: down the strip and left along the sp bar on both top metals, and from the
-        # sn pin right along the sheet and down the lane's strap to the unit.
+        # Current out of the top plates: down the strip, along the manifold to the landing and out; back in on
+        # TopMetal2 over the same way to the unit.
         share = 1 / total
         for i, j in units:
             x, y = unit_origin(array_x, array_y, i, j)
             centre_y = y + UNIT_SIDE / 2
-            strap = lane_straps[i]
-            loops[bit] += [
-                (inductance.bar('TopMetal1', x + 0.25, bar_low + SP_BAR_HEIGHT / 2, x + 6.55, centre_y, 'y'), -share),
-                (inductance.bar('TopMetal1', PIN_X, bar_low, x + 3.4, bar_low + SP_BAR_HEIGHT, 'x'), -share / 2),
-                (inductance.bar('TopMetal2', PIN_X, bar_low, x + 3.4, bar_low + SP_BAR_HEIGHT, 'x'), -share / 2),
-                (inductance.bar('TopMetal2', PIN_X, sheet_low, sum(strap) / 2, bar_high, 'x'), share),
-                (inductance.bar('TopMetal2', strap[0], centre_y, strap[1], sheet_low, 'y'), -share)]
-    return pins, paths, loops, right_edge
+            strip_x = sum(strips[i]) / 2
+            exit_x = landing_point(strip_x)
+            runs = []
+            if exit_x != strip_x:
+                towards = 1.0 if exit_x > strip_x else -1.0
+                along = (min(strip_x, exit_x), -MANIFOLD, max(strip_x, exit_x), 0.0)
+                runs = [(inductance.bar('TopMetal1', *along, 'x'), towards * share),
+                        (inductance.bar('TopMetal2', *along, 'x'), -towards * share)]
+            loops[bit] += runs + [
+                (inductance.bar('TopMetal1', strips[i][0], -MANIFOLD / 2, strips[i][1], centre_y, 'y'), -share),
+                (inductance.bar('TopMetal1', LANDING[0], -MANIFOLD - LANDING_DEPTH, LANDING[1], -MANIFOLD / 2, 'y'),
+                 -share),
+                (inductance.bar('TopMetal2', LANDING[0], -MANIFOLD - LANDING_DEPTH, LANDING[1], -MANIFOLD / 2, 'y'),
+                 share),
+                (inductance.bar('TopMetal2', x + 0.1, -MANIFOLD / 2, x + 0.1 + column_width, centre_y, 'y'), share)]
+
+    # SHARED WIRING
+    # The manifold from the outer columns to the landing's edges, both top metals, with every unit at its share;
+    # the columns over the landing drop straight into it.
+    shared = {'sp': Network('shared sp', len(plan)), 'sn': Network('shared sn', len(plan))}
+    for outer in (sorted(i for i in core_columns if sum(strips[i]) / 2 < LANDING[0]),
+                  sorted((i for i in core_columns if sum(strips[i]) / 2 > LANDING[1]), reverse=True)):
+        for index, i in enumerate(outer):
+            beyond = sum(1 for column, _ in plan if column in outer[:index + 1])
+            start = sum(strips[i]) / 2
+            stop = sum(strips[outer[index + 1]]) / 2 if index + 1 < len(outer) else landing_point(start)
+            shared['sp'].piece(Path('manifold').metal('TopMetal1', abs(start - stop), MANIFOLD), beyond)
+            shared['sn'].piece(Path('manifold').metal('TopMetal2', abs(start - stop), MANIFOLD), beyond)
+    for side, metal in (('sp', 'TopMetal1'), ('sn', 'TopMetal2')):
+        shared[side].piece(Path('landing').metal(metal, LANDING_DEPTH + MANIFOLD / 2, LANDING[1] - LANDING[0]),
+                           len(plan))
+    geometry = {'strips': strips, 'top_bar': top_bar, 'sn_edge': sn_edge, 'sheet_top': sheet_top}
+    return pins, paths, {side: network.path() for side, network in shared.items()}, loops, geometry
 
 
 # SLICE PLAN
+# The bank is drawn in its own frame and turned a quarter so that its manifold faces the core's right edge, where
+# each slice's shunt inductor lands; the crossover stays at the left, level with the landing.
 CROSS_X = 20.0                        # inner corner of the crossover's isolbox
-ARRAY_X = 61.0                        # left edge of the cap array
-PIN_X = ARRAY_X - 3.0                 # where the shunt inductor, the balun and the next slice meet each bar
-STRAP_END = PIN_X - 3.0               # the crossover's straps along the bars end 2 um from the bank's sheet
-VDD_END = 226.5                       # right end of the vdd line
-VDD_Y = 112.0                         # vdd line along the slice's switch-side edge, under the sn bar
+BANK_OX, BANK_OY = 166.0, 10.0        # slice position of the bank's origin
+MANIFOLD = 12.0                       # TopMetal1 and TopMetal2 under the array, towards the landing
+LANDING = (28.0, 88.0)                # along the manifold, where the inductor's lead lands
+LANDING_DEPTH = 4.0                   # both top metals from the manifold out to the core's edge
+SP_EDGE = -BANK_OY                    # the slice's sp edge in the bank's frame
+FEEDER_X = 57.0                       # slice x where the bank's top metals meet the crossover's straps
+STRAP_OUT = 12.0                      # the crossover's straps beyond its isolbox, below and above it
+STRAP_END = FEEDER_X - 2.0            # the outp strap's TopMetal2 ends 2 um from the sn sheet
+EDGE_MARGIN = 6.0                     # from the bank's last feed to the slice's sn edge
+VDD_XB = -4.5                         # the bank's vdd line, in its frame
+
+
+def to_slice(shape):
+    """A bank-frame box (x1, y1, x2, y2) in the slice."""
+    x1, y1, x2, y2 = shape
+    return (BANK_OX - y2, BANK_OY + x1, BANK_OX - y1, BANK_OY + x2)
+
+
+def bank_bar(segment):
+    """A bank-frame segment with its weight, in the slice: x becomes y and y becomes -x."""
+    bar, weight = segment
+    x1, y1, x2, y2 = to_slice((bar.x1, bar.y1, bar.x2, bar.y2))
+    if bar.axis == 'x':
+        return inductance.Bar(x1, y1, x2, y2, bar.z1, bar.z2, 'y', bar.layer), weight
+    return inductance.Bar(x1, y1, x2, y2, bar.z1, bar.z2, 'x', bar.layer), -weight
 
 
 # ONE SLICE
 # The switch side (sn) is at the top, the cap side (sp) at the bottom.
 def draw_slice():
     cell = layout.create_cell('shifter_slice')
-    cross_x, array_x = CROSS_X, ARRAY_X
-    cross_y = (SLICE_HEIGHT - cross_inner[1]) / 2
-    array_y = 0.0                   # bar-side dummies under the sp bar, so the strips need no lead-in
+    cross_x = CROSS_X
+    cross_y = BANK_OY + sum(LANDING) / 2 - cross_inner[1] / 2
+    cross_top = cross_y + cross_inner[1]
     pins = {}
 
-    gates, cross_rows, vss_end = crossover(cell, cross_x, cross_y, 0.0, SLICE_HEIGHT, VDD_Y)
-    bank_pins, bank_paths, bank_loops, bank_right = bank(cell, array_x, array_y, 0.0, SLICE_HEIGHT)
-    pins.update(bank_pins)
+    bank_cell = layout.create_cell('bank')
+    bank_pins, bank_paths, shared_paths, bank_loops, geometry = bank(bank_cell, VDD_XB)
+    cell.insert(pya.DCellInstArray(bank_cell.cell_index(), pya.DTrans(1, False, pya.DVector(BANK_OX, BANK_OY))))
+    height = BANK_OY + geometry['sn_edge']
+    for name, (metal, *shape) in bank_pins.items():
+        pins[name] = (metal, *to_slice(shape))
+    vdd_y = cross_top + STRAP_OUT + 4.0
+    gates, cross_rows, vss_end = crossover(cell, cross_x, cross_y, cross_y - STRAP_OUT, cross_top + STRAP_OUT, vdd_y)
 
-    # summing bars
-    bar_left, bar_right = cross_x - 1.05, bank_right
-    box(cell, 'TopMetal2', bar_left, 0.0, bar_right, BUS_WIDTH)
-    box(cell, 'TopMetal2', bar_left, SLICE_HEIGHT - BUS_WIDTH, bar_right, SLICE_HEIGHT)
-    bar_pin_x = PIN_X
+    # CROSSOVER TO THE BANK
+    # The outp strap drops to TopMetal1 under its TopMetal2 and runs on over the band to the strips' bar; the
+    # outn strap runs on TopMetal2 into the sn sheet above them.
+    below = (cross_y - STRAP_OUT + 1.0, cross_y)
+    strap_left = cross_x + cross_strap[0]
+    box(cell, 'TopMetal1', strap_left, below[0], FEEDER_X + 2.0, below[1])
+    for left, right in ((strap_left, cross_x + cross_top_metal[0] + 2.2), (cross_x + cross_top_metal[0] + 5.2, STRAP_END)):
+        vias(cell, 'TopVia2', left, below[0], right, below[1] - 0.5)
+    feeder = (below[0], cross_top + STRAP_OUT - 1.0)
+    feeder_right = BANK_OX - geometry['top_bar'][0] - 1.0
+    array_left = BANK_OX - geometry['top_bar'][1]
+    box(cell, 'TopMetal1', FEEDER_X, feeder[0], feeder_right, feeder[1])
+    box(cell, 'TopMetal2', STRAP_END - 1.0, cross_top, FEEDER_X + 1.0, cross_top + STRAP_OUT - 1.0)
+
+    # TopMetal1 slits along the feeder's current, which runs wider than 30 um
+    x, slits_right = FEEDER_X + 2.0, array_left - 2.0
+    while x + 10.0 < slits_right:
+        for y in np.arange(feeder[0] + 8.0, feeder[1] - 8.0, 14.0):
+            cell.shapes(layout.layer(126, 24)).insert(pya.DBox(x, y, min(x + 18.0, slits_right), y + 2.8))
+        x += 21.0
 
     # crossover gate feeds and the flip lines
     feed_right = cross_x - 2.3
@@ -757,9 +828,13 @@ def draw_slice():
     pins['ap'] = ('TopMetal1', 0.0, ap_y - 1.0, 2.0, ap_y + 1.0)
     pins['an'] = ('TopMetal2', 0.0, an_y - 1.0, 2.0, an_y + 1.0)
 
-    # crossover paths: antenna pin to the device, device to the bar's pin
-    cross_paths, cross_loops = {}, {}
+    # CROSSOVER PATHS
+    # Antenna pin to the device; device through its strap, the band and the array to the landing
+    strips = [to_slice((x1, 0.0, x2, 1.0))[1:4:2] for x1, x2 in geometry['strips'].values()]
+    strip_width = sum(high - low for low, high in strips)
+    landing = (BANK_OY + LANDING[0], BANK_OY + LANDING[1])
     strap_x = cross_x + sum(cross_strap) / 2
+    cross_paths, cross_loops = {}, {}
     for (drain_net, source_net), (antenna, bar, (plate_x, plate_y)) in cross_rows.items():
         feed = Path('feed')
         if source_net == 'inp':
@@ -767,33 +842,53 @@ def draw_slice():
             feed.metal('TopMetal1', abs(plate_y - ap_y), cross_x + cross_left - 0.25)
         else:
             feed.metal('TopMetal2', plate_x - 1.0, BAND).metal('TopMetal2', abs(plate_y - an_y), SIDE_PLATE['inn'])
-        along = Path('bar').metal('TopMetal2', STRAP_END - strap_x, cross_y - BUS_WIDTH)
-        along.metal('TopMetal2', bar_pin_x - STRAP_END, BUS_WIDTH)
+        if drain_net == 'outp':
+            along = Path('out').metal(('TopMetal1', 'TopMetal2'), STRAP_END - strap_x, below[1] - below[0])
+            along.metal('TopMetal1', array_left - STRAP_END, feeder[1] - feeder[0])
+            along.metal('TopMetal1', BANK_OX - array_left, strip_width)
+        else:
+            along = Path('out').metal('TopMetal2', FEEDER_X - strap_x, STRAP_OUT - 2.0)
+            along.metal('TopMetal2', BANK_OX - FEEDER_X, feeder[1] - feeder[0])
+        along.metal('TopMetal1' if drain_net == 'outp' else 'TopMetal2', LANDING_DEPTH + MANIFOLD / 2,
+                    landing[1] - landing[0])
         cross_paths[(drain_net, source_net)] = (Path('antenna').add(feed).add(antenna), Path('bar').add(bar).add(along))
 
-        # loops: the antenna side from the device out to its pin, the bar side from the device down or up its
-        # strap and along the bar to the pin
-        row_y = plate_y
+        # loops: the antenna side from the device out to its pin, the bar side from the device to the landing
         if source_net == 'inp':
             feed_bar = inductance.bar('TopMetal1', 0.0, cross_y + cross_bottom, plate_x, block_top, 'x')
         else:
             feed_bar = inductance.bar('TopMetal2', 0.0, cross_y + cross_band[0], plate_x, cross_y + cross_band[1], 'x')
-        edge = 0.0 if drain_net == 'outp' else SLICE_HEIGHT
-        strap_bar = inductance.bar('TopMetal2', cross_x + cross_strap[0], min(row_y, edge), cross_x + cross_strap[1],
-                                   max(row_y, edge), 'y')
-        along_bar = inductance.bar('TopMetal2', strap_x, min(edge, SLICE_HEIGHT - BUS_WIDTH), bar_pin_x,
-                                   min(edge, SLICE_HEIGHT - BUS_WIDTH) + BUS_WIDTH, 'x')
         cross_loops[f'cross_{SLICE_NETS[source_net]}'] = [(feed_bar, -1.0)]
-        cross_loops[f'cross_{SLICE_NETS[drain_net]}'] = [(strap_bar, -1.0 if drain_net == 'outp' else 1.0),
-                                                          (along_bar, 1.0)]
+        out = BANK_OX + MANIFOLD + LANDING_DEPTH
+        if drain_net == 'outp':
+            segments = [(inductance.bar('TopMetal2', cross_x + cross_strap[0], sum(below) / 2, cross_x + cross_strap[1],
+                                        plate_y, 'y'), -1.0),
+                        (inductance.bar('TopMetal1', strap_x, below[0], FEEDER_X, below[1], 'x'), 0.5),
+                        (inductance.bar('TopMetal2', strap_x, below[0], STRAP_END, below[1], 'x'), 0.5),
+                        (inductance.bar('TopMetal1', FEEDER_X, feeder[0], array_left, feeder[1], 'x'), 1.0)]
+            segments += [(inductance.bar('TopMetal1', array_left, low, BANK_OX, high, 'x'), (high - low) / strip_width)
+                         for low, high in strips]
+            segments.append((inductance.bar('TopMetal1', BANK_OX, landing[0], out, landing[1], 'x'), 1.0))
+        else:
+            top_strap = cross_top + STRAP_OUT / 2
+            segments = [(inductance.bar('TopMetal2', cross_x + cross_strap[0], plate_y, cross_x + cross_strap[1],
+                                        top_strap, 'y'), 1.0),
+                        (inductance.bar('TopMetal2', strap_x, cross_top + 1.0, FEEDER_X, cross_top + STRAP_OUT - 1.0,
+                                        'x'), 1.0),
+                        (inductance.bar('TopMetal2', FEEDER_X, feeder[0], BANK_OX, feeder[1], 'x'), 1.0),
+                        (inductance.bar('TopMetal2', BANK_OX, landing[0], out, landing[1], 'x'), 1.0)]
+        cross_loops[f'cross_{SLICE_NETS[drain_net]}'] = segments
 
-    # vdd line along the top edge on Metal2, where the bank's ring reaches it too, and down the left edge on
-    # Metal4; it stops short of the bank's stack to the sn bar, which fills every layer near the right edge
+    # vdd along the slice's sn edge to the crossover's ring tie, down the left edge on Metal4 and along the sp
+    # edge to the bank's ring tie
     vdd_left = cross_x - 16.4
-    box(cell, 'Metal2', vdd_left, VDD_Y - 0.5, VDD_END, VDD_Y + 0.5)
-    stack(cell, 'Metal2', 'Metal4', vdd_left, VDD_Y - 0.5, vdd_left + 1.4, VDD_Y + 0.5)
-    box(cell, 'Metal4', vdd_left, 0.0, vdd_left + 1.4, SLICE_HEIGHT)
-    pins['vdd'] = ('Metal4', vdd_left, VDD_Y - 1.5, vdd_left + 1.4, VDD_Y - 0.5)
+    bottom_vdd = BANK_OY + VDD_XB
+    box(cell, 'Metal2', vdd_left, vdd_y - 0.5, cross_x + cross_inner[0] + 12.0, vdd_y + 0.5)
+    box(cell, 'Metal2', vdd_left, bottom_vdd - 0.5, BANK_OX - 9.0, bottom_vdd + 0.5)
+    for y in (vdd_y, bottom_vdd):
+        stack(cell, 'Metal2', 'Metal4', vdd_left, y - 0.5, vdd_left + 1.4, y + 0.5)
+    box(cell, 'Metal4', vdd_left, 0.0, vdd_left + 1.4, height)
+    pins['vdd'] = ('Metal4', vdd_left, vdd_y - 1.5, vdd_left + 1.4, vdd_y - 0.5)
 
     # substrate tie on the vss strip, and the crossover's well tie to it
     vss = (cross_x - 19.0, cross_x - 17.0)
@@ -801,13 +896,15 @@ def draw_slice():
     tap(cell, vss[0] + 0.5, tie_y - 0.5)
     box(cell, 'Metal1', vss[0] + 0.58, tie_y - 0.2, tie_x + 0.15, tie_y + 0.2)
     vias(cell, 'Via1', vss[0] + 0.58, tie_y - 0.42, vss[0] + 1.42, tie_y + 0.42)
-    box(cell, 'Metal2', vss[0], 0.0, vss[1], SLICE_HEIGHT)
+    box(cell, 'Metal2', vss[0], 0.0, vss[1], height)
     pins['vss'] = ('Metal2', vss[0], tie_y - 1.0, vss[1], tie_y + 1.0)
-    return cell, pins, (bar_left, bar_right), cross_paths, bank_paths, {**{f'bank{bit}': loop for bit, loop in bank_loops.items()}, **cross_loops}
+
+    loops = {f'bank{bit}': [bank_bar(segment) for segment in loop] for bit, loop in bank_loops.items()}
+    return cell, pins, height, cross_paths, bank_paths, shared_paths, {**loops, **cross_loops}
 
 
 # CORE: FOUR SLICES MIRRORED ABOUT B
-slice_cell, slice_pins, (bar_left, bar_right), cross_paths, bank_paths, slice_loops = draw_slice()
+slice_cell, slice_pins, SLICE_HEIGHT, cross_paths, bank_paths, shared_paths, slice_loops = draw_slice()
 top = layout.create_cell('shifter_array')
 # slice k: (bottom of its place, mirrored); slices 2 and 4 have sp at the top
 PLACES = {1: (3, False), 2: (2, True), 3: (1, False), 4: (0, True)}
@@ -826,13 +923,14 @@ for number, (place, mirrored) in PLACES.items():
         top.shapes(layer(metal)).insert(shape)
         top.shapes(layout.layer(*TEXT_LAYERS[metal])).insert(pya.DText(name, shape.center().x, shape.center().y))
 
-# summing bars and their labels
+# Stack nodes, labelled at the landings' edge: sp on the manifolds' TopMetal1 where two slices meet, sn on the
+# sheets' TopMetal2
+LABEL_X = BANK_OX + MANIFOLD / 2
 for index, name in enumerate(['bottom', 'C', 'B', 'A', 'top']):
-    y = SLICE_HEIGHT * index
-    low, high = max(0.0, y - BUS_WIDTH), min(4 * SLICE_HEIGHT, y + BUS_WIDTH)
-    top.shapes(layer('TopMetal2')).insert(pya.DBox(PIN_X - 2.0, low, PIN_X + 2.0, high))
-    top.shapes(layout.layer(*TEXT_LAYERS['TopMetal2'])).insert(
-        pya.DText(name, PIN_X, (low + high) / 2))
+    metal = 'TopMetal1' if name in ('A', 'C') else 'TopMetal2'
+    y = min(max(SLICE_HEIGHT * index, 1.5), 4 * SLICE_HEIGHT - 1.5)
+    top.shapes(layer(metal)).insert(pya.DBox(LABEL_X - 1.0, y - 1.0, LABEL_X + 1.0, y + 1.0))
+    top.shapes(layout.layer(*TEXT_LAYERS[metal])).insert(pya.DText(name, LABEL_X, y))
 
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
 layout.write(GDS)
@@ -841,13 +939,13 @@ layout.write(GDS)
 # The table is composed from one extracted slice, so the slice is also written with its own ports.
 alone = layout.create_cell('phase_shifter')
 alone.insert(pya.DCellInstArray(slice_cell.cell_index(), pya.DTrans()))
-for pin, (metal, x1, y1, x2, y2) in [*slice_pins.items(),
-                                     ('sp', ('TopMetal2', PIN_X - 2.0, 0.0, PIN_X + 2.0, BUS_WIDTH)),
-                                     ('sn', ('TopMetal2', PIN_X - 2.0, SLICE_HEIGHT - BUS_WIDTH, PIN_X + 2.0,
-                                             SLICE_HEIGHT))]:
+for pin, (metal, x1, y1, x2, y2) in slice_pins.items():
     shape = pya.DBox(x1, y1, x2, y2)
     alone.shapes(layer(metal)).insert(shape)
     alone.shapes(layout.layer(*TEXT_LAYERS[metal])).insert(pya.DText(pin, shape.center().x, shape.center().y))
+for pin, metal, y in (('sp', 'TopMetal1', 1.5), ('sn', 'TopMetal2', SLICE_HEIGHT - 1.5)):
+    alone.shapes(layer(metal)).insert(pya.DBox(LABEL_X - 1.0, y - 1.0, LABEL_X + 1.0, y + 1.0))
+    alone.shapes(layout.layer(*TEXT_LAYERS[metal])).insert(pya.DText(pin, LABEL_X, y))
 options = pya.SaveLayoutOptions()
 options.select_cell(alone.cell_index())
 layout.write(SLICE_GDS, options)
@@ -874,13 +972,17 @@ for (drain, source), (antenna, bar) in cross_paths.items():
                 RON_WIDTH / (CROSS_FINGER * CROSS_FINGERS))
     for side, path in (('antenna', antenna), ('bar', bar)):
         records.append(f'cross {SLICE_NETS[drain]} {SLICE_NETS[source]} {side} ' + ' '.join(f'{value:.6g}' for value in path.ohms))
-# A bit's budget covers its bottom plates, switch and sn; its top plates and the sp bar are listed with it.
+# A bit's budget covers its bottom plates, switch and its own sn wiring; its top plates are listed with it,
+# and the manifold that every bit shares is listed once.
 for bit, sides in bank_paths.items():
     budget_line(f'bank bit {bit}', [sides['drain'], sides['source']],
                 RON_WIDTH / (SWITCH_FINGER * SWITCH_FINGERS_PER_UNIT * UNITS_PER_BIT[bit]))
     print(f'  {sides["plate"].describe()}')
     for side, path in sides.items():
         records.append(f'bank {bit} {side} ' + ' '.join(f'{value:.6g}' for value in path.ohms))
+for side, path in shared_paths.items():
+    print(f'bank shared {side}: {path.describe()}')
+    records.append(f'shared {side} ' + ' '.join(f'{value:.6g}' for value in path.ohms))
 
 # LOOP INDUCTANCE OF THE RF PATHS
 # Partial self and mutual inductances of the drawn segments, each weighted by the share of its branch's current
@@ -903,17 +1005,6 @@ for index, name in enumerate(names[5:], start=5):
     print(f'  {name}: {loop_matrix[index, index] * 1e12:.1f} pH')
 with open(WIRING, 'w') as handle:
     handle.write('\n'.join(records) + '\n')
-
-# SUMMING WIRE LENGTHS
-# The inductors and the balun land on each bar at its label; the crossover and the bank hang on the bar
-# further along. Their mean distance at 0.7 nH/mm on the top metals is the top's lumped estimate.
-pin_x = PIN_X
-crossover_x = CROSS_X + sum(cross_strap) / 2
-array_centre_x = ARRAY_X + (PITCH_X * COLUMNS + RISER_GAP) / 2
-mean = (abs(crossover_x - pin_x) + abs(array_centre_x - pin_x)) / 2
-print(f'summing bars: TopMetal2, {2 * BUS_WIDTH:.0f} um wide ({BUS_WIDTH:.0f} um at the stack ends), '
-      f'{bar_right - bar_left:.1f} um long; pin to crossover {abs(crossover_x - pin_x):.1f} um, to array centre '
-      f'{array_centre_x - pin_x:.1f} um, mean {mean:.1f} um, about {0.7 * mean:.0f} pH at 0.7 nH/mm')
 
 # PICTURE
 view = pya.LayoutView()
