@@ -1,4 +1,5 @@
 import argparse
+import math
 import re
 import sys
 from collections import defaultdict
@@ -200,8 +201,8 @@ def read_wiring_text(text):
                 raise ValueError(f"not a coupling of two branches: {line!r}")
             wiring[key] = values[0]
             continue
-        if min(values) <= 0:
-            raise ValueError(f"non-positive wiring value: {line!r}")
+        if not all(math.isfinite(value) and value > 0 for value in values):
+            raise ValueError(f"wiring value not a positive number: {line!r}")
         wiring[key] = values if count == 3 else values[0]
     expected = {("cross", drain, source, side) for drain, source, side in CROSS_PATHS}
     expected |= {("bank", bit, side, None) for bit in range(5) for side in ("plate", "drain", "source")}
@@ -277,6 +278,8 @@ def insert_wiring(devices, ports, wiring):
         if cross:
             (number, nets), = cross
             names = {nets[name]: name for name in ("ap", "an", "sp", "sn")}
+            if {names.get(drain), names.get(source)} not in ({"ap", "sp"}, {"ap", "sn"}, {"an", "sp"}, {"an", "sn"}):
+                raise ValueError(f"a crossover device that does not join an antenna net to a stack net: {line}")
             antenna, bar = (drain, source) if names[drain] in ("ap", "an") else (source, drain)
             path = (names[bar], names[antenna])
             sides = {antenna: ("antenna", wiring[("cross", *path, "antenna")], f"{antenna}_cross{number}", None),
@@ -394,7 +397,8 @@ def main():
     if arguments.without_inductance:
         shorted = without_inductance(wired)
         arguments.without_inductance.write_text("\n".join(
-            [f"* {arguments.cell} as above with its wiring inductors shorted and their couplings left out, for"
+            [f"* {arguments.cell} extracted by Magic with its RF paths' wiring resistance, and its wiring inductors"
+             f" shorted and their couplings left out, for"
              f" signoff's check of an extraction; written by {name}", *header, *shorted, *tail]) + "\n")
 
 

@@ -543,11 +543,11 @@ def bank(slice_cell, vdd_x):
     lane_low = unit_origin(array_x, array_y, 0, core_rows[0])[1] + SEGMENT[1] - 0.1
     lane_high = unit_origin(array_x, array_y, 0, core_rows[-1])[1] + UNIT_SIDE + 0.5
     # The sn sheet over the array needs slits (Slt.c), which may lie neither over a MIM nor within 1 um of a
-    # TopVia2, so every other lane gives up its TopVia2 under a column of slits along the current.
+    # TopVia2, so every other lane gives up a few of its TopVia2 to short slits along the current.
     sheet_top = BANK_OX - FEEDER_X
     slit_pieces = [(grid(y), grid(min(y + 14.0, sheet_top - 2.0))) for y in np.arange(2.0, sheet_top - 10.0, 21.0)]
     lane_slit_x = [grid(unit_origin(array_x, array_y, i, 0)[0] + sum(LANE['top']) / 2 - 1.4) for i in core_columns[::2]]
-    slits = [(x, low, x + 2.8, high) for x in lane_slit_x for low, high in slit_pieces]
+    slits = [(x, low, x + 2.8, low + 4.0) for x in lane_slit_x for low, _ in slit_pieces]
     lane_slits = pya.Region()
     for x1, y1, x2, y2 in slits:
         lane_slits.insert(pya.DBox(x1 - 0.5, y1 - 0.5, x2 + 0.5, y2 + 0.5).to_itype(layout.dbu))
@@ -1005,6 +1005,25 @@ for index, name in enumerate(names[5:], start=5):
     print(f'  {name}: {loop_matrix[index, index] * 1e12:.1f} pH')
 with open(WIRING, 'w') as handle:
     handle.write('\n'.join(records) + '\n')
+
+# STACK PATH
+# The stack current runs from the balun's landing at the top edge through each slice's port to the bottom edge:
+# on each sn sheet from a port to its slice's sn edge, and on the manifolds from a port to the sp edge shared with
+# the next slice. All pieces carry the same current in series, so their partial self and mutual inductances add
+# up to the stack's series inductance, which the summing wires at the stack ends carry half each.
+port_y = BANK_OY + sum(LANDING) / 2
+ports = sorted(SLICE_HEIGHT * (place + 1) - port_y if mirrored else SLICE_HEIGHT * place + port_y
+               for place, mirrored in PLACES.values())
+sheet = (BANK_OX - (BANK_OX - FEEDER_X), BANK_OX + MANIFOLD)
+manifold = (BANK_OX, BANK_OX + MANIFOLD)
+levels = [0.0, *ports, 4 * SLICE_HEIGHT]
+stack_path = []
+for index, (low, high) in enumerate(zip(levels, levels[1:])):
+    metal, span = ('TopMetal2', sheet) if index % 2 == 0 else ('TopMetal1', manifold)
+    stack_path.append((inductance.bar(metal, span[0], low, span[1], high, 'y'), -1.0))
+stack_l = inductance.loop(stack_path)
+print(f'stack path from the top edge through the four ports to the bottom edge: {stack_l * 1e12:.1f} pH, '
+      f'{stack_l * 0.5e12:.1f} pH on each summing wire')
 
 # PICTURE
 view = pya.LayoutView()

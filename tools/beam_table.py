@@ -168,6 +168,32 @@ def lumped(inductance, quality):
     return 1 / (1j * OMEGA * inductance + OMEGA * inductance / quality)
 
 
+def part_values():
+    """The drawn coil's lead and substrate capacitance at typical values (spice/inductor_parts.spice)."""
+    text = (ROOT / "spice/inductor_parts.spice").read_text()
+    scale = {"f": 1e-15, "p": 1e-12, "": 1.0}
+    values = {name: float(number) * scale[unit]
+              for name, number, unit in re.findall(r"\b(coil_\w+)=([-+0-9.eE]+)([fp]?)(?=\s|$)", text)}
+    return values["coil_lead_l"], values["coil_lead_r"], values["coil_csub"]
+
+
+def shunt_part(inductance, quality, parts=None):
+    """2x2 admittance of a shunt inductor as spice/shunt_inductor.spice draws it: half the lead at each end, the
+    capacitance to substrate at each end of the coil, and the coil with its series loss."""
+    lead_l, lead_r, csub = parts or part_values()
+    half_lead = 1 / (1j * OMEGA * lead_l / 2 + lead_r / 2)
+    coil = lumped(inductance, quality)
+    # nodes: p n end_p end_n
+    y = np.zeros((4, 4), complex)
+    stamp(y, [0, 2], two_terminal(half_lead))
+    stamp(y, [1, 3], two_terminal(half_lead))
+    stamp(y, [2, 3], two_terminal(coil))
+    y[2, 2] += 1j * OMEGA * csub
+    y[3, 3] += 1j * OMEGA * csub
+    outer, inner = slice(0, 2), slice(2, 4)
+    return y[outer, outer] - y[outer, inner] @ np.linalg.solve(y[inner, inner], y[inner, outer])
+
+
 def two_terminal(admittance):
     return np.array([[admittance, -admittance], [-admittance, admittance]])
 
@@ -182,7 +208,7 @@ def element_norton(feed, slice_y, antenna_load, inductor):
     stamp(y, [2, 3, 4, 5], slice_y)
     y[..., 2, 2] += antenna_load
     y[..., 3, 3] += antenna_load
-    stamp(y, [4, 5], np.broadcast_to(two_terminal(inductor), shape + (2, 2)))
+    stamp(y, [4, 5], np.broadcast_to(inductor, shape + (2, 2)))
     current = np.zeros(shape + (6,), complex)
     current[..., 0], current[..., 1] = 1 / SOURCE_OHMS, -1 / SOURCE_OHMS
     inner, outer = slice(0, 4), slice(4, 6)
@@ -206,7 +232,7 @@ class Chain:
         self.elements = []
         for index in range(4):
             inductance = outer if index in (0, 3) else inner
-            self.elements.append(element_norton(feed, slices, 0j, lumped(inductance, inductor_q)))
+            self.elements.append(element_norton(feed, slices, 0j, shunt_part(inductance, inductor_q)))
 
     def responses(self, flips, codes):
         """LNA-input voltage for each element driven alone with 1 V: array[N, 4]. flips, codes: int arrays [N, 4]."""
@@ -319,17 +345,24 @@ def tune_inductors(slices, feed, balun, lna):
     """Outer inductance that resonates an outer element at mid-code, then the inner one that aligns the phases."""
     wire = inductor_values()[2]
     mid = np.zeros((1, 4), int) + MID_CODE
-    reduced, _ = element_norton(feed, slices[0, MID_CODE], 0j, 0j)
     difference = np.array([1, -1])
-    susceptance = (difference @ reduced @ difference / 4).imag
-    outer = 1 / (OMEGA * susceptance)
+
+    def port_susceptance(inductance):
+        reduced, _ = element_norton(feed, slices[0, MID_CODE], 0j, shunt_part(inductance, 15))
+        return (difference @ reduced @ difference / 4).imag
+
+    # the coil with its lead and substrate capacitance that cancels the port's susceptance at mid-code
+    low, high = 20e-12, 400e-12
+    for _ in range(60):
+        outer = (low + high) / 2
+        low, high = (low, outer) if port_susceptance(outer) > 0 else (outer, high)
     best = None
     for inner in np.arange(0.6, 1.05, 0.005) * outer:
         response = Chain(slices, feed, balun, lna, (outer, inner, wire)).responses(np.array([[0, 1, 0, 1]]), mid)[0]
         error = abs(np.degrees(np.angle(response[0] / response[1])))
         if best is None or error < best[0]:
             best = (error, inner)
-    print(f"lsh_outer {outer * 1e12:.1f} pH resonates mid-code; lsh_inner {best[1] * 1e12:.1f} pH aligns"
+    print(f"lsh_outer {outer * 1e12:.1f} pH (the coil, besides its lead) resonates mid-code; lsh_inner {best[1] * 1e12:.1f} pH aligns"
           f" inner and outer elements within {best[0]:.1f} deg")
     print(f"with the MIM balance of {MIM_BALANCE}: lsh_outer={outer * MIM_BALANCE * 1e12:.1f}p"
           f" lsh_inner={best[1] * MIM_BALANCE * 1e12:.1f}p")
