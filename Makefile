@@ -34,7 +34,8 @@ GDS := build/gds/shifter_array.gds
 
 layout: $(GDS)
 
-$(GDS) build/gds/phase_shifter.gds build/gds/shifter_array_wiring.txt &: layout/shifter_array.py layout/wiring.py
+$(GDS) build/gds/phase_shifter.gds build/gds/shifter_array_wiring.txt &: layout/shifter_array.py layout/wiring.py \
+  layout/inductance.py tools/inductor_parts.py
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/shifter_array.py
 
 # OWN EXTRACTION FOR PEX

@@ -172,7 +172,7 @@ def switch(cell, x0, y0, finger, fingers, gate_side):
 # Origin at the inner corner of the isolbox. Rows from the stack-side bar: outp rows first.
 CROSS_ROWS = [('outp', 'inp'), ('outp', 'inn'), ('outn', 'inp'), ('outn', 'inn')]
 CROSS_LENGTH = CROSS_FINGERS * 0.51 + 0.30   # a device on its side, along y
-SIDE_PLATE = {'inp': 8.0, 'inn': 13.0}        # source plates left and right of the isolbox
+SIDE_PLATE = {'inp': 8.7, 'inn': 13.0}        # source plates left and right of the isolbox
 MIDDLE_PLATE = 8.0                            # drain plate between the columns
 ROW_GAP = 4.0                                 # between the rows, for two gate lines and a tap
 BAND = 12.0                                   # TopMetal2 of the an feed between the rows
@@ -328,7 +328,7 @@ def crossover(slice_cell, origin_x, origin_y, bar_low, bar_high, vdd_y):
         bar = cross_left - BAR_GAP if net == 'inp' else cross_right + BAR_GAP
         inner = cross_left - PLATE_SETBACK if net == 'inp' else cross_right + PLATE_SETBACK
         x1, x2 = sorted((inner, outer))
-        layers = ['Metal2', 'Metal3', 'Metal4', 'Metal5', 'TopMetal1'] + (['TopMetal2'] if net == 'inn' else [])
+        layers = ['Metal2', 'Metal3', 'Metal4', 'Metal5', 'TopMetal1']
         for low in (cross_bottom, cross_top_row):
             sheet = pya.Region(pya.Box(*(round(value * 1000) for value in (min(bar, x1), low, max(bar, x2),
                                                                                low + CROSS_LENGTH))))
@@ -337,8 +337,16 @@ def crossover(slice_cell, origin_x, origin_y, bar_low, bar_high, vdd_y):
             path.cuts('Via1', vias(cell, 'Via1', x1, low, x2, low + CROSS_LENGTH, holes))
             path.add(plate(cell, net, layers, x1, low, x2, low + CROSS_LENGTH))
             sources[(net, low)] = (path, (x1 + x2) / 2, low + CROSS_LENGTH / 2)
+        # TopMetal2 on both plates, so that ap and an see alike plates; inp's stays clear of the an band
         if net == 'inn':
             box(cell, 'TopMetal2', x1, cross_bottom, x2, cross_top_row + CROSS_LENGTH)
+            spans = [(cross_bottom, cross_top_row + CROSS_LENGTH)]
+        else:
+            spans = [(cross_bottom, cross_band[0] - 2.0), (cross_band[1] + 2.0, cross_top_row + CROSS_LENGTH)]
+            for low, high in spans:
+                box(cell, 'TopMetal2', x1, low, x2, high)
+        for low, high in spans:
+            vias(cell, 'TopVia2', x1, low, x2, high)
 
     # p-well taps down the middle, out through the top of the ring to the well tie
     tap_x = (cross_left + cross_right) / 2
@@ -1024,6 +1032,20 @@ for index, (low, high) in enumerate(zip(levels, levels[1:])):
 stack_l = inductance.loop(stack_path)
 print(f'stack path from the top edge through the four ports to the bottom edge: {stack_l * 1e12:.1f} pH, '
       f'{stack_l * 0.5e12:.1f} pH on each summing wire')
+
+print(f'slice: {SLICE_HEIGHT:.1f} um tall, core {4 * SLICE_HEIGHT:.1f} um; the shunt inductors sit at this pitch')
+
+# COIL AND ITS OWN SLICE
+# The coil that lands on the slice, as tools/inductor_parts.py draws it, against each branch of the slice
+sys.path.insert(0, os.path.join(ROOT, 'tools'))
+import inductor_parts  # noqa: E402
+coil_x = BANK_OX + MANIFOLD + LANDING_DEPTH + inductor_parts.LEAD_LENGTH + inductor_parts.SIDE / 2
+coil = inductor_parts.coil_segments(coil_x, BANK_OY + sum(LANDING) / 2, False)
+coil_l = inductance.loop(coil)
+with_coil = inductance.matrix([coil] + [slice_loops[name] for name in names])
+print('coupling of the coil with its slice\'s branches: ' + ', '.join(
+    f'{name} {with_coil[0, index + 1] / (coil_l * loop_matrix[index, index]) ** 0.5:+.4f}'
+    for index, name in enumerate(names)))
 
 # PICTURE
 view = pya.LayoutView()

@@ -46,6 +46,7 @@ def test_ring_left_on_the_well_fails(tmp_path):
     # the patched copy of the layout script writes its GDS into the copy's own build folder
     (tmp_path / 'doc').mkdir()
     shutil.copytree(ROOT / 'layout', tmp_path / 'layout')
+    shutil.copytree(ROOT / 'tools', tmp_path / 'tools')
     patched = subprocess.run(['patch', '-p1', '-d', str(tmp_path), '-i', str(RING_ON_WELL)], capture_output=True, text=True)
     assert patched.returncode == 0, patched.stdout + patched.stderr
     environment = {**os.environ, 'KLAYOUT_PATH': f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.tech/klayout"}

@@ -150,7 +150,7 @@ def lna_input_admittance(netlists, folder, cap="typ"):
 def inductor_values():
     """Outer and inner shunt inductance and each summing wire's estimate, henries."""
     text = (ROOT / "spice/shunt_inductances.spice").read_text()
-    values = dict(re.findall(r"(lsh_outer|lsh_inner|lsum)=(\S+)p", text))
+    values = dict(re.findall(r"(lsh_outer|lsh_inner|lsum)=\{?(?:wire_l_scale\*)?([-+0-9.eE]+)p", text))
     return tuple(float(values[name]) * 1e-12 for name in ("lsh_outer", "lsh_inner", "lsum"))
 
 

@@ -23,7 +23,7 @@ TARGET = 90e-12         # drawn inductance aimed at, coil with its lead
 
 # PLACEMENT
 # One coil per slice in a column right of the core, coil 1 at the top, each centred on its slice's landing.
-PITCH = 176.0           # slice pitch
+PITCH = 225.1           # slice pitch, as layout/shifter_array.py prints it
 MIRRORED = (False, True, False, True)   # slices 2 and 4 are mirror images of 1 and 3
 
 # The landing follows its slice's mirror: sn lies above sp in slices 1 and 3, below it in slices 2 and 4,
