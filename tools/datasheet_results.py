@@ -20,10 +20,12 @@ SOURCES = {
     "hbt_voltage": "schematic LNA and bias",
     "stability": "schematic LNA",
     "bank_admittance": "schematic leaf",
-    "core": "extracted layout",
+    "core": "extracted layout with its wiring estimates",
     "core_caps": "extracted layout",
 }
-FULL_CHAIN = "extracted core, schematic LNA"
+# signoff's core configuration takes the extraction with its wiring inductors shorted
+IN_CONFIG = {("shifter_array", "core"): "extracted layout, wiring inductance left out"}
+FULL_CHAIN = "extracted core with its wiring estimates, schematic LNA"
 # Rows with no process corner, whose "where" signoff gives as tt
 WHERE = {
     "sequencer_bench": "model at tt",
@@ -101,7 +103,7 @@ def table(run_root):
                 state = "out of reach, pending" if reason.startswith("out of reach") else "missed, pending"
             bench = row["figure"].split(".")[0]
             lines.append((name, bound, f"{number(value)} {unit}".rstrip(), WHERE.get(name, where), state,
-                          SOURCES.get(bench, FULL_CHAIN)))
+                          IN_CONFIG.get((config, bench), SOURCES.get(bench, FULL_CHAIN))))
     return lines
 
 

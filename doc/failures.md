@@ -232,7 +232,7 @@ Each step below is the core bench (`tools/spicerun.py` on that revision's extrac
 
 - **Failed:** with the loop inductance of its drawn wiring in the netlist, the released slice lost 9.03 dB on the core bench at ss_hot (limit 7) and the full chain 8.33 dB, with a pair RMS of 41.2°. The 6.64 dB it had read held only because the extraction carried no inductance.
 - **Cause:** each bank was fed from the left end of its array, with sp along the bottom of the slice and sn along the top, so every unit's loop spanned the slice's height and up to 130 µm of its length. The layout script's first estimate (partial self and mutual inductances of the sp bar, the strips, the lane straps and the sn sheet, each unit weighted by its current) put 56 pH between the units and the pins, in series with the bank, against 82 to 94 pH for the whole resonator. The crossover's paths read 31 and 32 pH on the bar side.
-- **Figures:** `signoff sim signoff/pewsteer.toml core beam --corner tt,ss_cold,ss_hot,ff_cold --samples 0` on the released layout with the estimate inserted, the inductors not tuned again and the shunt inductors already carrying their leads and substrate capacitance (extracted core, schematic LNA):
+- **Figures:** `signoff sim signoff/pewsteer.toml core beam --corner tt,ss_cold,ss_hot,ff_cold --samples 0` on revision 23cf1bc, the released layout with the estimate inserted, the inductors not tuned again and the shunt inductors already carrying their leads and substrate capacitance (extracted core, schematic LNA):
 
 | Bench | tt | ss_cold | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- |
@@ -241,3 +241,39 @@ Each step below is the core bench (`tools/spicerun.py` on that revision's extrac
 | pair RMS, deg | 33.1 | 38.9 | 41.2 | 27.9 |
 
 - **Fix:** the bank is drawn again for a short loop (next entry).
+
+## Bank drawn for a short loop
+
+- **Failed:** feeding the bank's broadside planes from the left end of the array, next to the crossover, gave 0.58 squares of sheet from the units to the port in a resistance-analog estimate, about 2.6 pH at the 4.4 pH per square of a 40 µm TopMetal1 and TopMetal2 pair, before the lanes' gaps in TopMetal1. The lanes run along the columns, so TopMetal1 carries sp well only along them, and a port on the array's short side or at the middle of a long side that faces another slice could not be drawn within 3 pH with a landing that the inductor can reach.
+- **Cause:** the bank's long sides faced the slice's stack edges, where the neighbouring slices abut, so the only outer edge for a landing was a short side.
+- **Fix:** the bank is drawn in its own frame and turned a quarter in its slice. The strips and lanes run towards a TopMetal1 and TopMetal2 manifold along the array's long side, which faces the core's right edge, where each shunt inductor lands on a 60 µm landing at the middle. The layout script's segment walk gives 2.96 pH between the units and the port, each unit weighted by its current (budget 3 pH). The crossover feeds the bank over the band of ties and gate feeds, with its outp strap on TopMetal1 under the outn strap on TopMetal2.
+
+## Slices without vdd
+
+- **Failed:** on the first extraction of the turned bank, slices 1 and 4 differed by 2.05 dB and 1.7° at equal codes at ss_hot, and the core lost 8.11 dB.
+- **Cause:** the vdd line down the slice's left edge stopped at the slice's own vdd lines, so only slice 4, where the pin is, had vdd. The other slices' isolbox rings floated.
+- **Fix:** the Metal4 vdd line runs the slice's full height, so the four slices join it. The spread rows then read 0, and the core 6.52 dB at ss_hot before any tuning.
+
+## Stack's series inductance
+
+- **Failed:** the stack current runs from the balun's landing at the core's top edge through the four ports to the bottom edge, on each slice's sn sheet and on the manifolds. Their partial self and mutual inductances add up to 676 pH (layout script print), 338 pH on each summing wire in place of the 35 pH estimate, and with the balun as it was, its primary halves would have had to be negative.
+- **Cause:** with each port's terminals side by side at the landing, the core's height (900 µm) now lies in the stack's series path instead of inside each resonator.
+- **Fix:** a MIM in series with each primary half of the balun resonates the excess (16 µm, about 0.42 pF at ss_hot). With the balun's secondary tuning at 8 µm the core lost 6.31 dB into 50 Ω and the full chain 6.41 dB at ss_hot on the old table (`signoff sim signoff/pewsteer.toml core beam --corner ss_hot --at balun_series=15,16 --at balun_tune=7,8,9`).
+
+## Stack without a DC path
+
+- **Failed:** with the balun's series MIMs in, the core lost 13.9 dB at ss_hot whatever their size.
+- **Cause:** the stack's DC level came from the balun's centre tap, which the series MIMs cut off, so every switch's source and drain floated.
+- **Fix:** B, the stack's virtual ground, reaches vss through an rhigh of about 55 kΩ in the summing network, which carries no differential current.
+
+## Slits of the sn sheet
+
+- **Failed:** DRC refused TopMetal2 slits over the MIMs (Slt.e1_TM2). With slits over the lanes instead, the lanes under them lost their TopVia2, and bit 3's wiring rose to 22.0% of its switch at ss_hot (budget 20%).
+- **Cause:** the sheet must be slit every 30 µm (Slt.c), and a slit keeps 1 µm from every TopVia2 (Slt.h4).
+- **Fix:** slits of 4 µm along the current over every other lane, one every 21 µm, so each lane keeps most of its TopVia2; bit 3 reads 17.9% of its switch.
+
+## Antenna halves unequal
+
+- **Failed:** ap carried 53.5 fF and an 55.9 fF to ground at tt on the turned bank (4.4%), and 147.0 against 159.3 fF on the released core.
+- **Cause:** the an feed crosses the crossover on a TopMetal2 band to a 13 µm source plate with TopMetal2, while ap reaches an 8 µm plate with TopMetal1 only.
+- **Fix:** inp's plate carries TopMetal2 too, clear of the an band, and is 8.7 µm wide: ap and an then differ by 0.86 to 1.08% over the corners (`core_caps`). With 11 µm ap carried 61.9 fF. The feeds themselves are not mirror images, because both antenna pins sit at the core's left edge and the an feed must cross the crossover to reach its plate.
