@@ -16,18 +16,22 @@ Block diagram
 ::
 
                feed line        shifter_array (drawn core)
-    antenna 1 ──[Q 30]──[crossover 1]──┬─[bank 1]─┬─[94 pH]───┐ top ──[35 pH]──┐
-    antenna 2 ──[Q 30]──[crossover 2]──┼─[bank 2]─┼─[82 pH]───┤ A               │
-    antenna 3 ──[Q 30]──[crossover 3]──┼─[bank 3]─┼─[82 pH]───┤ B (virtual gnd) │ balun
-    antenna 4 ──[Q 30]──[crossover 4]──┴─[bank 4]─┴─[94 pH]───┤ C               │ centre tap to vss
-                                                              ┘ bottom ─[35 pH]─┘
+    antenna 1 ──[Q 30]──[crossover 1]──┬─[bank 1]─┬─[83 pH]───┐ top ──[338 pH]──┐
+    antenna 2 ──[Q 30]──[crossover 2]──┼─[bank 2]─┼─[71 pH]───┤ A                │
+    antenna 3 ──[Q 30]──[crossover 3]──┼─[bank 3]─┼─[71 pH]───┤ B (virtual gnd)  │ balun, MIM in
+    antenna 4 ──[Q 30]──[crossover 4]──┴─[bank 4]─┴─[83 pH]───┤ C                │ series with each half
+                                                              ┘ bottom ─[338 pH]─┘
                                                                                 │
                                  lna_en ──> lna_bias ──> lna (cascode npn13G2) ──> rfout, 50 Ω
     clk, rst_n, start, dwell ──> beam_sequencer ──> flip[4:1], code[4:1][4:0], lna_en, beam, sample, busy
 
 The shunt inductors have a Q of 15, and the feed lines and balun a Q of 30. They are lumped models outside
-the drawn core, since the kit has no inductor model. Every switch source and drain sits at 0 V through the
-balun's centre tap, so every gate sees the full 1.2 V drive.
+the drawn core, since the kit has no inductor model. Each shunt inductor is modelled as a one-turn
+TopMetal2 square of 61 µm with a 10 µm lead from its landing, and carries that lead's inductance and
+resistance and 10.6 fF to substrate at each end. The 338 pH on each stack end is the stack's own series
+inductance from the drawn core, which a MIM in series with each half of the balun's primary resonates.
+Every switch source and drain sits at 0 V through an rhigh from B, the stack's virtual ground, to vss, so
+every gate sees the full 1.2 V drive.
 
 Ports and supplies
 ------------------
@@ -160,36 +164,36 @@ phase figure is untrimmed. It is generated into ``rtl/beam_table.svh`` and ``spi
      - Codes, elements 1 to 4
    * - 0
      - −45.0°
-     - 1 1 0 0
-     - 16 0 31 13
+     - 0 0 1 1
+     - 15 0 31 14
    * - 1
      - −30.3°
      - 0 0 1 1
-     - 30 7 23 2
+     - 27 4 25 2
    * - 2
      - −17.6°
-     - 1 0 0 1
-     - 13 30 0 16
+     - 0 1 1 0
+     - 13 31 0 16
    * - 3
      - −5.8°
      - 1 0 1 0
-     - 0 7 21 31
+     - 3 9 19 30
    * - 4
      - +5.8°
      - 0 1 0 1
-     - 31 21 7 0
+     - 30 19 9 3
    * - 5
      - +17.6°
-     - 1 0 0 1
-     - 16 0 30 13
+     - 0 1 1 0
+     - 16 0 31 13
    * - 6
      - +30.3°
      - 1 1 0 0
-     - 2 23 7 30
+     - 2 25 4 27
    * - 7
      - +45.0°
-     - 0 0 1 1
-     - 13 31 0 16
+     - 1 1 0 0
+     - 14 31 0 15
 
 Results
 -------
@@ -325,7 +329,11 @@ Layout
 The core is drawn by ``layout/shifter_array.py`` from the kit's PCells. One slice (crossover in its
 isolbox, bank in its isolbox) is drawn once and placed four times, mirrored about node B. Each bank is a
 9 × 7 array of cap_cmim units with a ring of dummies, every bit placed point-symmetric about the array's
-centre, and each unit has its own switch segment under its capacitor. Both isolbox rings reach vdd
-through an rhigh. The summing bars are TopMetal2. The extraction is capacitance only; the wiring
-resistance of every RF path is an estimate from the drawn shapes, which the extraction step puts into the
-simulated netlist at each corner's wiring values. The core measures 125,330 µm².
+centre, and each unit has its own switch segment under its capacitor. The bank is turned a quarter in its
+slice: TopMetal1 strips over its columns (sp) and a TopMetal2 sheet over the whole array (sn) run into a
+manifold of both top metals along the array's long side, whose 60 µm landing at the core's right edge
+takes the shunt inductor's lead. Both isolbox rings reach vdd through an rhigh. The extraction is
+capacitance only; the wiring resistance and the loop inductance of every RF path are estimates from the
+drawn shapes, which the extraction step puts into the simulated netlist (the resistance at each corner's
+wiring values, the inductance with the couplings of each slice's branches). The series loop between a
+bank's units and its port is 2.96 pH. The core measures 900 by 182 µm (163,870 µm²).

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it (R1 to R11). A second
 reading of the plan found R12 to R14, and a review of the revised plan after the first cut found R15
 to R21. A review of the first release found R22 to R30, and a review of the plan as revised after it
-found R31 to R38. Each row gives the failing case, its severity, the fix, the test or run that covers
+found R31 to R38. A review of the core with its wiring found R39 to R46. Each row gives the failing case, its severity, the fix, the test or run that covers
 it, and where it stands. The figures quoted under "state" come from the
 extracted core in the ``make signoff`` run that the README reports.
 
@@ -164,7 +164,8 @@ extracted core in the ``make signoff`` run that the README reports.
      - moderate
      - A lumped estimate of that inductance from the drawn lengths in the top.
      - ``beam`` bench on the extracted core.
-     - covered: 35 pH on each stack end from 50 um of bar, absorbed by the balun's primary
+     - covered, since replaced by the stack path's partial inductances from the drawn shapes (R39):
+       338 pH on each stack end, resonated by a MIM in series with each half of the balun's primary
    * - R22
      - The extraction is capacitance only, so the bank's bit routing (Metal3 buses 0.8 um wide, Metal4
        tracks 0.6 um wide, two-cut Via3s) went into the netlist with no resistance. Estimated from the
@@ -209,8 +210,11 @@ extracted core in the ``make signoff`` run that the README reports.
      - serious
      - Inductor models with capacitance to substrate at each end and the lead from the landing, from a
        stated drawn size; coupling stated from the placement; inductors tuned with both.
-     - ``core`` and ``beam`` benches at every corner.
-     - not built yet
+     - ``core`` and ``beam`` benches at every corner; ``tests/test_inductor_parts.py``.
+     - covered: a one-turn TopMetal2 square of 61 um (83.9 pH drawn) with a 10 um lead (3.7 pH,
+       22 mOhm), 10.6 fF to substrate at each end (``tools/inductor_parts.py``); neighbours couple at
+       k = -0.0016 and each coil with its own slice's branches at under 0.007, both left out;
+       inductors tuned with lead and capacitance to 82.7 and 70.7 pH
    * - R26
      - ``gate_levels`` reads the buffer outputs at the core's control pins instead of the gates behind
        the 3.3 kohm feeds, so only a broken buffer could make it fail.
@@ -326,3 +330,61 @@ extracted core in the ``make signoff`` run that the README reports.
        leaves 60 to 80 ns.
      - ``sequencer`` bench reading back at 10 MHz with the master sampling on the rising edge.
      - not built yet
+   * - R39
+     - The resonators held no inductance but the lumped inductors: the bank's current ran along the sp
+       and sn conductors to the pins and along the leads to the inductors, and none of it was in the
+       netlist. 3 pH more on every shunt inductor moved the pair RMS at ss_hot from 14.44 to 15.97
+       degrees.
+     - serious
+     - Partial self and mutual inductance of every RF segment from the drawn shapes, inserted as L and
+       K where the current flows; inductors as parts (R25); the bank drawn short (R46); runs with every
+       estimated inductance at 0.7 and 1.3 times.
+     - ``tests/test_inductance.py`` (closed forms); ``tests/test_extracted_netlist.py``; ``core``,
+       ``beam`` and ``burst`` benches at every corner; the scaled runs in ``doc/failures.md``.
+     - covered: each bank bit, each crossover net and each bank's shared manifold carry their loops and
+       couplings; the stack's own series path (676 pH) sits in the summing wires
+   * - R40
+     - The bank's sn sheet was charged column by column, each column with its full run from the pin,
+       and conductors that every bit shares were counted per bit alone.
+     - moderate
+     - Every conductor that carries several units' current walked segment by segment with the current
+       it carries; the manifold that every bit shares counted once per slice, in series with the bank's
+       inner node.
+     - ``tests/test_inductance.py`` (equal taps along a strip against the known sum);
+       ``tests/test_extracted_netlist.py`` (the shared resistors); the layout script's print.
+     - covered: bits 15.5 to 18.0% of their switches at the high corner and 105 C, shared manifold
+       4.9 mOhm (sp) and 3.5 mOhm (sn)
+   * - R41
+     - The antenna halves were drawn differently, and the an net carried 159.3 fF against 147.0 fF for
+       ap, 12 fF more to vss.
+     - moderate
+     - Both source plates carry TopMetal2 and inp's is sized so that ap and an carry alike capacitance;
+       a project row in the core configuration.
+     - ``core_antenna_balance`` row (``core_caps`` bench) at every corner.
+     - covered, with a caveat: ap and an within 0.86 to 1.08%, but the feeds are not mirror images,
+       since both antenna pins sit at the core's left edge and the an feed crosses the crossover
+   * - R43
+     - Two measurement tests could not fail on a likely slip: every state had the same loss in
+       ``tests/test_core.py``, and every crossover path and side the same value in
+       ``tests/test_extracted_netlist.py``.
+     - serious
+     - Unequal values in both orders.
+     - The two test files; each mutation (best state for worst, antenna for bar, sp for sn) fails them.
+     - covered
+   * - R45
+     - Three fault patches applied only with fuzz or an offset.
+     - minor
+     - Regenerated against the present files.
+     - ``tests/test_fault_patches.py`` (each patch applies with neither fuzz nor offset).
+     - covered
+   * - R46
+     - The drawn slice's resonator loop was about as large as the whole resonator: each bank fed from
+       the left end of its array, sp along the bottom of the slice and sn along the top, about 69 pH
+       between the units and the pins in series with the bank.
+     - serious
+     - The bank turned a quarter in its slice, sp on TopMetal1 strips under a TopMetal2 sn sheet, both
+       into a broadside manifold along the array's long side with the inductor's 60 um landing at its
+       middle, at the core's edge; budget 3 pH between the units and the port.
+     - The layout script's print of each bank's series loop; ``core``, ``beam`` and ``burst`` benches at
+       every corner; the scaled runs.
+     - covered: 2.96 pH, each unit weighted by its current (56 pH for the released slice's drawing)

@@ -10,22 +10,25 @@ table of eight beam states over ±45° per burst and wakes the LNA four cycles a
 
 ```
             feed line         shifter_array (drawn core)
- antenna 1 ──[Q 30]──[crossover 1]──┬─[bank 1]─┬─[94 pH, Q 15]───┐ top ──[35 pH]──┐
- antenna 2 ──[Q 30]──[crossover 2]──┼─[bank 2]─┼─[82 pH, Q 15]───┤ A               │
- antenna 3 ──[Q 30]──[crossover 3]──┼─[bank 3]─┼─[82 pH, Q 15]───┤ B (virtual gnd) │ balun
- antenna 4 ──[Q 30]──[crossover 4]──┴─[bank 4]─┴─[94 pH, Q 15]───┤ C               │ (stack : 50 Ω,
-                                                                 ┘ bottom ─[35 pH]─┘  centre tap to vss)
+ antenna 1 ──[Q 30]──[crossover 1]──┬─[bank 1]─┬─[83 pH, Q 15]───┐ top ──[338 pH]──┐
+ antenna 2 ──[Q 30]──[crossover 2]──┼─[bank 2]─┼─[71 pH, Q 15]───┤ A                │
+ antenna 3 ──[Q 30]──[crossover 3]──┼─[bank 3]─┼─[71 pH, Q 15]───┤ B (virtual gnd)  │ balun, a MIM in
+ antenna 4 ──[Q 30]──[crossover 4]──┴─[bank 4]─┴─[83 pH, Q 15]───┤ C                │ series with each
+                                                                 ┘ bottom ─[338 pH]─┘ half (stack : 50 Ω)
                                                                                    │
                                   lna_en ──> lna_bias ──> lna (cascode npn13G2) ──> rfout, 50 Ω
  clk, rst_n, start ──> beam_sequencer ──> flip[4:1], code[4:1][4:0], lna_en, beam, sample
 ```
 
+The summing wires are the stack's own series inductance from the drawn shapes (Beam table), and B holds
+the stack at vss through an rhigh.
+
 ## Results
 
 Every figure below comes from the `make check` run (both configurations, `signoff run` on each) of
-revision 036cf47. Every full-chain bench simulates the drawn core from its own extraction
-(capacitance only, with the wiring resistance of its RF paths estimated from the drawn shapes) with the
-schematic LNA, bias and kit buffers and the lumped passives. "Worst" is the
+revision REVISION. Every full-chain bench simulates the drawn core from its own extraction
+(capacitance only, with the wiring resistance and loop inductance of its RF paths estimated from the drawn
+shapes) with the schematic LNA, bias and kit buffers and the lumped passives. "Worst" is the
 worst of tt, ss_cold, ss_hot and ff_cold, or of the 16 mismatch samples at tt. The table is written by
 `tools/datasheet_results.py` from the run's records, and the same table is in the datasheet
 (`doc/datasheet.rst`, with its plots).
@@ -105,56 +108,59 @@ errors, is printed for information as `beam.slope_rms_deg`.
 
 ### Where the design misses
 
-- **Wiring resistance.** The extraction is capacitance only, so the resistance of the core's RF wiring
-  in every figure above is an estimate from the drawn shapes, put into the extracted netlists by the
-  extraction step (Drawn core). The released layout's signal wiring would have lost 13.42 dB at ss_hot on
-  the core bench, and the core was drawn again for RF current (`doc/failures.md`). With every wiring
-  resistor doubled the core bench lost 7.00 dB at ss_hot against 6.64 dB (`tools/spicerun.py`, outside
-  CI), so a factor of two in the estimate would leave the core row with no margin. The gate poly bar of
-  each crossover device is contacted at one end only, and its resistance is in no netlist.
-- **Phase.** The row stands out of reach at 15.4° (ff_cold) and 12.6° (tt), against 13.9° and 10.5° for
-  the released core without its wiring. The ±17.6° and ±45° states need about ±64° from the inner
-  elements, and an element reaches −atan(B/G) with G the source and its losses. A wider bank reaches
-  further at tt but brings more mid-code MIM capacitance, whose 10% corner shift then moves every element.
-  The architecture's ideal-element estimate puts the floor at 9 to 11° for a unit on/off ratio near 3,
-  and 8° needs a ratio near 6, which with the kit's switch means an on-state Q near 5 and about 6.9 dB of
-  loss at ss_hot. The three attempts are in `doc/out_of_reach/`. `python3 tools/beam_table.py
-  --sensitivity` gives each element's phase change from MIM −10% to +10% at tt MOS for the committed
-  table:
+- **Wiring estimates.** The extraction is capacitance only, so the resistance and the loop inductance of
+  the core's RF wiring in every figure above are estimates from the drawn shapes, put into the extracted
+  netlists by the extraction step (Drawn core). signoff's check of a project extraction takes resistors
+  and capacitors only, so the core configuration simulates the core with its wiring inductors shorted
+  (`core_passive_loss` 6.72 dB at ss_hot there), while the models configuration includes the netlist with
+  its inductors and couplings as it is and holds the same 7 dB on it (`core_loss_with_inductance`); that
+  item stays open in `signoff/pending` as a `tool:` row. The released slice, with its inductance
+  estimated, lost 9.03 dB on the core bench at ss_hot (`doc/failures.md`). The runs with every estimated
+  inductance at 0.7 and 1.3 times are in `doc/failures.md`. The gate poly bar of each crossover device is
+  contacted at one end only, and its resistance is in no netlist.
+- **Phase.** The row stands out of reach at 15.9° (ff_cold) and 12.1° (tt). The ±17.6° and ±45° states
+  need about ±64° from the inner elements, and an element reaches −atan(B/G) with G the source and its
+  losses. A wider bank reaches further at tt but brings more mid-code MIM capacitance, whose 10% corner
+  shift then moves every element. The architecture's ideal-element estimate puts the floor at 9 to 11° for
+  a unit on/off ratio near 3, and 8° needs a ratio near 6, which with the kit's switch means an on-state Q
+  near 5 and about 6.9 dB of loss at ss_hot. The three attempts are in `doc/out_of_reach/`. `python3
+  tools/beam_table.py --sensitivity` gives each element's phase change from MIM −10% to +10% at tt MOS for
+  the committed table (composed from the extracted slice):
 
   | State | Angle | Codes | Change of elements 1 to 4, deg | Pair RMS at MIM −10%, typical, +10%, deg |
   | --- | --- | --- | --- | --- |
-  | 0 | -45.0° | 16 0 31 13 | -14.9 +12.0 -7.0 -19.4 | 21.5 / 16.6 / 18.3 |
-  | 1 | -30.3° | 30 7 23 2 | -15.1 -8.5 -20.9 -1.7 | 8.4 / 3.6 / 7.2 |
-  | 2 | -17.6° | 13 30 0 16 | -19.2 -7.4 +12.1 -15.0 | 20.5 / 15.1 / 17.0 |
-  | 3 | -5.8° | 0 7 21 31 | -3.9 -9.8 -8.2 -6.0 | 12.2 / 12.8 / 13.5 |
-  | 4 | +5.8° | 31 21 7 0 | -6.0 -8.2 -9.8 -3.9 | 12.2 / 12.8 / 13.5 |
-  | 5 | +17.6° | 16 0 30 13 | -15.0 +12.1 -7.4 -19.2 | 20.5 / 15.1 / 17.0 |
-  | 6 | +30.3° | 2 23 7 30 | -1.7 -20.9 -8.5 -15.1 | 8.4 / 3.6 / 7.2 |
-  | 7 | +45.0° | 13 31 0 16 | -19.4 -7.0 +12.0 -14.9 | 21.5 / 16.6 / 18.3 |
-  | all | | | | 16.62 (bcs), 13.04 (typ), 14.62 (wcs) deg |
+  | 0 | -45.0° | 15 0 31 14 | -24.9 +0.6 -15.9 -26.8 | 23.8 / 17.3 / 16.1 |
+  | 1 | -30.3° | 27 4 25 2 | -22.2 -9.1 -32.1 -17.0 | 9.1 / 3.8 / 9.7 |
+  | 2 | -17.6° | 13 31 0 16 | -27.3 -17.8 +1.2 -24.5 | 20.9 / 14.7 / 15.1 |
+  | 3 | -5.8° | 3 9 19 30 | -17.2 -23.0 -13.2 -4.6 | 4.1 / 7.9 / 10.6 |
+  | 4 | +5.8° | 30 19 9 3 | -4.6 -13.2 -23.0 -17.2 | 4.1 / 7.9 / 10.6 |
+  | 5 | +17.6° | 16 0 31 13 | -24.5 +1.2 -17.8 -27.3 | 20.9 / 14.7 / 15.1 |
+  | 6 | +30.3° | 2 25 4 27 | -17.0 -32.1 -9.1 -22.2 | 9.1 / 3.8 / 9.7 |
+  | 7 | +45.0° | 14 31 0 15 | -26.8 -15.9 +0.6 -24.9 | 23.8 / 17.3 / 16.1 |
+  | all | | | | 16.62 (bcs), 12.19 (typ), 13.16 (wcs) deg |
 
   The four slices are drawn alike, and the smaller inner inductors take up what A and C add. That offset
-  holds at both MIM corners: at mid-code the outer element leads the inner one by 3.0°, 1.3° and 0.0° at
-  MIM −10%, typical and +10%. The table was searched at a loss margin of 0.05 dB, for state 5's lead at
-  ss_cold (`doc/failures.md`), which costs pair error.
+  holds at both MIM corners: at mid-code the outer element leads the inner one by 2.9°, 1.4° and 0.0° at
+  MIM −10%, typical and +10%. The table was searched at a loss margin of 0.05 dB.
 
 - **Margins.** The stability factor reads 1.17 at ss_cold over 0.1 to 200 GHz, above the row's 1 but
-  under the architecture's budget of 1.2 (schematic LNA). A and C read 171 to 187 fF against their 264 fF
-  rows, and state 5 leads the burst by 1.54 dB at ss_cold.
-- **Core loss into 50 Ω.** `core_passive_loss` reads 6.64 dB at ss_hot, within the 6.9 dB budget. Into
-  50 Ω the stack's match at ss_hot is worse than into the LNA, whose input falls to about 34 Ω there, so
-  the same core loses 6.64 dB into 50 Ω and 6.46 dB into the LNA. The balun was set for both at ss_hot
-  (`doc/failures.md`).
+  under the architecture's budget of 1.2 (schematic LNA). A and C read 224 to 230 fF against their 264 fF
+  rows, within the 244 fF that leaves 20 fF to spare. State 5 leads the burst by 1.74 dB at ff_cold.
+- **Core loss into 50 Ω.** With its wiring's estimated resistance and inductance and the inductors'
+  parasitics, the core loses 6.26 dB at ss_hot into 50 Ω, within the 6.9 dB budget, and the full chain
+  6.39 dB. The balun was set for both at ss_hot (`doc/failures.md`).
+- **Stack's series inductance.** The stack current runs the core's height (900 µm) from the balun's
+  landing through the four ports: 676 pH from the drawn shapes, half on each summing wire. A MIM in series
+  with each half of the balun's primary resonates it, and B holds the stack at vss through an rhigh in
+  place of the balun's centre tap. The estimate is a partial inductance of the path alone, and the
+  balun's own leads, which close the loop, are in its lumped model.
 - **Beams at the corners.** The function rows judge state 5 in the burst bench. The model's angle sweeps
   (`doc/model_sweeps.md`) were run on the released design and not again on this core: there states 0, 3,
   4 and 7 at ss_hot, and states 1 and 6 at ff_cold, beat every other state at their own angle by 0.75 to
   0.99 dB rather than 1 dB.
-- **Loss.** The full chain loses 6.46 dB at ss_hot, with the wiring resistance in, against 6.41 dB for the
-  released core without it. The rebuilt slice still carries more capacitance across its port than the
-  released one (mid-code resonance at 84 pH outer against 93 pH), mostly its switches' Metal1 and the
-  lanes beside its bottom plates (178 fF from the MSB's bottom plates to sn), and the balun's new tuning
-  won back what that cost.
+- **Area.** The turned bank's ties, drain bias and gate feeds reach beyond the array, so each slice is
+  225 µm tall and the core 900 by 182 µm (0.164 mm²), against 464 by 226 µm before. A tighter band would
+  shorten the stack's series path too.
 
 ## Blocks
 
@@ -166,9 +172,10 @@ errors, is printed for information as `beam.slope_rms_deg`.
 | lna_bias | `xschem/lna_bias.sch` | leaf, resistor-referenced mirror; an sg13_hv_nmos from 1.2 V logic drives an sg13_hv_pmos that cuts the reference in sleep; cascode base near 2.07 V |
 | phase_shifter | `spice/phase_shifter.spice` | crossover on the antenna side, bank across the stack side |
 | shifter_array | `spice/shifter_array.spice`, `layout/shifter_array.py` | the core, four slices in series, drawn |
-| summing_network | `spice/summing_network.spice`, `spice/shunt_inductances.spice` | shunt inductors across the stack nodes and the summing wires of the stack ends |
+| summing_network | `spice/summing_network.spice`, `spice/shunt_inductances.spice` | shunt inductors across the stack nodes, the summing wires of the stack ends, and the rhigh that holds B at vss |
 | pewsteer | `spice/pewsteer.spice` | top, with a kit buffer (sg13g2_buf_4) on every control line and a kit inverter (sg13g2_inv_4) per flip_b |
-| shunt_inductor, balun | `spice/shunt_inductor.spice`, `spice/balun.spice` | lumped models (the kit has no inductor model) |
+| shunt_inductor | `spice/shunt_inductor.spice`, `spice/inductor_parts.spice` | lumped model (the kit has no inductor model) of a one-turn TopMetal2 square of 61 µm with a 10 µm lead, its lead and its capacitance to substrate at each end from `tools/inductor_parts.py` |
+| balun | `spice/balun.spice` | lumped model, with a cap_cmim in series with each primary half |
 | feed_line | `spice/feed_line.spice` | board line, lumped, 50 Ω and 60°, 370 Ω common-mode path |
 | beam_sequencer | `rtl/beam_sequencer.sv` | 100 MHz sequencer holding the generated table, 4-cycle wake lead |
 | pewsteer_model | `model/*.sv` | real-number model of the receive chain, one module a file |
@@ -233,12 +240,15 @@ A direct AC run of the beam bench on the extracted core at tt then confirms the 
 values 12% above them that balance the MIM corners, which the design uses. `--sensitivity` prints the
 table above, and `--budget` the loss of the committed table with one mechanism taken out at a time.
 
-The summing wires carry a lumped estimate because the extraction has no inductance. The balun lands on
-the end bars at the array's left edge, and the crossover and the bank's centre hang on them 29 and 71 µm
-away, so 50 µm of TopMetal2 at 0.7 nH/mm (35 pH) is placed between each stack end and the balun. The
-balun's primary halves (185 pH) and its secondary tuning (an 11 µm cap_cmim) were set again for the stack
-of the rebuilt slices, by the core and beam benches at ss_hot: with the released 276 pH the rebuilt core
-lost 7.30 dB into 50 Ω at ss_hot, and with 185 pH 6.64 dB.
+The stack current runs from the balun's landing at the core's top edge through the four ports to the
+bottom edge, on each slice's sn sheet from its port to the slice's sn edge and on the manifolds from a port
+to the sp edge that it shares with the next slice. The layout script adds up the partial self and mutual
+inductances of those pieces, which carry the same current in series: 676 pH, which the summing wires of
+the stack ends carry half each (338 pH, Q 30). The balun's primary needs far less, so a 16 µm cap_cmim in
+series with each primary half resonates the rest; with the secondary tuning at an 8 µm cap_cmim the core
+lost 6.31 dB into 50 Ω and the full chain 6.41 dB at ss_hot on the previous table. The series MIMs cut the
+stack off from the balun's centre tap, so B, the stack's virtual ground, reaches vss through an rhigh of
+about 55 kΩ.
 
 ## Running
 
@@ -305,44 +315,58 @@ bridges held the step near 3.7 ps.
 The core (`shifter_array`) is drawn by `layout/shifter_array.py` from the kit's PCells (`make layout`,
 which writes `build/gds/shifter_array.gds` and regenerates the picture above). One slice is drawn once
 and placed four times. Slices 1 and 3 have their switch side (sn) at the top, and slices 2 and 4 are their
-mirror images, so the layout is symmetric about node B. Each slice holds the crossover in its isolbox on the
-antenna side and the bank behind it. The summing nodes are TopMetal2 bars where the slices meet, labelled
-at the array's left edge, where the shunt inductors and the balun land.
+mirror images, so the layout is symmetric about node B. Each slice holds the crossover in its isolbox at the
+antenna side (left) and the bank to its right, turned a quarter so that the array's long side faces the
+core's right edge. There each slice's port lands: a 60 µm landing of both top metals, at the middle of the
+array's long side, where the shunt inductor's lead lands. The stack nodes are the slices' top metals where
+two slices meet: sp (A, C) on TopMetal1, sn (top, B, bottom) on TopMetal2.
 
 The bank is a 9 x 7 array of cap_cmim units at 13.5 by 11 µm, whose outer ring and core corners are
 dummies. Every bit is placed point symmetric about the array's centre, so its centroid is the centre. Each
 unit has its own switch segment (8 fingers of 6 µm) under its capacitor, in one isolbox under the whole
 core of the array. A via stack climbs from every drain finger to the unit's bottom plate, and the source
-fingers run out on Metal1 into the lane beside the unit (a stack on them would face the drain stacks over
-the whole finger), where Metal1 to TopMetal1 stack up to TopMetal2
-straps over the lanes and a TopMetal2 sheet above the array that joins the sn bar. The top plates reach
-the sp bar on TopMetal1 strips, and the sp bar runs on both top metals along the array. A Metal2 tie under
-each row joins the bottom plates of one bit and reaches the bit's drain-bias resistors above the array;
-it carries no RF current while the units are alike, so the netlist keeps one switch per bit. The lanes'
-metals step away from the bottom plates, the Metal1 over the fingers is only as wide as its cuts, and no
-sn metal lies over the sp strips, because each of those couplings adds to the port's capacitance.
+fingers run out on Metal1 into the lane beside the unit, where Metal1 to TopMetal1 stack up through
+TopVia2 into a TopMetal2 sheet that covers the array. The top plates reach TopMetal1 strips over each
+column. Strips and sheet run along the columns into a manifold under the array, TopMetal1 under TopMetal2,
+so that sp and sn carry each unit's current over the same path in opposite directions, and the manifold
+feeds the landing. A Metal2 tie under each row joins the bottom plates of one bit and reaches the bit's
+drain-bias resistors beyond the array; it carries no RF current while the units are alike, so the netlist
+keeps one switch per bit. The sheet is slit along the current over every other lane, clear of the MIMs and
+of the TopVia2 that the slits displace.
 
 The crossover's devices lie on their sides in two columns, the inp pair on the left and the inn pair on
-the right, with the outp pair in the row nearer the sp bar. Only Metal1 lies over the fingers, since
-source and drain strips side by side on Metal2 and Metal3 had put 175 fF from each antenna net onto each
-bar. The drains run out on Metal1 and Metal2 into a plate between the columns, which climbs to TopMetal2
-and runs straight to its bar, and the sources run out the other side through the ring into plates beside
-the isolbox. Both isolbox rings reach vdd through an rhigh. The vdd line runs on Metal2 along the slice's
-switch-side edge and down the slice's left edge on Metal4, where the four slices join it into one line
-labelled vdd in the core.
+the right, with the outp pair in the lower row. Only Metal1 lies over the fingers. The drains run out on
+Metal1 and Metal2 into a plate between the columns, which climbs to TopMetal2; the outp strap drops below
+the isolbox onto TopMetal1 and runs on over the band of ties and gate feeds to a TopMetal1 bar across the
+strips' ends, and the outn strap runs above the isolbox on TopMetal2 into the sheet over the band. Both
+source plates carry every metal up to TopMetal2, and inp's is 8.7 µm wide against inn's 13 µm, so that ap
+and an carry alike capacitance to ground although the an feed crosses the crossover on a TopMetal2 band.
+Both isolbox rings reach vdd through an rhigh. The vdd line runs on Metal4 down the slice's left edge,
+where the four slices join it, and on Metal2 along both edges to the two rings.
 
 `make layout` prints the wiring resistance of every RF path, estimated from the drawn shapes: squares of
 each metal and cuts of each via at the kit's typical, high and low values, with the wiring's temperature
-coefficient, and the cut count at every via level. The extraction step puts each path in series with the
-device terminal or the capacitor plates that it feeds, with a value that follows the corner's
-`wire_corner`, so every bench that simulates the core sees it. At the high corner and 105 °C each bank bit's
-bottom plates, switch and sn wiring read 16 to 19% of its switch's on-resistance at ss_hot and each
-crossover path 17.6 to 19.7% of its device's, against a budget of 20%.
+coefficient, and the cut count at every via level. Conductors that carry several units' current are walked
+segment by segment with the current each piece carries, and the manifold that every bit shares is walked
+once for the whole bank. At the high corner and 105 °C each bank bit's bottom plates, switch and own sn
+wiring read 15.5 to 18.0% of its switch's on-resistance at ss_hot and each crossover path 18.5 to 19.5% of
+its device's, against a budget of 20%.
+
+It also prints the loop inductance of every branch: the partial self-inductance of each drawn segment
+that carries its current and the mutual inductance between segments (`layout/inductance.py`: Hoer and
+Love's exact form for rectangular bars, Grover's for distant filaments), each segment weighted by its
+share of the branch's current, so that every loop counts its return path. A bit's branch runs from its
+units along its strips and the sheet's columns to the manifold and the landing; its series loop, with each
+unit weighted by its current, is 2.96 pH for the whole bank (budget 3 pH). The crossover's nets read 2.4
+(ap), 24 (an), 68 (sp) and 73 pH (sn) from their plates to the landing, in the crossover's path only. The
+extraction step inserts each branch as an inductor beside its resistors with the couplings of the slice's
+branches (K), scaled by the deck's `wire_l_scale`, and writes the same netlist with the inductors shorted
+(`_rc.spice`) for signoff's check. Every figure is an estimate from the drawn shapes.
 
 | Check | How | State |
 | --- | --- | --- |
 | DRC, kit deck with the extra rules | `signoff run signoff/shifter_array.toml --only drawn` | zero errors |
-| Extraction | `make extracted`: Magic, capacitance only, the isolboxes added as in the schematic, fingers joined, resistor bodies dropped | matches the schematic, 3.52 pF of wiring |
+| Extraction | `make extracted`: Magic, capacitance only, the isolboxes added as in the schematic, fingers joined, resistor bodies dropped, wiring resistors, inductors and couplings inserted | matches the schematic (inductors shorted), 6.65 pF of wiring |
 | LVS | signoff | refuses the schematic's isolboxes, a fault of the tool |
 | LVS stand-in | `make lvs-core`: the kit's KLayout deck in deep mode | match |
 
