@@ -177,11 +177,11 @@ phase figure is untrimmed. It is generated into ``rtl/beam_table.svh`` and ``spi
    * - 3
      - −5.8°
      - 1 0 1 0
-     - 3 9 19 30
+     - 3 9 19 29
    * - 4
      - +5.8°
      - 0 1 0 1
-     - 30 19 9 3
+     - 29 19 9 3
    * - 5
      - +17.6°
      - 0 1 1 0

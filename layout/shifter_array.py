@@ -29,8 +29,6 @@ PITCH_X, PITCH_Y = 13.5, 11.0         # unit pitch: a lane for sn beside each un
 RISER_GAP = 14.0                      # before the last column, for the gate and tie risers
 COLUMNS, ROWS = 9, 7                  # ring of dummies included
 SLICE_HEIGHT = 116.0
-SP_BAR_HEIGHT = 9.5                   # sp bar along the array, on both top metals, short of the lanes' straps
-BUS_WIDTH = 6.0                       # summing bars, half of each bar per slice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(ROOT, 'build', 'gds', 'shifter_array.gds')
@@ -244,7 +242,7 @@ def plate(cell, name, layers, x1, y1, x2, y2):
     return path
 
 
-def crossover(slice_cell, origin_x, origin_y, bar_low, bar_high, vdd_y):
+def crossover(slice_cell, origin_x, origin_y, strap_low, strap_high, vdd_y):
     """The crossover in its isolbox, its plates and straps, the well and ring ties.
 
     Returns the gate line of each row; for each row the path from its source plate's top and the path from
@@ -282,24 +280,24 @@ def crossover(slice_cell, origin_x, origin_y, bar_low, bar_high, vdd_y):
         path.add(plate(cell, net, ['Metal5', 'TopMetal1'], top_metal[0], low, top_metal[1], high))
         if net == 'outp':
             via_span = (low - OVERHANG, cross_band[0] - 2.0)
-            strap = (bar_low - origin_y + 1.0, cross_band[0] - 2.0)
+            strap = (strap_low - origin_y + 1.0, cross_band[0] - 2.0)
         else:
             via_span = (cross_band[1] + 2.0, high + OVERHANG)
-            strap = (cross_band[1] + 2.0, bar_high - origin_y - 1.0)
+            strap = (cross_band[1] + 2.0, strap_high - origin_y - 1.0)
         box(cell, 'TopMetal1', top_metal[0], via_span[0], top_metal[1], via_span[1])
         inside, outside = ((0.0, strap[1]), (strap[0], 0.0)) if net == 'outp' else \
             ((strap[0], cross_inner[1]), (cross_inner[1], strap[1]))
         box(cell, 'TopMetal2', top_metal[0], inside[0], cross_strap[1], inside[1])
 
-        # Outside the isolbox the strap widens along the bar towards the pin, short of the bank's sn sheet.
-        # A slit keeps it under 30 um wide (Slt.c), since the neighbouring slice's strap meets the same bar.
+        # Outside the isolbox the strap widens towards the bank, short of its sn sheet; a slit keeps it under
+        # 30 um wide (Slt.c).
         box(cell, 'TopMetal2', cross_strap[0], outside[0], top_metal[0] + 2.2, outside[1])
         box(cell, 'TopMetal2', top_metal[0] + 5.2, outside[0], STRAP_END - origin_x, outside[1])
         path.cuts('TopVia2', vias(cell, 'TopVia2', top_metal[0], via_span[0], cross_strap[1], via_span[1]))
         lateral = Path(net).metal('Metal1', DRAIN_BAR / 3, CROSS_LENGTH).cuts('Via1', drain_cuts)
         lateral.metal('Metal2', (middle[1] - middle[0]) / 3, CROSS_LENGTH)
-        bar_y = (bar_low + BUS_WIDTH / 2 if net == 'outp' else bar_high - BUS_WIDTH / 2) - origin_y
-        run = Path(net).metal('TopMetal2', abs(sum(via_span) / 2 - bar_y), cross_strap[1] - top_metal[0])
+        strap_end = sum(outside) / 2
+        run = Path(net).metal('TopMetal2', abs(sum(via_span) / 2 - strap_end), cross_strap[1] - top_metal[0])
         drains[net] = lateral.add(path).add(run)
 
     # ring contacts: a row along the top and bottom edges, and single contacts up the sides, where the
