@@ -94,6 +94,9 @@ def test_netlist_kind(tmp_path):
         (tmp_path / name).mkdir()
         (tmp_path / name / "cells.spice").write_text(text)
     assert bench_plots.netlist_kind([tmp_path / "schematic"]) == "schematic"
+    (tmp_path / "wired").mkdir()
+    (tmp_path / "wired" / "cells.spice").write_text('* The cells of bench beam\n.include "/any/build/pex/shifter_array.spice"\n')
+    assert bench_plots.netlist_kind([tmp_path / "wired"]) == "extracted core with its wiring estimates, schematic LNA"
     with pytest.raises(ValueError, match="mix"):
         bench_plots.netlist_kind([tmp_path / "extracted", tmp_path / "schematic"])
     with pytest.raises(ValueError, match="no shifter_array"):

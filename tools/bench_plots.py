@@ -39,6 +39,8 @@ def netlist_kind(folders):
         text = (Path(folder) / "cells.spice").read_text()
         if re.search(r"(?m)^\* shifter_array, extracted", text):
             kinds.add("extracted core, schematic LNA")
+        elif re.search(r'(?m)^\.include "[^"]*/build/pex/shifter_array\.spice"$', text):
+            kinds.add("extracted core with its wiring estimates, schematic LNA")
         elif re.search(r"(?im)^\.subckt shifter_array\b", text):
             kinds.add("schematic")
         else:
