@@ -117,8 +117,9 @@ errors, is printed for information as `beam.slope_rms_deg`.
   (`core_passive_loss` 6.72 dB at ss_hot there), while the models configuration includes the netlist with
   its inductors and couplings as it is and holds the same 7 dB on it (`core_loss_with_inductance`); that
   item stays open in `signoff/pending` as a `tool:` row. The released slice, with its inductance
-  estimated, lost 9.03 dB on the core bench at ss_hot (`doc/failures.md`). The runs with every estimated
-  inductance at 0.7 and 1.3 times are in `doc/failures.md`. The gate poly bar of each crossover device is
+  estimated, lost 9.03 dB on the core bench at ss_hot (`doc/failures.md`). With every estimated inductance
+  at 0.7 and 1.3 times the core lost 6.59 and 6.77 dB at ss_hot, the pair RMS read 12.3 and 15.7° and the
+  burst's function figure 1.35 and 2.72 dB. The gate poly bar of each crossover device is
   contacted at one end only, and its resistance is in no netlist.
 - **Phase.** The row stands out of reach at 15.9° (ff_cold) and 12.2° (tt). The ±17.6° and ±45° states
   need about ±64° from the inner elements, and an element reaches −atan(B/G) with G the source and its
@@ -155,7 +156,9 @@ errors, is printed for information as `beam.slope_rms_deg`.
   landing through the four ports: 676 pH from the drawn shapes, half on each summing wire. A MIM in series
   with each half of the balun's primary resonates it, and B holds the stack at vss through an rhigh in
   place of the balun's centre tap. The estimate is a partial inductance of the path alone, and the
-  balun's own leads, which close the loop, are in its lumped model.
+  balun's own leads, which close the loop, are in its lumped model. The match rests on it: with every
+  estimated inductance at 0.7 times the full chain lost 7.11 dB at ss_hot, over the row's 7 dB, and at
+  1.3 times 6.37 dB (`doc/failures.md`).
 - **Beams at the corners.** The function rows judge state 5 in the burst bench. The model's angle sweeps
   (`doc/model_sweeps.md`) were run on the released design and not again on this core: there states 0, 3,
   4 and 7 at ss_hot, and states 1 and 6 at ff_cold, beat every other state at their own angle by 0.75 to

@@ -277,3 +277,17 @@ Each step below is the core bench (`tools/spicerun.py` on that revision's extrac
 - **Failed:** ap carried 53.5 fF and an 55.9 fF to ground at tt on the turned bank (4.4%), and 147.0 against 159.3 fF on the released core.
 - **Cause:** the an feed crosses the crossover on a TopMetal2 band to a 13 µm source plate with TopMetal2, while ap reaches an 8 µm plate with TopMetal1 only.
 - **Fix:** inp's plate carries TopMetal2 too, clear of the an band, and is 8.7 µm wide: ap and an then differ by 0.86 to 1.08% over the corners (`core_caps`). With 11 µm ap carried 61.9 fF. The feeds themselves are not mirror images, because both antenna pins sit at the core's left edge and the an feed must cross the crossover to reach its plate.
+
+## What the figures rest on: the inductance estimates scaled
+
+- **Run:** `signoff sim signoff/pewsteer.toml core beam burst --corner ss_hot --samples 0 --at wire_l_scale=0.7,1.3` on revision 5bd4bc0, which scales every estimated wiring inductance at once: each bank bit's and crossover net's loop with its couplings, the stack's series path in the summing wires and the coils' leads. The nominal figures are those of the `make check` run of 5bd4bc0 (extracted core, schematic LNA).
+
+| Estimated inductance | Core loss into 50 Ω, dB | Full-chain loss, dB | Pair RMS, deg | Burst selectivity (function), dB |
+| --- | --- | --- | --- | --- |
+| 0.7 times | 6.59 | 7.11 | 12.31 | 1.35 |
+| as estimated | 6.26 | 6.39 | 13.54 | 2.07 |
+| 1.3 times | 6.77 | 6.37 | 15.66 | 2.72 |
+
+- **Failed:** with every estimate at 0.7 times the full chain lost 7.11 dB at ss_hot, over the 7 dB of the passive loss row, although the core into 50 Ω stayed within 6.8 dB and the function figure above 1 dB.
+- **Cause:** the stack's series path (676 pH) is the largest estimate, and the balun's series MIMs resonate exactly that figure; 30% less leaves about 100 pH of each half unresonated, which mismatches the stack to the LNA's input more than to 50 Ω. The bank's own loops (2.96 pH) move the figures far less.
+- **State:** not fixed. The loss row holds if the stack's series inductance is within about 20% below the estimate; a closer estimate of that path, or a tighter core, would take the risk away.
