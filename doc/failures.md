@@ -290,4 +290,4 @@ Each step below is the core bench (`tools/spicerun.py` on that revision's extrac
 
 - **Failed:** with every estimate at 0.7 times the full chain lost 7.11 dB at ss_hot, over the 7 dB of the passive loss row, although the core into 50 Ω stayed within 6.8 dB and the function figure above 1 dB.
 - **Cause:** the stack's series path (676 pH) is the largest estimate, and the balun's series MIMs resonate exactly that figure; 30% less leaves about 100 pH of each half unresonated, which mismatches the stack to the LNA's input more than to 50 Ω. The bank's own loops (2.96 pH) move the figures far less.
-- **State:** not fixed. The loss row holds if the stack's series inductance is within about 20% below the estimate; a closer estimate of that path, or a tighter core, would take the risk away.
+- **State:** not fixed. The loss row holds if the stack's series inductance is within about 20% below the estimate. A 17 µm series MIM only moves the miss to the other end: the full chain then lost 6.32, 6.76 and 6.64 dB and the core 6.42, 6.39 and 7.25 dB at ss_hot for the estimates as drawn, at 0.7 and at 1.3 times (`--at balun_series=17`). A closer estimate of the stack's path, or a tighter core with a shorter one, would take the risk away.
