@@ -5,8 +5,7 @@
 
 * Series inductance of the stack, half at each end: the pieces of sn sheet and manifold that carry the stack
 * current from the balun's landing at the top edge through the four ports to the bottom edge, partial self and
-* mutual inductances from the drawn shapes (layout/shifter_array.py prints the whole path)
-* wire_l_scale scales every estimated wiring inductance at once, for the sensitivity runs; the extracted core
-* sets it too.
+* mutual inductances from the drawn shapes (layout/shifter_array.py prints the whole path). wire_l_scale
+* scales every estimated wiring inductance at once for the sensitivity runs, and the extracted core sets it too.
 .param wire_l_scale=1
 .param lsum={wire_l_scale*338p}
