@@ -28,7 +28,6 @@ WELL_TIE_LENGTH = 17.0                # rhigh
 PITCH_X, PITCH_Y = 13.5, 11.0         # unit pitch: a lane for sn beside each unit, gate lines between rows
 RISER_GAP = 14.0                      # before the last column, for the gate and tie risers
 COLUMNS, ROWS = 9, 7                  # ring of dummies included
-SLICE_HEIGHT = 116.0
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(ROOT, 'build', 'gds', 'shifter_array.gds')
@@ -46,6 +45,7 @@ LAYERS = {
     'TopVia2': (133, 0), 'TopMetal2': (134, 0),
 }
 TEXT_LAYERS = {name: (number, 25) for name, (number, _) in LAYERS.items()}
+SLIT_LAYERS = {name: (number, 24) for name, (number, _) in LAYERS.items()}
 METALS = ['Metal1', 'Metal2', 'Metal3', 'Metal4', 'Metal5', 'TopMetal1', 'TopMetal2']
 VIA_BETWEEN = {('Metal1', 'Metal2'): 'Via1', ('Metal2', 'Metal3'): 'Via2', ('Metal3', 'Metal4'): 'Via3',
                ('Metal4', 'Metal5'): 'Via4', ('Metal5', 'TopMetal1'): 'TopVia1',
@@ -662,13 +662,13 @@ def bank(slice_cell, vdd_x):
     topvia2 = pya.Region(slice_cell.begin_shapes_rec(layer('TopVia2'))).sized(1000)
     step = (sn_edge - 6.0 - lane_slit_x[-1]) / max(1, round((sn_edge - 6.0 - lane_slit_x[-1]) / 27.0))
     for x in [SP_EDGE + 4.5, *np.arange(lane_slit_x[-1] + step, sn_edge - 5.9, step)]:
+        x = grid(x)
         for low, high in slit_pieces:
-            x = grid(x)
             slit = pya.DBox(x, low, x + 2.8, high)
             if topvia2.interacting(pya.Region(slit.to_itype(layout.dbu))).is_empty():
                 slits.append((x, low, x + 2.8, high))
     for slit in slits:
-        slice_cell.shapes(layout.layer(134, 24)).insert(pya.DBox(*slit))
+        slice_cell.shapes(layout.layer(*SLIT_LAYERS['TopMetal2'])).insert(pya.DBox(*slit))
 
     # WIRING OF EACH BIT
     # A bit's own wiring runs from its units along the strips and the sheet's columns to the manifold, each piece
@@ -733,7 +733,7 @@ def bank(slice_cell, vdd_x):
     for side, metal in (('sp', 'TopMetal1'), ('sn', 'TopMetal2')):
         shared[side].piece(Path('landing').metal(metal, LANDING_DEPTH + MANIFOLD / 2, LANDING[1] - LANDING[0]),
                            len(plan))
-    geometry = {'strips': strips, 'top_bar': top_bar, 'sn_edge': sn_edge, 'sheet_top': sheet_top}
+    geometry = {'strips': strips, 'top_bar': top_bar, 'sn_edge': sn_edge}
     return pins, paths, {side: network.path() for side, network in shared.items()}, loops, geometry
 
 
@@ -804,7 +804,7 @@ def draw_slice():
     x, slits_right = FEEDER_X + 2.0, array_left - 2.0
     while x + 10.0 < slits_right:
         for y in np.arange(feeder[0] + 8.0, feeder[1] - 8.0, 14.0):
-            cell.shapes(layout.layer(126, 24)).insert(pya.DBox(x, y, min(x + 18.0, slits_right), y + 2.8))
+            cell.shapes(layout.layer(*SLIT_LAYERS['TopMetal1'])).insert(pya.DBox(x, y, min(x + 18.0, slits_right), y + 2.8))
         x += 21.0
 
     # crossover gate feeds and the flip lines
