@@ -4,7 +4,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 PYTHON ?= python3
 BENCHES := beam cascade noise stability wake steer p1db burst crossover_ron gate_levels bank_admittance hbt_voltage core
 
-.PHONY: all netlist core-netlist layout extracted lvs-core rtl table results check test signoff clean review-feeds noise-sweep sweeps crossed-corners FORCE
+.PHONY: all netlist core-netlist layout extracted lvs-core rtl table results check tests-then-core test signoff clean review-feeds noise-sweep sweeps crossed-corners power-up FORCE
 
 all: netlist core-netlist layout extracted rtl
 
@@ -123,6 +123,12 @@ noise-sweep: all
 crossed-corners: all
 	$(PYTHON) tools/crossed_corners.py
 
+# FIRST BURST AFTER POWER-UP
+# The sampled bench's bursts started from the state that the supplies reach after their rise, outside CI;
+# the record goes to doc/power_up.md, misses too.
+power-up: all
+	$(PYTHON) tools/power_up.py
+
 # MODEL SWEEPS
 # Angle and frequency sweeps of the model at every corner, too long for CI; the record goes to
 # doc/model_sweeps.md and the plots to doc/, whatever the record holds.
@@ -174,7 +180,17 @@ signoff-%:
 	@mkdir -p build
 	@signoff run signoff/$*.toml > build/signoff.$*.log 2>&1; status=$$?; cat build/signoff.$*.log; exit $$status
 
-check: test signoff
+# The unit tests run beside the configurations. The core configuration waits for them, because
+# tests/test_lvs_core.py rewrites build/lvs for a while, and that configuration's LVS fault copies it.
+AFTER_TESTS := shifter_array
+BESIDE_TESTS := $(filter-out $(AFTER_TESTS),$(CONFIGS:signoff/%.toml=%))
+
+check: all
+	$(MAKE) -j$(words x $(BESIDE_TESTS)) tests-then-core $(BESIDE_TESTS:%=signoff-%)
+
+tests-then-core:
+	$(MAKE) test
+	$(MAKE) $(AFTER_TESTS:%=signoff-%)
 
 clean:
 	rm -rf build

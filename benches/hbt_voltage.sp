@@ -10,9 +10,8 @@ Rlna_en lna_en_src lna_en 100
 Xbuf lna_en_d lna_en vdd 0 sg13g2_buf_4
 
 * LNA AS IN THE CHAIN
-* The balun's secondary holds the LNA input at 0 V. Its primary's outer ends sit at vss, where the chain holds
-* the stack at DC, since its series MIMs would leave them floating here.
-Xbalun 0 0 lna_in 0 balun
+* The balun's secondary holds the LNA input at 0 V, and its primary returns to vss through the centre tap.
+Xbalun top bottom lna_in 0 balun
 Xbias lna_en_d vcc 0 bias cascode lna_bias
 Xlna lna_in rfout vcc 0 bias cascode lna
 Rload rfout 0 50

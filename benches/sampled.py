@@ -12,6 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "benches"))
+import beam  # noqa: E402
 import phase  # noqa: E402
 import spicerun  # noqa: E402
 from burst import EDGE_GUARD, F_RF, MeasurementError, check_windows, find_windows, read_record, tone  # noqa: E402
@@ -43,23 +44,28 @@ def inline(path, seen):
     return lines
 
 
-def deck(bench, header, netlist, element, folder):
-    """A deck of benches/ for one element, after the corner's models and cells, which it must not redefine."""
+def deck(bench, header, netlist, folder, params, extra=()):
+    """A deck of benches/ with params set, after the corner's models and cells, which it must not redefine."""
     title, *body = inline(ROOT / "benches" / bench, set())
     body = [line for line in body if line.strip().lower() != ".end"]
+    settings = [f".param {name}={value}" for name, value in params.items()]
     text = "\n".join([title, f".include {header}", f".include {spicerun.STDCELLS}", f".include {netlist}", *body,
-                      f".param element={element}", ".end"]) + "\n"
+                      *settings, *extra, ".end"]) + "\n"
 
     # ngspice lowers the case of a path in sim_args, so Icarus reads the sequencer through a link in the run folder
     folder.mkdir(parents=True, exist_ok=True)
-    link = folder / "sequencer.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(SEQUENCER)
+    if str(SEQUENCER) in text:
+        link = folder / "sequencer.vvp"
+        link.unlink(missing_ok=True)
+        link.symlink_to(SEQUENCER)
     return text.replace(f'"{SEQUENCER}"', '"./sequencer.vvp"')
 
 
-def simulate(header, netlist, work):
-    """Each element's burst and settled runs, side by side; returns {(kind, element): (folder, stdout)}."""
+def simulate(header, netlist, work, initial=()):
+    """Each element's burst and settled runs, side by side; returns {(kind, element): run folder}.
+
+    initial holds .ic lines from which the bursts start, such as the state that the supplies reached after
+    power-up (tools/power_up.py)."""
     if not SEQUENCER.exists():
         raise MeasurementError(f"{SEQUENCER} is missing (make rtl)")
     jobs = [(kind, element) for kind in ("burst", "settled") for element in range(1, ELEMENTS + 1)]
@@ -67,8 +73,10 @@ def simulate(header, netlist, work):
     def run(job):
         kind, element = job
         folder = work / f"{kind}{element}"
-        text = deck(f"sampled_{kind}.sp", header, netlist, element, folder)
-        return job, (folder, spicerun.run(text, folder, "run"))
+        text = deck(f"sampled_{kind}.sp", header, netlist, folder, {"element": element},
+                    initial if kind == "burst" else ())
+        spicerun.run(text, folder, "run")
+        return job, folder
 
     with ThreadPoolExecutor(WORKERS) as pool:
         return dict(pool.map(run, jobs))
@@ -105,23 +113,15 @@ def burst_transfers(record):
     return transfers, stack
 
 
-def read_ac(text):
+def read_ac(path):
     """{state: (LNA-input voltage, current)} from the settled run's SETTLED lines, each state once."""
-    found = {}
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0] != "SETTLED":
-            continue
-        try:
-            state = int(words[1])
-            values = [float(word) for word in words[2:]]
-        except (IndexError, ValueError):
-            raise MeasurementError(f"garbled line: {line!r}") from None
-        if len(values) != 4 or not all(map(math.isfinite, values)) or state in found or not 0 <= state < STATES:
-            raise MeasurementError(f"garbled or repeated line: {line!r}")
-        found[state] = (complex(values[0], values[1]), complex(values[2], values[3]))
+    try:
+        found = {key[0]: (complex(values[0], values[1]), complex(values[2], values[3]))
+                 for key, values in beam.read_records(path, "SETTLED", 1, 4).items()}
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"{path}: {error}") from None
     if sorted(found) != list(range(STATES)):
-        raise MeasurementError(f"the settled run gave AC results for states {sorted(found)}")
+        raise MeasurementError(f"{path} holds AC results for states {sorted(found)}")
     return found
 
 
@@ -164,13 +164,13 @@ def worst(losses, errors):
 
 
 def measure(runs):
-    """Figures from {(kind, element): (folder, stdout)} of simulate()."""
+    """Figures from {(kind, element): run folder} of simulate()."""
     burst, settled, ac, stack = {}, {}, {}, {}
     for element in range(1, ELEMENTS + 1):
-        folder, _ = runs["burst", element]
-        burst[element], stack[element] = burst_transfers(read_record(folder / "sampled.txt", BURST_COLUMNS))
-        folder, text = runs["settled", element]
-        ac[element] = read_ac(text)
+        burst[element], stack[element] = burst_transfers(read_record(runs["burst", element] / "sampled.txt",
+                                                                     BURST_COLUMNS))
+        folder = runs["settled", element]
+        ac[element] = read_ac(folder / "run.log")
         settled[element] = {}
         for state in range(STATES):
             record = read_record(folder / f"settled{state}.txt", ("time", "rfout", "emf"))

@@ -15,8 +15,4 @@ Xlsh4 C bottom shunt_inductor l={lsh_outer}
 * balun; no drawn coil, so the plain lumped inductor, without lead or substrate capacitance.
 Xwire_top top pin_top lumped_inductor l={lsum} q=30
 Xwire_bottom bottom pin_bottom lumped_inductor l={lsum} q=30
-
-* The balun's series MIMs leave the stack without a DC path to its centre tap, so B, the stack's virtual
-* ground, holds it at vss through an rhigh (about 55 kohm) that carries no differential current.
-Xbleed B 0 0 rhigh w=0.5e-6 l=20e-6 m=1 b=0
 .ends summing_network

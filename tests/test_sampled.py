@@ -34,8 +34,13 @@ def write(path, columns):
                comments=" ")
 
 
-def write_burst(path, element, change=lambda state, time: 1.0, order=range(8)):
-    """One element's burst record: its settled transfer in every window, times change(state, time)."""
+def unchanged(state, time):
+    return np.ones_like(time)
+
+
+def write_burst(path, element, change=unchanged, order=range(8)):
+    """One element's burst record: its settled transfer in every window, times change(state, times from the
+    state's start)."""
     time = np.arange(0.0, STATE_START + 8 * STATE_LENGTH + 1e-9, STEP)
     emf = EMF * np.cos(OMEGA * time)
     rfout = np.zeros_like(time)
@@ -44,7 +49,7 @@ def write_burst(path, element, change=lambda state, time: 1.0, order=range(8)):
     for slot, state in enumerate(order):
         start = STATE_START + slot * STATE_LENGTH
         inside = (time >= start) & (time < start + STATE_LENGTH)
-        value = settled_transfer(element, state) * np.array([change(state, t - start) for t in time[inside]])
+        value = settled_transfer(element, state) * change(state, time[inside] - start)
         rfout[inside] = EMF * np.abs(value) * np.cos(OMEGA * time[inside] + np.angle(value))
         for bit in range(3):
             bits[bit][inside] = VDD * ((state >> bit) & 1)
@@ -78,12 +83,13 @@ def runs(tmp_path, changes=None, steered=1):
     for element in range(1, 5):
         folder = tmp_path / f"burst{element}"
         folder.mkdir()
-        write_burst(folder / "sampled.txt", element, (changes or {}).get(element, lambda state, time: 1.0))
-        found["burst", element] = (folder, "")
+        write_burst(folder / "sampled.txt", element, (changes or {}).get(element, unchanged))
+        found["burst", element] = folder
         folder = tmp_path / f"settled{element}"
         folder.mkdir()
         write_settled(folder, element)
-        found["settled", element] = (folder, ac_lines(element, steered))
+        (folder / "run.log").write_text(ac_lines(element, steered))
+        found["settled", element] = folder
     return found
 
 
@@ -106,7 +112,7 @@ def test_ac_elements_add_at_the_states_own_angle(tmp_path):
 
 
 def test_half_amplitude_while_sampled_adds_six_db(tmp_path):
-    half = {element: (lambda state, time: 0.5 if state == 0 else 1.0) for element in range(1, 5)}
+    half = {element: (lambda state, time: np.full_like(time, 0.5 if state == 0 else 1.0)) for element in range(1, 5)}
     losses, _, _ = sampled.measure(runs(tmp_path, half))
     assert max(losses[0]) == pytest.approx(STEERED_LOSS + 20 * math.log10(2), abs=0.01)
     assert max(losses[1]) == pytest.approx(STEERED_LOSS, abs=0.01)
@@ -114,7 +120,7 @@ def test_half_amplitude_while_sampled_adds_six_db(tmp_path):
 
 def test_phase_error_early_in_the_window(tmp_path):
     """Element 2 is 3 degrees ahead for the first 11.5 ns of state 3, which sample sees from 10 ns."""
-    early = {2: lambda state, time: np.exp(1j * np.radians(3.0)) if state == 3 and time < 11.5e-9 else 1.0}
+    early = {2: lambda state, time: np.where((state == 3) & (time < 11.5e-9), np.exp(1j * np.radians(3.0)), 1.0)}
     losses, errors, _ = sampled.measure(runs(tmp_path, early))
     _, error = sampled.worst(losses, errors)
     assert error == pytest.approx(3.0, abs=0.05)
@@ -125,22 +131,22 @@ def test_phase_error_early_in_the_window(tmp_path):
 
 @pytest.mark.parametrize("first, second", [(2.0, -4.0), (-4.0, 2.0)])
 def test_worst_phase_error_is_the_largest_in_either_order(tmp_path, first, second):
-    tilt = {1: lambda state, time: np.exp(1j * np.radians(first)) if state == 5 else 1.0,
-            4: lambda state, time: np.exp(1j * np.radians(second)) if state == 6 else 1.0}
+    tilt = {1: lambda state, time: np.full_like(time, np.exp(1j * np.radians(first)) if state == 5 else 1.0, complex),
+            4: lambda state, time: np.full_like(time, np.exp(1j * np.radians(second)) if state == 6 else 1.0, complex)}
     losses, errors, _ = sampled.measure(runs(tmp_path, tilt))
     assert sampled.worst(losses, errors)[1] == pytest.approx(-4.0, abs=0.05)
 
 
 @pytest.mark.parametrize("first, second", [(0.8, 0.5), (0.5, 0.8)])
 def test_worst_loss_is_the_largest_in_either_order(tmp_path, first, second):
-    drop = {element: (lambda state, time: first if state == 2 else (second if state == 7 else 1.0))
+    drop = {element: (lambda state, time: np.full_like(time, first if state == 2 else (second if state == 7 else 1.0)))
             for element in range(1, 5)}
     losses, errors, _ = sampled.measure(runs(tmp_path, drop))
     assert sampled.worst(losses, errors)[0] == pytest.approx(STEERED_LOSS + 20 * math.log10(2), abs=0.01)
 
 
 def test_report_prints_both_figures(tmp_path, capsys):
-    early = {3: lambda state, time: np.exp(-1j * np.radians(2.5)) if state == 0 else 1.0}
+    early = {3: lambda state, time: np.full_like(time, np.exp(-1j * np.radians(2.5)) if state == 0 else 1.0, complex)}
     losses, errors, stack = sampled.measure(runs(tmp_path, early))
     sampled.report(losses, errors, stack)
     printed = capsys.readouterr().out
@@ -165,14 +171,14 @@ def test_short_window_fails():
 
 def test_seven_windows_fail(tmp_path):
     found = runs(tmp_path)
-    write_burst(found["burst", 3][0] / "sampled.txt", 3, order=range(7))
+    write_burst(found["burst", 3] / "sampled.txt", 3, order=range(7))
     with pytest.raises(MeasurementError):
         sampled.measure(found)
 
 
 def test_missing_settled_record_fails(tmp_path):
     found = runs(tmp_path)
-    (found["settled", 2][0] / "settled5.txt").unlink()
+    (found["settled", 2] / "settled5.txt").unlink()
     with pytest.raises(MeasurementError):
         sampled.measure(found)
 
@@ -183,6 +189,13 @@ def test_missing_settled_record_fails(tmp_path):
     ac_lines(1) + ac_lines(1).splitlines(keepends=True)[2],
     ac_lines(1).replace("SETTLED 6 ", "SETTLED 6 nan "),
 ])
-def test_garbled_ac_fails(text):
+def test_garbled_ac_fails(tmp_path, text):
+    path = tmp_path / "run.log"
+    path.write_text(text)
     with pytest.raises(MeasurementError):
-        sampled.read_ac(text)
+        sampled.read_ac(path)
+
+
+def test_missing_ac_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        sampled.read_ac(tmp_path / "run.log")
