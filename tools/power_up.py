@@ -82,6 +82,8 @@ def main(argv=None):
     parser.add_argument("--work", type=Path, default=ROOT / "build/power_up")
     parser.add_argument("--record", type=Path, default=RECORD)
     arguments = parser.parse_args(argv)
+    revision = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
+                              text=True).stdout.strip() or "unknown"
 
     def case(plan):
         corner, rise, ready = plan
@@ -92,8 +94,6 @@ def main(argv=None):
     with ThreadPoolExecutor(2) as pool:
         results = list(pool.map(case, CASES))
 
-    revision = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
-                              text=True).stdout.strip() or "unknown"
     lines = ["# First burst after power-up", "",
              f"Written by `tools/power_up.py` (`make power-up`) on revision {revision}; do not edit. Each case ramps "
              "both supplies from 0 "
