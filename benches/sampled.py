@@ -48,9 +48,11 @@ def deck(bench, header, netlist, folder, params, extra=()):
     """A deck of benches/ with params set, after the corner's models and cells, which it must not redefine."""
     title, *body = inline(ROOT / "benches" / bench, set())
     body = [line for line in body if line.strip().lower() != ".end"]
+    # the last .param wins, so the corner's own come again after the deck's defaults
+    corner = [line for line in Path(header).read_text().splitlines() if line.lower().startswith(".param")]
     settings = [f".param {name}={value}" for name, value in params.items()]
     text = "\n".join([title, f".include {header}", f".include {spicerun.STDCELLS}", f".include {netlist}", *body,
-                      *settings, *extra, ".end"]) + "\n"
+                      *corner, *settings, *extra, ".end"]) + "\n"
 
     # ngspice lowers the case of a path in sim_args, so Icarus reads the sequencer through a link in the run folder
     folder.mkdir(parents=True, exist_ok=True)

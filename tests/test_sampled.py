@@ -199,3 +199,16 @@ def test_garbled_ac_fails(tmp_path, text):
 def test_missing_ac_fails(tmp_path):
     with pytest.raises(MeasurementError):
         sampled.read_ac(tmp_path / "run.log")
+
+
+def test_deck_takes_the_corner_after_its_own_defaults(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss_hot\n.temp 105\n.param vdd=1.08 vcc=2.375 wire_corner=1\n")
+    text = sampled.deck("sampled_burst.sp", header, tmp_path / "cells.spice", tmp_path / "run", {"element": 3})
+    lines = text.splitlines()
+    assert lines[1] == f".include {header}"
+    assert lines[-3:] == [".param vdd=1.08 vcc=2.375 wire_corner=1", ".param element=3", ".end"]
+    assert "$ROOT" not in text and ".include receiver.spice" not in text
+    assert text.count(".subckt receiver") == 1
+    assert 'sim_args=["./sequencer.vvp"]' in text
+    assert (tmp_path / "run" / "sequencer.vvp").is_symlink()
