@@ -18,8 +18,8 @@ Block diagram
                feed line        shifter_array (drawn core)
     antenna 1 ──[Q 30]──[crossover 1]──┬─[bank 1]─┬─[83 pH]───┐ top ──[338 pH]──┐
     antenna 2 ──[Q 30]──[crossover 2]──┼─[bank 2]─┼─[71 pH]───┤ A                │
-    antenna 3 ──[Q 30]──[crossover 3]──┼─[bank 3]─┼─[71 pH]───┤ B (virtual gnd)  │ balun, MIM in
-    antenna 4 ──[Q 30]──[crossover 4]──┴─[bank 4]─┴─[83 pH]───┤ C                │ series with each half
+    antenna 3 ──[Q 30]──[crossover 3]──┼─[bank 3]─┼─[71 pH]───┤ B (virtual gnd)  │ balun, MIM
+    antenna 4 ──[Q 30]──[crossover 4]──┴─[bank 4]─┴─[83 pH]───┤ C                │ across its primary
                                                               ┘ bottom ─[338 pH]─┘
                                                                                 │
                                  lna_en ──> lna_bias ──> lna (cascode npn13G2) ──> rfout, 50 Ω
@@ -29,9 +29,9 @@ The shunt inductors have a Q of 15, and the feed lines and balun a Q of 30. They
 the drawn core, since the kit has no inductor model. Each shunt inductor is modelled as a one-turn
 TopMetal2 square of 61 µm with a 10 µm lead from its landing, and carries that lead's inductance and
 resistance and 10.6 fF to substrate at each end. The 338 pH on each stack end is the stack's own series
-inductance from the drawn core, which a MIM in series with each half of the balun's primary resonates.
-Every switch source and drain sits at 0 V through an rhigh from B, the stack's virtual ground, to vss, so
-every gate sees the full 1.2 V drive.
+inductance from the drawn core, which with a MIM across the balun's primary matches the stack to the
+primary. The primary's windings hold the stack at vss through the centre tap, so every switch source and
+drain sits at 0 V and every gate sees the full 1.2 V drive, within a burst too.
 
 Ports and supplies
 ------------------
@@ -148,6 +148,17 @@ high supplies, fast MOS hot at the low supplies, each MOS corner against the oth
 and fast MOS hot at the high supplies) by ``make crossed-corners``, outside CI, and every row held there
 (``doc/crossed_corners.md``).
 
+Power-up
+~~~~~~~~
+
+The isolbox rings of the core reach vdd through their rhigh, over about a microsecond after the supplies
+rise, and until then the crossover wells and the banks' junctions sit away from their levels. Keep the
+first ``start`` at least 0.53 µs after the supplies are up. In ``make power-up`` on revision c289a3a
+(``doc/power_up.md``) a burst whose ``start`` came 0.53 µs after the supplies began a 1 ns rise met both
+``sampled`` rows at every corner (loss within 7 dB and every element within 2° of its settled phase while
+``sample`` is high, worst 1.45° at ss_cold), and one at 0.28 µs missed them at ss_cold (3.46°). With a
+1 µs rise, a ``start`` at 1.53 µs met them at ss_cold.
+
 Beam table
 ----------
 
@@ -165,42 +176,42 @@ phase figure is untrimmed. It is generated into ``rtl/beam_table.svh`` and ``spi
    * - 0
      - −45.0°
      - 0 0 1 1
-     - 15 0 31 14
+     - 12 0 31 16
    * - 1
      - −30.3°
      - 0 0 1 1
-     - 27 4 25 2
+     - 26 4 27 6
    * - 2
      - −17.6°
      - 0 1 1 0
-     - 13 31 0 16
+     - 15 31 0 13
    * - 3
      - −5.8°
-     - 1 0 1 0
-     - 3 9 19 29
+     - 0 1 0 1
+     - 8 12 16 20
    * - 4
      - +5.8°
-     - 0 1 0 1
-     - 29 19 9 3
+     - 1 0 1 0
+     - 20 16 12 8
    * - 5
      - +17.6°
      - 0 1 1 0
-     - 16 0 31 13
+     - 13 0 31 15
    * - 6
      - +30.3°
      - 1 1 0 0
-     - 2 25 4 27
+     - 6 27 4 26
    * - 7
      - +45.0°
      - 1 1 0 0
-     - 14 31 0 15
+     - 16 31 0 12
 
 Results
 -------
 
 The table below holds every row of both sign-off configurations (``signoff/pewsteer.toml``, kind models,
 and ``signoff/shifter_array.toml``, the drawn core, kind analog) with the worst value over the corners,
-or over the 16 mismatch samples, from the ``make check`` run of revision 5bd4bc0. "From" says what was simulated. The full-chain rows use
+or over the 16 mismatch samples, from the ``make check`` run of revision da68892. "From" says what was simulated. The full-chain rows use
 the drawn core from its own extraction (capacitance only, with the wiring resistance and loop inductance of
 its RF paths estimated from the drawn shapes) with the schematic LNA, bias and kit buffers and the lumped passives. The model rows come from the real-number model. Stretch rows gate nothing.
 
@@ -220,23 +231,33 @@ Active power
 
 The active power is the mean of the vcc and vdd power over the eight sample windows of the burst bench,
 12.61 mW at tt. The sequencer draws no supply current in ngspice's d_cosim, so its power comes from the
-flow's report at 100 MHz and the typical Liberty, 0.70 mW, with 0.1 transitions per cycle on every
+flow's report at 100 MHz and the typical Liberty, 0.69 mW, with 0.1 transitions per cycle on every
 input. That figure is an estimate and not a simulated activity. The goal
 ``active_power_with_logic_mw`` adds the two, 13.30 mW against the 20 mW limit.
+
+Bursts
+~~~~~~
+
+The ``sampled`` rows run each element alone through a burst of the sequencer from the reset words at
+dwell 2, and compare every 1 ns of each sample window with the same state held from its own operating
+point. The balun's primary holds the stack at vss, so the stack stood within 0.4 mV of vss whenever
+``sample`` rose, the passive loss while sampled was at most 5.92 dB (ss_hot) and every element stayed
+within 0.23° of its settled phase. About 0.2° of that is the integration's own, in the piece of each window
+that holds an edge of the sequencer's clock.
 
 Where the design misses
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-- **Inter-element phase.** The RMS phase error stands out of reach at 15.9° (ff_cold) and 12.2° (tt)
+- **Inter-element phase.** The RMS phase error stands out of reach at 15.7° (ff_cold) and 10.5° (tt)
   against 8°. An element's phase is −atan(B/G), and the MIM corners move every cap_cmim by 10%. With the
   kit's switch the unit's on/off ratio is about 4, and the architecture's ideal-element estimate puts the
   floor at 9 to 11° at the MIM corners; under 8° needs a ratio near 6, which costs an on-state Q near 5
   and about 6.9 dB of loss at ss_hot. Three attempts are recorded in ``doc/out_of_reach/``.
 - **Wiring estimates.** The wiring resistance and loop inductance of the core's RF paths, and the stack's
   series inductance, are estimates from the drawn shapes. signoff's core configuration takes the
-  extraction only with its inductors shorted, so its ``core_passive_loss`` (6.72 dB at ss_hot) leaves the
+  extraction only with its inductors shorted, so its ``core_passive_loss`` (6.49 dB at ss_hot) leaves the
   inductance out; the models configuration holds the same 7 dB on the netlist with it
-  (``core_loss_with_inductance``, 6.26 dB). The runs with every estimated inductance at 0.7 and 1.3 times
+  (``core_loss_with_inductance``, 6.05 dB). The runs with every estimated inductance at 0.7 and 1.3 times
   are in ``doc/failures.md``.
 - **Stability.** The LNA's stability factor reads 1.17 at ss_cold over 0.1 to 200 GHz, above the row's 1
   but under the 1.2 that the architecture budgets (schematic LNA).
@@ -260,8 +281,8 @@ extracted core with all four slices at each crossover state and code that the ta
 4-port is cut from the core's 13-port admittance), the feed line, summing network and balun, and the LNA
 with its bias as a two-port. It then runs the model in Icarus and the full-chain AC of the eight states,
 which the model does not take as input, and compares the two. The model agrees with the transistors within
-0.05 dB at every corner (limit 0.5 dB; the ``make check`` run of 5bd4bc0). It leaves out up to 0.30 mS of
-coupling between slices and the summing network's 1.68 mS to ground.
+0.023 dB at every corner (limit 0.5 dB; the ``make check`` run of da68892). It leaves out up to 0.30 mS of
+coupling between slices and the summing network's 1.60 mS to ground.
 
 The beam patterns and the frequency sweep below come from the model (``make sweeps``). The sweep records
 every state's gain at its own angle, its selectivity over the other states and its beam peak at each
@@ -294,14 +315,14 @@ and fast corners, and times the routed and extracted block one corner at a time 
      - Slow (1.08 V, 125 °C)
      - Fast (1.32 V, −40 °C)
    * - Setup slack
-     - 6.54 ns
-     - 7.39 ns
+     - 6.88 ns
+     - 7.47 ns
    * - Hold slack
-     - 0.37 ns
+     - 0.38 ns
      - 0.10 ns
 
-It routes with no violation, with 5066 µm² of cells at 43% utilisation (the flow of the ``make check`` run of
-5bd4bc0, which also gave the slacks above).
+It routes with no violation, with 5084 µm² of cells at 41% utilisation (the flow of the ``make check`` run of
+da68892, which also gave the slacks above).
 
 Curves
 ------
@@ -309,7 +330,7 @@ Curves
 .. image:: state_loss_gain.png
 
 Passive loss and cascade gain of each beam state at every corner, from the beam and cascade benches of
-the ``make check`` run of revision 5bd4bc0 (``tools/bench_plots.py``).
+the ``make check`` run of revision da68892 (``tools/bench_plots.py``).
 
 .. image:: noise_figure.png
 
@@ -320,12 +341,12 @@ Cascade noise figure of the worst state from 10 to 14 GHz at tt and ss_hot, from
 .. image:: wake.png
 
 Output amplitude against its final value, and the vcc current, after ``lna_en`` rises, from the wake bench
-of the ``make check`` run of revision 5bd4bc0 at every corner (``tools/bench_plots.py``).
+of the ``make check`` run of revision da68892 at every corner (``tools/bench_plots.py``).
 
 .. image:: steer_tt.png
 
 Output phase after the table's largest control change, one antenna at a time, from the steering bench of
-the ``make check`` run of revision 5bd4bc0 at tt (``tools/plots.py``).
+the ``make check`` run of revision da68892 at tt (``tools/plots.py``).
 
 Layout
 ------

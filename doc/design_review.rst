@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it (R1 to R11). A second
 reading of the plan found R12 to R14, and a review of the revised plan after the first cut found R15
 to R21. A review of the first release found R22 to R30, and a review of the plan as revised after it
-found R31 to R38. A review of the core with its wiring found R39 to R46. Each row gives the failing case, its severity, the fix, the test or run that covers
+found R31 to R38. A review of the core with its wiring found R39 to R46, and a burst bench R47. Each row gives the failing case, its severity, the fix, the test or run that covers
 it, and where it stands. The figures quoted under "state" come from the
 extracted core in the ``make signoff`` run that the README reports.
 
@@ -165,7 +165,7 @@ extracted core in the ``make signoff`` run that the README reports.
      - A lumped estimate of that inductance from the drawn lengths in the top.
      - ``beam`` bench on the extracted core.
      - covered, since replaced by the stack path's partial inductances from the drawn shapes (R39):
-       338 pH on each stack end, resonated by a MIM in series with each half of the balun's primary
+       338 pH on each stack end, matched to the balun's primary by a MIM across it (R47)
    * - R22
      - The extraction is capacitance only, so the bank's bit routing (Metal3 buses 0.8 um wide, Metal4
        tracks 0.6 um wide, two-cut Via3s) went into the netlist with no resistance. Estimated from the
@@ -388,3 +388,10 @@ extracted core in the ``make signoff`` run that the README reports.
      - The layout script's print of each bank's series loop; ``core``, ``beam`` and ``burst`` benches at
        every corner; the scaled runs.
      - covered: 2.96 pH, each unit weighted by its current (56 pH for the released slice's drawing)
+   * - R47
+     - From the reset words, state 0's gates lifted the stack 0.2 V, held by its only DC path, 55 kohm:
+       7.28 dB, 4.4 deg while sampled.
+     - serious
+     - Balun primary DC-coupled, with a MIM across it.
+     - ``sampled`` bench.
+     - covered

@@ -290,4 +290,19 @@ Each step below is the core bench (`tools/spicerun.py` on that revision's extrac
 
 - **Failed:** with every estimate at 0.7 times the full chain lost 7.11 dB at ss_hot, over the 7 dB of the passive loss row, although the core into 50 Ω stayed within 6.8 dB and the function figure above 1 dB.
 - **Cause:** the stack's series path (676 pH) is the largest estimate, and the balun's series MIMs resonate exactly that figure; 30% less leaves about 100 pH of each half unresonated, which mismatches the stack to the LNA's input more than to 50 Ω. The bank's own loops (2.96 pH) move the figures far less.
-- **State:** not fixed. The loss row holds if the stack's series inductance is within about 20% below the estimate. A 17 µm series MIM only moves the miss to the other end: the full chain then lost 6.32, 6.76 and 6.64 dB and the core 6.42, 6.39 and 7.25 dB at ss_hot for the estimates as drawn, at 0.7 and at 1.3 times (`--at balun_series=17`). A closer estimate of the stack's path, or a tighter core with a shorter one, would take the risk away.
+- **State:** moved, not removed. A 17 µm series MIM only moved the miss to the other end: the full chain then lost 6.32, 6.76 and 6.64 dB and the core 6.42, 6.39 and 7.25 dB at ss_hot for the estimates as drawn, at 0.7 and at 1.3 times (`--at balun_series=17`). The balun that now holds the stack at vss (next entry) has no series MIMs, and the same run on revision c289a3a, whose circuit is that of da68892, gave:
+
+| Estimated inductance | Core loss into 50 Ω, dB | Full-chain loss, dB | Pair RMS, deg | Burst selectivity (function), dB |
+| --- | --- | --- | --- | --- |
+| 0.7 times | 7.01 | 6.40 | 12.24 | 1.87 |
+| as estimated (`make check` run of da68892) | 6.05 | 5.91 | 11.04 | 2.41 |
+| 1.3 times | 5.92 | 6.38 | 11.80 | 2.57 |
+
+  The full chain, which the passive loss row judges, now holds at both ends. The core into 50 Ω, which only the project row `core_loss_with_inductance` judges, lost 7.01 dB at 0.7 times, 0.01 dB over that row's 7 dB. A closer estimate of the stack's path, or a tighter core with a shorter one, would take the risk away.
+
+## Stack lifted in a burst
+
+- **Failed:** in a burst run by the sequencer from the reset words at dwell 2 (the `sampled` bench on revision 7d1b872), the passive loss while sample was high read 7.28 dB at ss_hot against the 7 dB of the loss row (6.39 dB with every state settled), and the element phases were up to 4.37° off their settled values at ss_cold, 3.93° at ss_hot, 2.79° at tt and 2.32° at ff_cold, against 2°. The stack stood at +208 to +294 mV when state 0's sample rose and still at +133 to +195 mV in state 7.
+- **Cause:** the balun's series MIMs left the stack no DC path but the rhigh of about 55 kΩ from B to vss, against about 20 pF of isolbox p-wells and switch junctions on the stack, a time constant of about a microsecond. The charge that state 0's gates draw into their channels and couple through their overlap as they rise lifted the whole stack, and every switch lost that much gate drive for the rest of the burst. The beam, cascade and noise benches solve each state's operating point, where the stack sits at 0 V, and the steer bench starts from a settled state and compares with the end of its own record.
+- **Attempt:** a resistor from B to vss. B is no virtual ground in a steered state, since its common-mode voltage is about 0.3 of the stack's differential voltage in states 0 and 7 (AC at tt). With a tie of 0, 10, 30 and 100 Ω in place of the rhigh the beam bench's worst loss at ss_hot rose from 6.39 to 7.19, 6.73, 6.53 and 6.43 dB and the pair RMS from 13.5 to 26.1, 17.7, 14.7 and 13.8°, and 100 Ω still leaves a 2 ns time constant.
+- **Fix:** the balun's primary is DC-coupled to the stack again, so its windings hold the stack at the centre tap's vss. An 18 µm cap_cmim across the primary matches the stack with its own series inductance in place of the series MIMs, with primary halves of 120 pH, a 440 pH secondary and a 10 µm secondary tuning MIM, chosen on a composition of the extracted slice's admittances at ss_hot that weighed the full chain, the core into 50 Ω and the inductance estimates at 0.7 and 1.3 times. The table was searched again with it (revision da68892). In the `make check` run of da68892 the stack stood within 0.4 mV of vss whenever sample rose, the loss while sampled read 5.14, 5.36, 5.92 and 5.29 dB and the worst phase error 0.21, 0.23, 0.23 and 0.22° at tt, ss_cold, ss_hot and ff_cold, and the settled worst loss fell from 6.39 to 5.91 dB at ss_hot. After power-up the isolbox rings still reach vdd through their rhigh over about a microsecond; `make power-up` (`doc/power_up.md`) gives the wait before the first burst.
