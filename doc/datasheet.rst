@@ -141,7 +141,8 @@ Operating conditions
      - best case (MIM −10%)
 
 The RF figures are at 12 GHz with 50 Ω antenna sources at the state's arrival angle and 50 Ω on
-``rfout``. Mismatch runs 16 fixed seeds at tt. The antennas are λ/2 apart at 12 GHz.
+``rfout``. Mismatch runs 16 fixed seeds at tt. The antennas are λ/2 apart at 12 GHz. A source at angle θ
+reaches element k (1 to 4) with phase −(k − 1)·180°·sin θ, so element 1 leads for positive angles.
 
 Each block's shortest bench was also run once at five crossings of these ranges (slow MOS cold at the
 high supplies, fast MOS hot at the low supplies, each MOS corner against the other passive and HBT corner,

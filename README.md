@@ -143,9 +143,10 @@ errors, is printed for information as `beam.slope_rms_deg`.
   losses. A wider bank reaches further at tt but brings more mid-code MIM capacitance, whose 10% corner
   shift then moves every element. The architecture's ideal-element estimate puts the floor at 9 to 11° for
   a unit on/off ratio near 3, and 8° needs a ratio near 6, which with the kit's switch means an on-state Q
-  near 5 and about 6.9 dB of loss at ss_hot. The three attempts are in `doc/out_of_reach/`. `python3
-  tools/beam_table.py --sensitivity` gives each element's phase change from MIM −10% to +10% at tt MOS for
-  the committed table (composed from the extracted slice):
+  near 5 and about 6.9 dB of loss at ss_hot. The three attempts are in `doc/out_of_reach/`. A source at
+  angle θ reaches element k (1 to 4) with phase −(k − 1)·180°·sin θ, so element 1 leads for positive
+  angles. `python3 tools/beam_table.py --sensitivity` gives each element's phase change from MIM −10% to
+  +10% at tt MOS for the committed table (composed from the extracted slice):
 
   | State | Angle | Codes | Change of elements 1 to 4, deg | Pair RMS at MIM −10%, typical, +10%, deg |
   | --- | --- | --- | --- | --- |
