@@ -186,7 +186,7 @@ AFTER_TESTS := shifter_array
 BESIDE_TESTS := $(filter-out $(AFTER_TESTS),$(CONFIGS:signoff/%.toml=%))
 
 check: all
-	$(MAKE) -j$(words x $(BESIDE_TESTS)) tests-then-core $(BESIDE_TESTS:%=signoff-%)
+	$(MAKE) -j$(words tests-then-core $(BESIDE_TESTS)) tests-then-core $(BESIDE_TESTS:%=signoff-%)
 
 tests-then-core:
 	$(MAKE) test

@@ -95,9 +95,9 @@ def main(argv=None):
         results = list(pool.map(case, CASES))
 
     lines = ["# First burst after power-up", "",
-             f"Written by `tools/power_up.py` (`make power-up`) on revision {revision}; do not edit. Each case ramps "
-             "both supplies from 0 "
-             "with every control line low and the LNA asleep (`benches/power_up.sp`), then runs the `sampled` "
+             f"Written by `tools/power_up.py` (`make power-up`) on revision {revision}; do not edit. Each case "
+             "ramps both supplies from 0 with every control line low and the LNA asleep (`benches/power_up.sp`), "
+             "then runs the `sampled` "
              "bench with its bursts starting from the core's nodes that are still settling, held at their "
              "power-up level at the burst deck's time 0. The burst's `start` follows 25 ns later and its first "
              "state 65 ns later. Loss and phase error are the `sampled` bench's figures, against each state "
