@@ -2,7 +2,7 @@ CELLS := crossover_switch capacitor_bank lna lna_bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 PYTHON ?= python3
-BENCHES := beam cascade noise stability wake steer p1db burst crossover_ron gate_levels bank_admittance hbt_voltage core
+BENCHES := beam cascade noise stability wake steer p1db burst sampled crossover_ron gate_levels bank_admittance hbt_voltage core
 
 .PHONY: all netlist core-netlist layout extracted lvs-core rtl table results check tests-then-core test signoff clean review-feeds noise-sweep sweeps crossed-corners power-up FORCE
 
