@@ -335,10 +335,11 @@ def crossover(slice_cell, origin_x, origin_y, strap_low, strap_high, vdd_y):
             path.cuts('Via1', vias(cell, 'Via1', x1, low, x2, low + CROSS_LENGTH, holes))
             path.add(plate(cell, net, layers, x1, low, x2, low + CROSS_LENGTH))
             sources[(net, low)] = (path, (x1 + x2) / 2, low + CROSS_LENGTH / 2)
-        # TopMetal2 on both plates, so that ap and an see alike plates; inp's stays clear of the an band
+        # TopMetal2 on both plates, so that ap and an see alike plates; inp's stays clear of the an band.
+        # TopVia2 only over each row's TopMetal1, none over the gap between the rows, which has none (TV2.c).
         if net == 'inn':
             box(cell, 'TopMetal2', x1, cross_bottom, x2, cross_top_row + CROSS_LENGTH)
-            spans = [(cross_bottom, cross_top_row + CROSS_LENGTH)]
+            spans = [(low, low + CROSS_LENGTH) for low in (cross_bottom, cross_top_row)]
         else:
             spans = [(cross_bottom, cross_band[0] - 2.0), (cross_band[1] + 2.0, cross_top_row + CROSS_LENGTH)]
             for low, high in spans:

@@ -306,3 +306,9 @@ Each step below is the core bench (`tools/spicerun.py` on that revision's extrac
 - **Cause:** the balun's series MIMs left the stack no DC path but the rhigh of about 55 kΩ from B to vss, against about 20 pF of isolbox p-wells and switch junctions on the stack, a time constant of about a microsecond. The charge that state 0's gates draw into their channels and couple through their overlap as they rise lifted the whole stack, and every switch lost that much gate drive for the rest of the burst. The beam, cascade and noise benches solve each state's operating point, where the stack sits at 0 V, and the steer bench starts from a settled state and compares with the end of its own record.
 - **Attempt:** a resistor from B to vss. B is no virtual ground in a steered state, since its common-mode voltage is about 0.3 of the stack's differential voltage in states 0 and 7 (AC at tt). With a tie of 0, 10, 30 and 100 Ω in place of the rhigh the beam bench's worst loss at ss_hot rose from 6.39 to 7.19, 6.73, 6.53 and 6.43 dB and the pair RMS from 13.5 to 26.1, 17.7, 14.7 and 13.8°, and 100 Ω still leaves a 2 ns time constant.
 - **Fix:** the balun's primary is DC-coupled to the stack again, so its windings hold the stack at the centre tap's vss. An 18 µm cap_cmim across the primary matches the stack with its own series inductance in place of the series MIMs, with primary halves of 120 pH, a 440 pH secondary and a 10 µm secondary tuning MIM, chosen on a composition of the extracted slice's admittances at ss_hot that weighed the full chain, the core into 50 Ω and the inductance estimates at 0.7 and 1.3 times. The table was searched again with it (revision da68892). In the `make check` run of da68892 the stack stood within 0.4 mV of vss whenever sample rose, the loss while sampled read 5.14, 5.36, 5.92 and 5.29 dB and the worst phase error 0.21, 0.23, 0.23 and 0.22° at tt, ss_cold, ss_hot and ff_cold, and the settled worst loss fell from 6.39 to 5.91 dB at ss_hot. After power-up the isolbox rings still reach vdd through their rhigh over about a microsecond; `make power-up` (`doc/power_up.md`) gives the wait before the first burst.
+
+## TopVia2 off the crossover's TopMetal1
+
+- **Failed:** 72 TopVia2 cuts of the core, 18 on each slice's inn source plate, lay partly or wholly outside TopMetal1 (TV2.c: the whole via must lie inside TopMetal1). signoff's DRC, which runs the kit's KLayout deck, did not report them.
+- **Cause:** the script filled the inn plate's whole TopMetal2 with TopVia2, across the 4 µm gap between the crossover's two rows, where the rows' TopMetal1 plates stop. Magic read those cuts as TopMetal1 on an: each an carried 0.53 fF more to vss and 0.15 fF more to its slice's sp than the drawn plates give.
+- **Fix:** TopVia2 over each row's TopMetal1 plate alone, 66 cuts a row. A KLayout region query on the core found every cut of Via1 to TopVia2 inside both its metals. DRC passes, and the wiring estimates are unchanged.
