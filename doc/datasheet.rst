@@ -181,7 +181,7 @@ phase figure is untrimmed. It is generated into ``rtl/beam_table.svh`` and ``spi
    * - 1
      - −30.3°
      - 0 0 1 1
-     - 26 4 27 6
+     - 25 3 26 5
    * - 2
      - −17.6°
      - 0 1 1 0
@@ -201,7 +201,7 @@ phase figure is untrimmed. It is generated into ``rtl/beam_table.svh`` and ``spi
    * - 6
      - +30.3°
      - 1 1 0 0
-     - 6 27 4 26
+     - 5 26 3 25
    * - 7
      - +45.0°
      - 1 1 0 0

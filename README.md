@@ -151,14 +151,14 @@ errors, is printed for information as `beam.slope_rms_deg`.
   | State | Angle | Codes | Change of elements 1 to 4, deg | Pair RMS at MIM −10%, typical, +10%, deg |
   | --- | --- | --- | --- | --- |
   | 0 | -45.0° | 12 0 31 16 | -24.4 -2.4 -16.4 -27.6 | 22.7 / 15.8 / 13.0 |
-  | 1 | -30.3° | 26 4 27 6 | -28.7 -14.8 -31.1 -21.8 | 8.6 / 0.4 / 5.0 |
+  | 1 | -30.3° | 25 3 26 5 | -29.4 -13.0 -31.4 -19.9 | 9.4 / 0.4 / 6.3 |
   | 2 | -17.6° | 15 31 0 13 | -26.4 -16.0 -1.3 -25.2 | 21.1 / 13.3 / 10.5 |
   | 3 | -5.8° | 8 12 16 20 | -13.6 -18.3 -22.5 -21.0 | 2.5 / 2.8 / 4.4 |
   | 4 | +5.8° | 20 16 12 8 | -21.0 -22.5 -18.3 -13.6 | 2.5 / 2.8 / 4.4 |
   | 5 | +17.6° | 13 0 31 15 | -25.2 -1.3 -16.0 -26.4 | 21.1 / 13.3 / 10.5 |
-  | 6 | +30.3° | 6 27 4 26 | -21.8 -31.1 -14.8 -28.7 | 8.6 / 0.4 / 5.0 |
+  | 6 | +30.3° | 5 26 3 25 | -19.9 -31.4 -13.0 -29.4 | 9.4 / 0.4 / 6.3 |
   | 7 | +45.0° | 16 31 0 12 | -27.6 -16.4 -2.4 -24.4 | 22.7 / 15.8 / 13.0 |
-  | all | | | | 16.16 (bcs), 10.43 (typ), 9.00 (wcs) deg |
+  | all | | | | 16.26 (bcs), 10.43 (typ), 9.20 (wcs) deg |
 
   The four slices are drawn alike, and the smaller inner inductors take up what A and C add. That offset
   holds at both MIM corners: at mid-code the outer element leads the inner one by 2.9°, 1.5° and 0.2° at

@@ -311,4 +311,4 @@ Each step below is the core bench (`tools/spicerun.py` on that revision's extrac
 
 - **Failed:** 72 TopVia2 cuts of the core, 18 on each slice's inn source plate, lay partly or wholly outside TopMetal1 (TV2.c: the whole via must lie inside TopMetal1). signoff's DRC, which runs the kit's KLayout deck, did not report them.
 - **Cause:** the script filled the inn plate's whole TopMetal2 with TopVia2, across the 4 µm gap between the crossover's two rows, where the rows' TopMetal1 plates stop. Magic read those cuts as TopMetal1 on an: each an carried 0.53 fF more to vss and 0.15 fF more to its slice's sp than the drawn plates give.
-- **Fix:** TopVia2 over each row's TopMetal1 plate alone, 66 cuts a row. A KLayout region query on the core found every cut of Via1 to TopVia2 inside both its metals. DRC passes, and the wiring estimates are unchanged.
+- **Fix:** TopVia2 over each row's TopMetal1 plate alone, 66 cuts a row. A KLayout region query on the core found every cut of Via1 to TopVia2 inside both its metals. DRC passes, and the wiring estimates are unchanged. The beam table, searched again on the slice's new extraction, takes one code less on every element in states 1 and 6; composed at tt, its pair RMS over the table reads 16.26, 10.43 and 9.20° at MIM −10%, typical and +10% (16.16, 10.43 and 9.00° before).
