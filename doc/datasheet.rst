@@ -212,7 +212,7 @@ Results
 
 The table below holds every row of both sign-off configurations (``signoff/pewsteer.toml``, kind models,
 and ``signoff/shifter_array.toml``, the drawn core, kind analog) with the worst value over the corners,
-or over the 16 mismatch samples, from the ``make check`` run of revision da68892. "From" says what was simulated. The full-chain rows use
+or over the 16 mismatch samples, from the ``make check`` run of revision ac57818. "From" says what was simulated. The full-chain rows use
 the drawn core from its own extraction (capacitance only, with the wiring resistance and loop inductance of
 its RF paths estimated from the drawn shapes) with the schematic LNA, bias and kit buffers and the lumped passives. The model rows come from the real-number model. Stretch rows gate nothing.
 
@@ -232,9 +232,9 @@ Active power
 
 The active power is the mean of the vcc and vdd power over the eight sample windows of the burst bench,
 12.61 mW at tt. The sequencer draws no supply current in ngspice's d_cosim, so its power comes from the
-flow's report at 100 MHz and the typical Liberty, 0.69 mW, with 0.1 transitions per cycle on every
+flow's report at 100 MHz and the typical Liberty, 0.66 mW, with 0.1 transitions per cycle on every
 input. That figure is an estimate and not a simulated activity. The goal
-``active_power_with_logic_mw`` adds the two, 13.30 mW against the 20 mW limit.
+``active_power_with_logic_mw`` adds the two, 13.27 mW against the 20 mW limit.
 
 Bursts
 ~~~~~~
@@ -249,7 +249,7 @@ that holds an edge of the sequencer's clock.
 Where the design misses
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-- **Inter-element phase.** The RMS phase error stands out of reach at 15.7° (ff_cold) and 10.5° (tt)
+- **Inter-element phase.** The RMS phase error stands out of reach at 15.8° (ff_cold) and 10.5° (tt)
   against 8°. An element's phase is −atan(B/G), and the MIM corners move every cap_cmim by 10%. With the
   kit's switch the unit's on/off ratio is about 4, and the architecture's ideal-element estimate puts the
   floor at 9 to 11° at the MIM corners; under 8° needs a ratio near 6, which costs an on-state Q near 5
@@ -258,7 +258,7 @@ Where the design misses
   series inductance, are estimates from the drawn shapes. signoff's core configuration takes the
   extraction only with its inductors shorted, so its ``core_passive_loss`` (6.49 dB at ss_hot) leaves the
   inductance out; the models configuration holds the same 7 dB on the netlist with it
-  (``core_loss_with_inductance``, 6.05 dB). The runs with every estimated inductance at 0.7 and 1.3 times
+  (``core_loss_with_inductance``, 6.04 dB). The runs with every estimated inductance at 0.7 and 1.3 times
   are in ``doc/failures.md``.
 - **Stability.** The LNA's stability factor reads 1.17 at ss_cold over 0.1 to 200 GHz, above the row's 1
   but under the 1.2 that the architecture budgets (schematic LNA).
@@ -282,7 +282,7 @@ extracted core with all four slices at each crossover state and code that the ta
 4-port is cut from the core's 13-port admittance), the feed line, summing network and balun, and the LNA
 with its bias as a two-port. It then runs the model in Icarus and the full-chain AC of the eight states,
 which the model does not take as input, and compares the two. The model agrees with the transistors within
-0.023 dB at every corner (limit 0.5 dB; the ``make check`` run of da68892). It leaves out up to 0.30 mS of
+0.023 dB at every corner (limit 0.5 dB; the ``make check`` run of ac57818). It leaves out up to 0.30 mS of
 coupling between slices and the summing network's 1.60 mS to ground.
 
 The beam patterns and the frequency sweep below come from the model (``make sweeps``). The sweep records
@@ -316,14 +316,14 @@ and fast corners, and times the routed and extracted block one corner at a time 
      - Slow (1.08 V, 125 °C)
      - Fast (1.32 V, −40 °C)
    * - Setup slack
-     - 6.88 ns
-     - 7.47 ns
+     - 6.89 ns
+     - 7.48 ns
    * - Hold slack
-     - 0.38 ns
-     - 0.10 ns
+     - 0.36 ns
+     - 0.09 ns
 
-It routes with no violation, with 5084 µm² of cells at 41% utilisation (the flow of the ``make check`` run of
-da68892, which also gave the slacks above).
+It routes with no violation, with 4979 µm² of cells at 41% utilisation (the flow of the ``make check`` run of
+ac57818, which also gave the slacks above).
 
 Curves
 ------
@@ -331,7 +331,7 @@ Curves
 .. image:: state_loss_gain.png
 
 Passive loss and cascade gain of each beam state at every corner, from the beam and cascade benches of
-the ``make check`` run of revision da68892 (``tools/bench_plots.py``).
+the ``make check`` run of revision ac57818 (``tools/bench_plots.py``).
 
 .. image:: noise_figure.png
 
@@ -342,12 +342,12 @@ Cascade noise figure of the worst state from 10 to 14 GHz at tt and ss_hot, from
 .. image:: wake.png
 
 Output amplitude against its final value, and the vcc current, after ``lna_en`` rises, from the wake bench
-of the ``make check`` run of revision da68892 at every corner (``tools/bench_plots.py``).
+of the ``make check`` run of revision ac57818 at every corner (``tools/bench_plots.py``).
 
 .. image:: steer_tt.png
 
 Output phase after the table's largest control change, one antenna at a time, from the steering bench of
-the ``make check`` run of revision da68892 at tt (``tools/plots.py``).
+the ``make check`` run of revision ac57818 at tt (``tools/plots.py``).
 
 Layout
 ------

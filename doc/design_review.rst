@@ -361,7 +361,7 @@ extracted core in the ``make signoff`` run that the README reports.
      - Both source plates carry TopMetal2 and inp's is sized so that ap and an carry alike capacitance;
        a project row in the core configuration.
      - ``core_antenna_balance`` row (``core_caps`` bench) at every corner.
-     - covered, with a caveat: ap and an within 0.86 to 1.08%, but the feeds are not mirror images,
+     - covered, with a caveat: ap and an within 0.27 to 0.37% (``make check`` run of ac57818), but the feeds are not mirror images,
        since both antenna pins sit at the core's left edge and the an feed crosses the crossover
    * - R43
      - Two measurement tests could not fail on a likely slip: every state had the same loss in
